@@ -1,0 +1,147 @@
+* Receiver bench body shared by rx_60 and rx_55; the deck sets level (dBm peak) first
+.include $ROOT/spice/wink_rx.spice
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/package.spice
+
+* PACKET TIMING
+* en rises at 100 ns, the Johnson counter starts two clocks later, so bit k
+* opens at 125 ns + k x 250 ns. Hold-off takes bits 0 and 1, calibration bits
+* 2 to 6, and search starts with an odd bit (7), the idle bit. The preamble
+* pulses sit in slot 0 of bits 8 to 11, so the odd-to-even boundary is crossed.
+.param phase=8n sigma=0.966n tbit=250n
+.param t_pre={2125n+phase} t_pay={3125n+phase}
+.param amp={2*sqrt(2*50*1e-3*pow(10,level/10))}
+
+* INPUT NOISE
+* Devices are silent in a transient, so the input-referred density from .noise
+* (source included, tail on at the lowest code) drives a seeded random source
+* held for 10 ps. The figure is an estimate.
+.param noise_density=0 noise_step=10p
+.param noise_rms={noise_density/sqrt(2*noise_step)}
+
+* SUPPLY, REFERENCE, CLOCK, ENABLE, TRIM
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+iref bench iref 10u
+vclk clk 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
+* en starts high and drops before the packet run, because the transient could not
+* leave an operating point solved with en low (doc/failures.md)
+ven en_source 0 dc {vdd} pwl(0 {vdd} 20n {vdd} 20.1n 0 100n 0 100.1n {vdd})
+ren en_source en 1k
+.param trim_code=4
+vt0 t0_source 0 {vdd*(trim_code%2)}
+vt1 t1_source 0 {vdd*(floor(trim_code/2)%2)}
+vt2 t2_source 0 {vdd*floor(trim_code/4)}
+rt0 t0_source t0 1k
+rt1 t1_source t1 1k
+rt2 t2_source t2 1k
+
+* RF SOURCE: preamble 1111, payload 10110010
+.func burst_at(t0) {exp(-(time-t0)*(time-t0)/(2*sigma*sigma))*sin(2*3.14159265*4.5e9*(time-t0))}
+brf burst 0 v={amp*(burst_at(t_pre) + burst_at(t_pre+tbit) + burst_at(t_pre+2*tbit) + burst_at(t_pre+3*tbit)
++ + burst_at(t_pay) + burst_at(t_pay+2*tbit) + burst_at(t_pay+3*tbit) + burst_at(t_pay+6*tbit))}
+vnoise burst noisy dc 0 trrandom(2 {noise_step} 0 {noise_rms} 0)
+vac noisy rf_source dc 0 ac 1
+rsource rf_source rf 50
+xpkg rf pad src 0 package
+
+* RECEIVER
+xrx pad src iref en t0 t1 t2 quench slice_clk g0 g1 g2 g3 g4 q vdd 0 wink_rx
+
+* SYNCHRONISER
+* A d_cosim model runs only once, so the trim search parses the deck with the
+* logic outputs held idle, and the packet run parses it again with the model.
+.param cosim=0 quench_on=0
+.if (cosim == 1)
+.param vvp_file="$ROOT/build/rtl/wink_sync_cosim.vvp"
+aadc [q en clk] [q_d en_d clk_d] bridge_in
+.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+async [q_d en_d clk_d] [strobe_d lock_d data_d g4_d g3_d g2_d g1_d g0_d slice_d quench_d] sync
+.model sync d_cosim simulation="ivlng" sim_args=[{vvp_file}]
+adac [strobe_d lock_d data_d g4_d g3_d g2_d g1_d g0_d slice_d quench_d]
++ [strobe lock data g4 g3 g2 g1 g0 slice_clk quench] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.else
+vidle idle 0 0
+vquench_idle quench_level 0 {vdd*quench_on}
+ridle1 quench_level quench 1
+ridle2 idle slice_clk 1
+ridle3 idle g0 1
+ridle4 idle g1 1
+ridle5 idle g2 1
+ridle6 idle g3 1
+ridle7 idle g4 1
+.endif
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* TRIM SEARCH: tank resonance seen from the input, quench idle
+set best_code = 4
+set best_error = 1e12
+let code = 0
+while code < 8
+  alterparam trim_code = $&code
+  reset
+  ac lin 161 3.9e9 5.1e9
+  let tank = mag(v(xrx.tp)-v(xrx.tn))
+  let tank_peak = vecmax(tank)
+  meas ac f_low when tank=0.9*tank_peak rise=1
+  meas ac f_high when tank=0.9*tank_peak fall=1
+  let error_mhz = abs((f_low+f_high)/2-4.5e9)/1e6
+  let best = $best_error
+  if error_mhz < best
+    set best_error = "$&error_mhz"
+    set best_code = "$&code"
+  end
+  let code = code + 1
+end
+echo "trim_code = $best_code"
+echo "trim_error_mhz = $best_error"
+alterparam trim_code = $best_code
+
+* NOISE ESTIMATE AT 4.5 GHZ
+alterparam quench_on = 1
+reset
+noise v(xrx.tp,xrx.tn) vac lin 3 4.4e9 4.6e9
+let density = noise1.inoise_spectrum[1]
+let density_nv = 1e9*density
+echo "input_noise_nv = $&density_nv"
+set noise_density = "$&density"
+alterparam noise_density = $noise_density
+alterparam quench_on = 0
+alterparam cosim = 1
+reset
+
+* PACKET
+save v(vdd) v(data) v(strobe) v(lock) v(g0) v(g1) v(g2) v(g3) v(g4) i(vdd) v(xrx.tp) v(xrx.tn)
+tran 10p 5u 0 10p
+let vdd_level = v(vdd)[0]
+
+* FIGURES
+let gain_code = (16*v(g4) + 8*v(g3) + 4*v(g2) + 2*v(g1) + v(g0))/vdd_level
+meas tran calibrated_code find gain_code at=2.1u
+let vtank = v(xrx.tp)-v(xrx.tn)
+meas tran one_high max vtank from=3137n to=3141n
+meas tran one_low min vtank from=3137n to=3141n
+let one_amp_mv = 1e3*(one_high-one_low)/2
+echo "one_amp_mv = $&one_amp_mv"
+let phase_ns = 8
+echo "burst_phase_ns = $&phase_ns"
+* The payload follows the preamble, so a receiver that meets the lock row is locked throughout
+let supply_power = -v(vdd)*i(vdd)
+meas tran mean_power avg supply_power from=3125n to=5u
+let power_mw = 1e3*mean_power
+let energy_nj = power_mw/4
+echo "power_mw = $&power_mw"
+echo "energy_nj = $&energy_nj"
+
+set wr_singlescale
+set wr_vecnames
+wrdata rx.dat v(data) v(strobe) v(lock)
+echo "vdd = $&vdd_level" > bits.txt
+echo "bit_starts = 2125e-9 2375e-9 2625e-9 2875e-9 3125e-9 3375e-9 3625e-9 3875e-9 4125e-9 4375e-9 4625e-9 4875e-9" >> bits.txt
+echo "payload = 10110010" >> bits.txt
+.endc

@@ -1,0 +1,11 @@
+#!/usr/bin/env bash
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+log=$(mktemp)
+trap 'rm -f "$log"' EXIT
+if ! make -s -C rtl sync_reset > "$log" 2>&1; then
+  tail -n 20 "$log" >&2
+  exit 1
+fi
+grep -E '^unknown_outputs = [0-9]+$' "$log" | tail -n 1
