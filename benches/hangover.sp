@@ -26,7 +26,8 @@ xpkg rf pad src 0 package
 brf burst 0 v={amp*exp(-(time-tburst)*(time-tburst)/(2*sigma*sigma))*sin(2*3.14159265*4.5e9*(time-tburst))}
 rsource burst rf 50
 
-.option method=gear reltol=1e-4
+* gear damps the tank numerically, so RF runs use trapezoidal integration
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(xrx.tp) v(xrx.tn)

@@ -14,10 +14,16 @@
 
 * INPUT NOISE
 * Devices are silent in a transient, so the input-referred density from .noise
-* (source included, tail on at the lowest code) drives a seeded random source
-* held for 10 ps. The figure is an estimate.
-.param noise_density=0 noise_step=10p
-.param noise_rms={noise_density/sqrt(2*noise_step)}
+* (source included, tail on at the lowest code) drives 32 tones at seeded
+* random frequencies and phases across 4.1 to 4.9 GHz. A stepped random source
+* forced a breakpoint every step and ran four times slower. The figure is an
+* estimate.
+.param noise_density=0 noise_band=0.8e9 noise_tones=32
+.param tone_amp={noise_density*sqrt(2*noise_band/noise_tones)}
+.subckt noise_tone a b k=0
+.param frequency={4.1e9+noise_band*(k+aunif(0.5,0.5))/noise_tones} phase={6.2831853*aunif(0.5,0.5)}
+btone a b v={tone_amp*sin(6.2831853*frequency*time+phase)}
+.ends noise_tone
 
 * SUPPLY, REFERENCE, CLOCK, ENABLE, TRIM
 vdd vdd 0 {vdd}
@@ -40,8 +46,40 @@ rt2 t2_source t2 1k
 .func burst_at(t0) {exp(-(time-t0)*(time-t0)/(2*sigma*sigma))*sin(2*3.14159265*4.5e9*(time-t0))}
 brf burst 0 v={amp*(burst_at(t_pre) + burst_at(t_pre+tbit) + burst_at(t_pre+2*tbit) + burst_at(t_pre+3*tbit)
 + + burst_at(t_pay) + burst_at(t_pay+2*tbit) + burst_at(t_pay+3*tbit) + burst_at(t_pay+6*tbit))}
-vnoise burst noisy dc 0 trrandom(2 {noise_step} 0 {noise_rms} 0)
-vac noisy rf_source dc 0 ac 1
+vtone_start burst tone0 0
+xtone0 tone0 tone1 noise_tone k=0
+xtone1 tone1 tone2 noise_tone k=1
+xtone2 tone2 tone3 noise_tone k=2
+xtone3 tone3 tone4 noise_tone k=3
+xtone4 tone4 tone5 noise_tone k=4
+xtone5 tone5 tone6 noise_tone k=5
+xtone6 tone6 tone7 noise_tone k=6
+xtone7 tone7 tone8 noise_tone k=7
+xtone8 tone8 tone9 noise_tone k=8
+xtone9 tone9 tone10 noise_tone k=9
+xtone10 tone10 tone11 noise_tone k=10
+xtone11 tone11 tone12 noise_tone k=11
+xtone12 tone12 tone13 noise_tone k=12
+xtone13 tone13 tone14 noise_tone k=13
+xtone14 tone14 tone15 noise_tone k=14
+xtone15 tone15 tone16 noise_tone k=15
+xtone16 tone16 tone17 noise_tone k=16
+xtone17 tone17 tone18 noise_tone k=17
+xtone18 tone18 tone19 noise_tone k=18
+xtone19 tone19 tone20 noise_tone k=19
+xtone20 tone20 tone21 noise_tone k=20
+xtone21 tone21 tone22 noise_tone k=21
+xtone22 tone22 tone23 noise_tone k=22
+xtone23 tone23 tone24 noise_tone k=23
+xtone24 tone24 tone25 noise_tone k=24
+xtone25 tone25 tone26 noise_tone k=25
+xtone26 tone26 tone27 noise_tone k=26
+xtone27 tone27 tone28 noise_tone k=27
+xtone28 tone28 tone29 noise_tone k=28
+xtone29 tone29 tone30 noise_tone k=29
+xtone30 tone30 tone31 noise_tone k=30
+xtone31 tone31 tone32 noise_tone k=31
+vac tone32 rf_source dc 0 ac 1
 rsource rf_source rf 50
 xpkg rf pad src 0 package
 
@@ -73,21 +111,29 @@ ridle6 idle g3 1
 ridle7 idle g4 1
 .endif
 
-.option method=gear reltol=1e-4
+* gear damps the tank numerically, so RF runs use trapezoidal integration.
+* trtol=1 with a 50 ps ceiling kept the quench-end amplitude within 0.3 dB of
+* a 5 ps run in half the time of a fixed 10 ps step.
+.option method=trap reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
 
-* TRIM SEARCH: tank resonance seen from the input, quench idle
+* TRIM SEARCH
+* Tank resonance seen from the input with the tail on at the lowest code, which
+* is close to the bias during regeneration.
+alterparam quench_on = 1
 set best_code = 4
 set best_error = 1e12
 let code = 0
 while code < 8
   alterparam trim_code = $&code
   reset
-  ac lin 161 3.9e9 5.1e9
+  ac lin 201 3.5e9 5.5e9
   let tank = mag(v(xrx.tp)-v(xrx.tn))
   let tank_peak = vecmax(tank)
+  let f_low = 0
+  let f_high = 0
   meas ac f_low when tank=0.9*tank_peak rise=1
   meas ac f_high when tank=0.9*tank_peak fall=1
   let error_mhz = abs((f_low+f_high)/2-4.5e9)/1e6
@@ -102,11 +148,10 @@ echo "trim_code = $best_code"
 echo "trim_error_mhz = $best_error"
 alterparam trim_code = $best_code
 
-* NOISE ESTIMATE AT 4.5 GHZ
-alterparam quench_on = 1
+* NOISE ESTIMATE FROM 4.4 TO 4.6 GHZ
 reset
-noise v(xrx.tp,xrx.tn) vac lin 3 4.4e9 4.6e9
-let density = noise1.inoise_spectrum[1]
+noise v(xrx.tp,xrx.tn) vac lin 5 4.4e9 4.6e9
+let density = inoise_total/sqrt(0.2e9)
 let density_nv = 1e9*density
 echo "input_noise_nv = $&density_nv"
 set noise_density = "$&density"
@@ -117,7 +162,7 @@ reset
 
 * PACKET
 save v(vdd) v(data) v(strobe) v(lock) v(g0) v(g1) v(g2) v(g3) v(g4) i(vdd) v(xrx.tp) v(xrx.tn)
-tran 10p 5u 0 10p
+tran 10p 5u 0 50p
 let vdd_level = v(vdd)[0]
 
 * FIGURES
