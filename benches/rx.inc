@@ -8,7 +8,7 @@
 * opens at 125 ns + k x 250 ns. Hold-off takes bits 0 and 1, calibration bits
 * 2 to 6, and search starts with an odd bit (7), the idle bit. The preamble
 * pulses sit in slot 0 of bits 8 to 11, so the odd-to-even boundary is crossed.
-.param phase=8n sigma=0.966n tbit=250n
+.param phase=9n sigma=0.966n tbit=250n
 .param t_pre={2125n+phase} t_pay={3125n+phase}
 .param amp={2*sqrt(2*50*1e-3*pow(10,level/10))}
 
@@ -98,7 +98,9 @@ async [q_d en_d clk_d] [strobe_d lock_d data_d g4_d g3_d g2_d g1_d g0_d slice_d 
 .model sync d_cosim simulation="ivlng" sim_args=[{vvp_file}]
 adac [strobe_d lock_d data_d g4_d g3_d g2_d g1_d g0_d slice_d quench_d]
 + [strobe lock data g4 g3 g2 g1 g0 slice_clk quench] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+* The logic is unknown until en first falls at 20 ns, and an unknown output
+* drives the analog blocks low.
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 .else
 vidle idle 0 0
 vquench_idle quench_level 0 {vdd*quench_on}
@@ -162,7 +164,7 @@ reset
 
 * PACKET
 save v(vdd) v(data) v(strobe) v(lock) v(g0) v(g1) v(g2) v(g3) v(g4) i(vdd) v(xrx.tp) v(xrx.tn)
-tran 10p 5u 0 50p
+tran 10p 5.15u 0 50p
 let vdd_level = v(vdd)[0]
 
 * FIGURES
@@ -173,11 +175,11 @@ meas tran one_high max vtank from=3137n to=3141n
 meas tran one_low min vtank from=3137n to=3141n
 let one_amp_mv = 1e3*(one_high-one_low)/2
 echo "one_amp_mv = $&one_amp_mv"
-let phase_ns = 8
+let phase_ns = 9
 echo "burst_phase_ns = $&phase_ns"
 * The payload follows the preamble, so a receiver that meets the lock row is locked throughout
 let supply_power = -v(vdd)*i(vdd)
-meas tran mean_power avg supply_power from=3125n to=5u
+meas tran mean_power avg supply_power from=3125n to=5.125u
 let power_mw = 1e3*mean_power
 let energy_nj = power_mw/4
 echo "power_mw = $&power_mw"

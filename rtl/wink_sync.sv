@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module wink_sync #(
-  parameter int BACKOFF = 9  // codes between onset and operation
+  parameter int BACKOFF = 8  // codes between onset and operation
 ) (
   input  logic       clk,
   input  logic       en,

@@ -11,28 +11,28 @@ C {iopin.sym} -400 90 0 0 {name=p4 lab=t1}
 C {iopin.sym} -400 120 0 0 {name=p5 lab=t2}
 C {iopin.sym} -400 150 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 180 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=23.2e-6 l=23.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=23.8e-6 l=23.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=tp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
-T {0.81 pF, puts the free-running mid code near 4.5 GHz} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C2 model=cap_cmim w=23.2e-6 l=23.2e-6 m=1 spiceprefix=X}
+T {0.85 pF, puts the free-running mid code near 4.5 GHz} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C2 model=cap_cmim w=23.8e-6 l=23.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l3 lab=tn}
 C {lab_pin.sym} 520 30 0 0 {name=l4 lab=vss}
 T {matches XC1} 580 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C3 model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C3 model=cap_cmim w=5.54e-6 l=5.54e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l5 lab=tp}
 C {lab_pin.sym} 1040 30 0 0 {name=l6 lab=a0}
-T {58 fF, one LSB of about 75 MHz with XC4} 1100 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C4 model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+T {46 fF, LSB of 55 to 85 MHz with XC4, so no code is over 50 MHz off} 1100 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C4 model=cap_cmim w=5.54e-6 l=5.54e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 0 {name=l7 lab=tn}
 C {lab_pin.sym} 1560 30 0 0 {name=l8 lab=b0}
 T {matches XC3} 1620 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M1 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M1 l=0.13u w=5.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l9 lab=a0}
 C {lab_pin.sym} -20 220 0 1 {name=l10 lab=tb0}
 C {lab_pin.sym} 20 250 0 0 {name=l11 lab=b0}
 C {lab_pin.sym} 20 220 0 0 {name=l12 lab=vss}
-T {Q above 30 in series with 29 fF} 60 260 0 0 0.2 0.2 {}
+T {Q above 30 in series with 23 fF} 60 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 520 220 0 0 {name=R1 w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 190 0 0 {name=l13 lab=a0}
 C {lab_pin.sym} 520 250 0 0 {name=l14 lab=vss}
@@ -41,15 +41,15 @@ C {sg13g2_pr/rhigh.sym} 1040 220 0 0 {name=R2 w=0.5e-6 l=15e-6 model=rhigh body=
 C {lab_pin.sym} 1040 190 0 0 {name=l15 lab=b0}
 C {lab_pin.sym} 1040 250 0 0 {name=l16 lab=vss}
 T {matches XR1} 1100 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 220 0 0 {name=C5 model=cap_cmim w=8.8e-6 l=8.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 220 0 0 {name=C5 model=cap_cmim w=7.83e-6 l=7.83e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 190 0 0 {name=l17 lab=tp}
 C {lab_pin.sym} 1560 250 0 0 {name=l18 lab=a1}
-T {116 fF} 1620 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=C6 model=cap_cmim w=8.8e-6 l=8.8e-6 m=1 spiceprefix=X}
+T {92 fF} 1620 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=C6 model=cap_cmim w=7.83e-6 l=7.83e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 410 0 0 {name=l19 lab=tn}
 C {lab_pin.sym} 0 470 0 0 {name=l20 lab=b1}
 T {matches XC5} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=M2 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=M2 l=0.13u w=11.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 0 {name=l21 lab=a1}
 C {lab_pin.sym} 500 440 0 1 {name=l22 lab=tb1}
 C {lab_pin.sym} 540 470 0 0 {name=l23 lab=b1}
@@ -63,15 +63,15 @@ C {sg13g2_pr/rhigh.sym} 1560 440 0 0 {name=R4 w=0.5e-6 l=15e-6 model=rhigh body=
 C {lab_pin.sym} 1560 410 0 0 {name=l27 lab=b1}
 C {lab_pin.sym} 1560 470 0 0 {name=l28 lab=vss}
 T {DC path} 1620 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=C7 model=cap_cmim w=12.4e-6 l=12.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=C7 model=cap_cmim w=11.08e-6 l=11.08e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 630 0 0 {name=l29 lab=tp}
 C {lab_pin.sym} 0 690 0 0 {name=l30 lab=a2}
-T {231 fF} 60 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 660 0 0 {name=C8 model=cap_cmim w=12.4e-6 l=12.4e-6 m=1 spiceprefix=X}
+T {184 fF} 60 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 660 0 0 {name=C8 model=cap_cmim w=11.08e-6 l=11.08e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 630 0 0 {name=l31 lab=tn}
 C {lab_pin.sym} 520 690 0 0 {name=l32 lab=b2}
 T {matches XC7} 580 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=M3 l=0.13u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=M3 l=0.13u w=22.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 630 0 0 {name=l33 lab=a2}
 C {lab_pin.sym} 1020 660 0 1 {name=l34 lab=tb2}
 C {lab_pin.sym} 1060 690 0 0 {name=l35 lab=b2}

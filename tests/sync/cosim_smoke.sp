@@ -45,7 +45,7 @@ let quench_pulses = quench_area / (1.2 * 12.5n)
 
 * CHECKS
 * en rises at 100 ns, so no window may open before 600 ns; q stays low, so
-* the calibration finds no onset and settles at 31 - 9.
+* the calibration finds no onset and settles at 31 - 8.
 let failures = 0
 if t_first_quench < 600n
   let failures = failures + 1
@@ -53,7 +53,7 @@ end
 if quench_pulses < 20
   let failures = failures + 1
 end
-if abs(gain_final - 22) > 0.1
+if abs(gain_final - 23) > 0.1
   let failures = failures + 1
 end
 if lock_max > 0.6

@@ -3,7 +3,7 @@
 
 module sync_tb;
 
-  localparam int BACKOFF   = 9;
+  localparam int BACKOFF   = 8;
   localparam int MAX_BITS  = 512;
   localparam int HOLDOFF_NS = 500;
   localparam int FIRST_SEARCH_BIT = 7;        // 2 hold-off bits, then 5 calibration bits

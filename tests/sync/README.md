@@ -12,7 +12,7 @@ Every window reads one when a pulse or a stray one is placed in its slot, or whe
 |---|---|---|
 | a | pulse in slot 0 to 9 (sweep), one idle odd search bit, preamble 1111, payload 10110010 | lock by the decision of the third preamble bit, never on a single detection, every payload bit strobed once with the sent value |
 | b | a single stray one in slot 3 or slot 9 of a search bit | lock stays low, the next bit holds only the confirmation window before its slot, search resumes |
-| c | onsets 20, 0, 5, 31 and none (32), and onset 20 with a stray one in a failing step | hold-off of 500 ns, windows in slots 1, 3, 5 and 7 of bits 2 to 6, the exact code of each step, operating code onset - 9 |
+| c | onsets 20, 0, 5, 31 and none (32), and onset 20 with a stray one in a failing step | hold-off of 500 ns, windows in slots 1, 3, 5 and 7 of bits 2 to 6, the exact code of each step, operating code onset - 8 |
 | d | en falls in the payload, then rises again | lock, data, strobe and both gated clocks clear at once, hold-off and calibration run again |
 | e | zeros after a packet locked in slot 3 | lock holds after 15 zeros and falls on the 16th, search resumes in the same bit at the same code |
 | f | a second packet whose preamble starts in the bit where lock falls, slots 0 to 9 except 3 | lock rises again by the decision of its fourth preamble bit, payload decoded |
@@ -20,7 +20,7 @@ Every window reads one when a pulse or a stray one is placed in its slot, or whe
 
 Every case also checks that slice_clk follows each window by one slot and that neither gated clock is high while clk is low. The last line is `failures = N`.
 
-For onset 20 the calibration tries 15, 23, 19, 21 and 20 and settles at 11.
+For onset 20 the calibration tries 15, 23, 19, 21 and 20 and settles at 12.
 
 ## Reset test
 
