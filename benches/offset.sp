@@ -12,8 +12,9 @@ vt2 t2 0 {vdd}
 vzero zero 0 0
 vslice slice_clk 0 0
 
-* quench held high with the lowest gain code keeps the detector tracking below oscillation
-vquench quench 0 {vdd}
+* Windows at the lowest gain code. The detector tracks from quench rise, and the
+* offset is read 3 to 6 ns into a window, before the tail carries current.
+vquench quench 0 pulse(0 {vdd} 100n 100p 100p 12.4n 50n)
 xrx pad src iref en t0 t1 t2 quench slice_clk zero zero zero zero zero q vdd 0 wink_rx
 xpkg rf pad src 0 package
 rsource rf 0 50
@@ -22,12 +23,12 @@ rsource rf 0 50
 .control
 set num_threads=1
 save v(xrx.env) v(xrx.env_ref) v(xrx.tp) v(xrx.tn)
-tran 20p 200n
+tran 20p 160n
 let vtank = v(xrx.tp)-v(xrx.tn)
-meas tran tank_high max vtank from=150n to=200n
-meas tran tank_low min vtank from=150n to=200n
-meas tran env_end avg v(xrx.env) from=180n to=200n
-meas tran ref_end avg v(xrx.env_ref) from=180n to=200n
+meas tran tank_high max vtank from=153n to=156n
+meas tran tank_low min vtank from=153n to=156n
+meas tran env_end avg v(xrx.env) from=153n to=156n
+meas tran ref_end avg v(xrx.env_ref) from=153n to=156n
 let offset = 1e3*(env_end-ref_end)
 let tank_mv = 1e3*(tank_high-tank_low)/2
 echo "offset_mv = $&offset"
