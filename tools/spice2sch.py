@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Place a device list as an xschem schematic, every pin tied by a net label.
-
-The input is one .subckt of kit devices, each line optionally ending in
-'; reason', which becomes the text beside the device. The schematic that
-comes out is the cell's source from then on and is edited in xschem.
-"""
 
 import re
 import sys

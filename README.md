@@ -14,26 +14,36 @@ WINK is a 4.5 GHz super-regenerative receiver macro for on-off-keyed impulse-rad
 
 ## Results
 
-Figures from `signoff sim signoff/wink.toml BENCH --corner CORNER` on the schematic, at the commit that added this table. `make test` reruns all of them in `signoff run`.
+Figures from one run of `.ci/run` (which runs `signoff run signoff/wink.toml` whole) in a clean clone of commit c1afa5b, which took 42 minutes on 8 cores. Every figure is from the schematic, with estimated wire loads and no layout. The worst value over the corners (or samples) is given.
 
-| row | figure | limit | result | corners run |
+| row | figure | limit | result | where |
 |---|---|---|---|---|
 | rx_typ_lock | rx_60.lock_bit | at most 4 | 2 | tt |
 | rx_typ_errors | rx_60.errors | 0 | 0 | tt |
 | power | rx_60.power_mw | at most 7.5 mW | 3.84 mW (0.96 nJ/bit), transistor blocks only | tt |
-| rx_corner_lock | rx_55.lock_bit | at most 4 | 2 at tt and ff_cold, never at ss_cold (unmet) | tt, ss_cold, ff_cold |
-| rx_corner_errors | rx_55.errors | 0 | 0 at tt and ff_cold, 8 at ss_cold (unmet) | tt, ss_cold, ff_cold |
-| s11 | s11.s11_max_db | at most -8 dB | -15.3 dB (worst -15.2 dB at ss_cold) | all four |
-| free_running_frequency | trim.f_error_mhz | at most 50 MHz | 32.4 MHz at tt, 13.5 at ss_hot, 15.4 at ff_cold (schematic, not extracted) | tt, ss_hot, ff_cold |
+| rx_corner_lock | rx_55.lock_bit | at most 4 | 2 at tt and ff_cold, never at ss_hot and ss_cold (unmet) | all four |
+| rx_corner_errors | rx_55.errors | 0 | 0 at tt and ff_cold, 8 at ss_hot and ss_cold (unmet) | all four |
+| s11 | s11.s11_max_db | at most -8 dB | -15.0 dB | tt |
+| free_running_frequency | trim.f_error_mhz | at most 50 MHz | 32.4 MHz (schematic, not extracted) | tt |
 | detector_offset | offset.offset_mv | sigma at most 3 mV | 2.21 mV over 30 samples (schematic, not extracted) | tt |
-| hangover | hangover.residue_pct | at most 1% | 2.5e-5 % | tt |
-| quench_kick | kick.margin_db | at least 0 dB | 49.8 dB, nominal devices only | tt |
-| baseband_phase_margin | ota_loop.phase_margin_deg | at least 60 deg | 82.5 deg | tt |
-| bias_startup | startup.started | 1 | 1 for 0.1 and 100 us ramps | tt |
+| hangover | hangover.residue_pct | at most 1% | 0.001% | ss_cold |
+| quench_kick | kick.margin_db | at least 0 dB | 31.3 dB over 30 samples | tt |
+| baseband_phase_margin | ota_loop.phase_margin_deg | at least 60 deg | 81.5 deg | ff_cold |
+| bias_startup | startup.started | 1 | 1 for 0.1 and 100 us ramps | all four |
 | sync_bench | sync_tb.failures | 0 | 0 | RTL |
 | sync_reset | sync_reset.unknown_outputs | 0 | 0 | RTL |
 
-The model rows, the flow rows and the stretch row have no bench yet and stand in signoff/pending. At tt the calibration settles at code 19 (rx_60 and rx_55), and a -60 dBm one reaches 374 mV differential at quench end with the burst 9 ns after quench rises. The input noise estimate is 1.31 nV/rtHz at tt. At ff_cold the calibration ends at code 0 and a -55 dBm one reaches 220 mV. At ss_cold no code up to 31 reaches the noise onset, the calibration stops at 23 and a -55 dBm one leaves 0.9 mV, so nothing is received.
+The model rows, the flow rows and the stretch row have no bench yet and stand in signoff/pending. The rx benches also print the calibration and the signal at quench end:
+
+| bench, corner | trim code | input noise (nV/rtHz) | calibrated code | one at quench end (mV) | lock bit | errors |
+|---|---|---|---|---|---|---|
+| rx_60, tt | 4 | 1.31 | 19 | 374 | 2 | 0 |
+| rx_55, tt | 4 | 1.31 | 19 | 515 | 2 | 0 |
+| rx_55, ss_hot | 2 | 1.25 | 23 | 3.8 | never | 8 |
+| rx_55, ss_cold | 2 | 1.14 | 23 | 0.9 | never | 8 |
+| rx_55, ff_cold | 5 | 1.16 | 0 | 220 | 2 | 0 |
+
+The burst sits 9 ns after quench rises, at the sensitivity peak measured at tt. At the slow corners no code up to 31 reaches the noise onset, so the calibration stops at 31 minus the back-off of 8 and almost nothing regenerates. At ff_cold the calibration ends at code 0, with no room below.
 
 Each figure names the run that made it. Schematic means the leaf cells as drawn in xschem, with estimated wire loads and without layout. The receiver figures come from the whole macro in ngspice with wink_sync co-simulated in Icarus through d_cosim. ngspice devices are silent in a transient, so the rx benches add a seeded input noise source sized from .noise of the front end at the start of the same run. That noise is an estimate.
 
