@@ -20,7 +20,7 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
 ## Free-running frequency below the trim range centre
 - Symptom: the trim bench found code 1 best, with the free-running frequency stepping only 54 MHz a code.
 - Cause: the tank had been tuned for small-signal resonance, and the free-running frequency at full swing sits about 110 MHz lower. The LSB pair was 41 fF.
-- Fix: fixed capacitance 0.81 pF per node and LSB pairs of 58 fF, so the mid codes sit at 4.44 and 4.53 GHz.
+- Fix: the fixed capacitance and the LSB were first moved to 0.81 pF and 58 fF. At ss_hot the best code was then 43.7 MHz off, because steps near the top of the range reached 100 MHz. The final bank has 0.85 pF fixed and a 46 fF LSB, and the worst best-code error over the four corners is 32.4 MHz (tt).
 
 ## d_cosim runs only once in a deck
 - Symptom: after the trim search's .ac runs, the transient reported 'This VVP simulation has already run and can not be reused', and the logic outputs stayed at zero.
@@ -36,3 +36,33 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
 - Symptom: the kick bench stopped with 'Undefined parameter [amp]' after `alterparam amp={2*sqrt(...pow(10,-65/10))}`.
 - Cause: alterparam splits its value at commas.
 - Fix: the burst amplitude is a fixed expression times a 0 or 1 parameter, and alterparam sets only that parameter.
+
+## Gear integration damped the tank
+- Symptom: a -60 dBm burst at code 16 reached 228 mV at quench end with 5 ps steps of trapezoidal integration, but 196 mV with 5 ps of gear and 96 mV with 10 ps of gear.
+- Cause: gear integration adds numerical damping, which at a 10 ps step costs several dB of regeneration.
+- Fix: the RF benches use trapezoidal integration with trtol=1 and a 50 ps ceiling, which reached 220 mV in half the time of a fixed 10 ps step.
+
+## Stepped random noise source slowed the transient fourfold
+- Symptom: a seeded trrandom source held for 10 ps raised the time points of a 200 ns run from 20,000 to 89,000.
+- Cause: every step of the source is a breakpoint, and the solver restarts with small steps after each.
+- Fix: the input noise is 32 tones at seeded random frequencies and phases across 4.1 to 4.9 GHz, sized from the .noise density.
+
+## Unknown logic outputs read as a lock
+- Symptom: rx_55 at ff_cold showed lock rising at 1 ns, before the packet.
+- Cause: the logic is unknown until en first falls at 20 ns, and the dac_bridge drives an unknown as half of vdd, which the decode takes as high.
+- Fix: the bridge drives an unknown output low (out_undef=0).
+
+## A -60 dBm one missed at tt
+- Symptom: the first rx_60 run locked at bit 2 but read payload bit 3 as zero.
+- Cause: with a back-off of 9 codes the calibration settled at code 20, where a -60 dBm one reached 221 mV at quench end against a threshold near 190 mV, and the burst sat 8 ns into the window while the sensitivity peaks near 9 ns at that code.
+- Fix: a back-off of 8 codes and the burst at 9 ns. rx_60 then settled at code 19 with 374 mV and no error.
+
+## Offset bench oscillated under mismatch
+- Symptom: with quench held high at code 0, some mismatch samples oscillated at 0.9 V and read 229 mV of offset.
+- Cause: a quench held high lets the ramp reach its top, so the lowest code passed the critical current in some samples.
+- Fix: the bench runs ordinary windows and reads env against env_ref 3 to 6 ns after quench rises, while the tail carries almost no current.
+
+## No noise onset at the slow corners (open)
+- Symptom: rx_55 at ss_hot and ss_cold calibrated to code 23 (31 minus the back-off) and a -55 dBm one left 3.8 and 0.9 mV at quench end, so nothing was received.
+- Cause: the ramp current comes from the constant-gm reference, which falls by about 38% at ss_cold, and the ramp top falls with vdd at 1.08 V. The crossing of the critical current moves out of the window. Scratch runs with 1.5 and 2.5 times the ramp current moved tt to code 0 while ss stayed short, so the spread is wider than the 5-bit range.
+- Fix: not made yet. The ramp needs a current that holds at the slow corners and the DAC a wider range (signoff/pending).
