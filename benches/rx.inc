@@ -114,8 +114,8 @@ ridle7 idle g4 1
 .endif
 
 * gear damps the tank numerically, so RF runs use trapezoidal integration.
-* trtol=1 with a 50 ps ceiling kept the quench-end amplitude within 0.3 dB of
-* a 5 ps run in half the time of a fixed 10 ps step.
+* In a core-only run at tt, trtol=1 with a 50 ps ceiling kept the quench-end
+* amplitude within 0.3 dB of a 5 ps run in half the time of a fixed 10 ps step.
 .option method=trap reltol=1e-4 trtol=1
 
 .control

@@ -15,7 +15,7 @@ The plan was read against the specification by reviewers with no part in it, who
    * - 1
      - A window in slot 9 of an odd search bit is sliced late, and its hold reset lands on the slot 0 window of the next bit, so a pulse in slot 0 is erased or credited to slot 9.
      - serious
-     - The slicer decides at the end of the window's own slot, det_rst is a 3 ns pulse about 1 ns after slice_clk, and the detector hold is a switch that tracks again for det_rst or the next window.
+     - The slicer decides at the end of the window's own slot, and det_rst makes the detector hold switch track again after slice_clk. The quench_timing bench measured det_rst starting 1.3 ns after slice_clk and lasting 3.9 ns at tt (1.0 and 3.1 ns at ff_cold, 2.0 and 5.2 ns at ss_cold), schematic.
      - rx_60 and rx_55 (burst in slot 0, first search bit odd); sync_tb case (a) and its sweep over all ten slots.
    * - 2
      - Open-loop regeneration spreads about 20 dB over the corners, so ff_cold reads noise as ones and ss_hot misses -55 dBm.
@@ -35,7 +35,7 @@ The plan was read against the specification by reviewers with no part in it, who
    * - 5
      - A window captures a pulse only within about 2 to 3 ns of its sensitivity peak, so most pulse phases within a slot are never acquired.
      - serious
-     - None within a 25 ns slot grid and a 4-bit preamble. The rx benches place the burst at the sensitivity peak and print that phase (8 ns after quench rises).
+     - None within a 25 ns slot grid and a 4-bit preamble. The rx benches place the burst near the sensitivity peak and print that phase (9 ns after quench rises).
      - Open (case 10 below).
    * - 6
      - The noise was budgeted without the source noise through the LNA, about 6 times the coil's own.

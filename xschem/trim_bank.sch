@@ -22,7 +22,7 @@ T {matches XC1} 580 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C3 model=cap_cmim w=5.54e-6 l=5.54e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l5 lab=tp}
 C {lab_pin.sym} 1040 30 0 0 {name=l6 lab=a0}
-T {46 fF, LSB of 55 to 85 MHz with XC4, so no code is over 50 MHz off} 1100 40 0 0 0.2 0.2 {}
+T {46 fF, steps of 40 to 90 MHz over the range with XC4} 1100 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C4 model=cap_cmim w=5.54e-6 l=5.54e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 0 {name=l7 lab=tn}
 C {lab_pin.sym} 1560 30 0 0 {name=l8 lab=b0}

@@ -43,7 +43,7 @@ The model rows, the flow rows and the stretch row have no bench yet and stand in
 | rx_55, ss_cold | 2 | 1.14 | 23 | 0.9 | never | 8 |
 | rx_55, ff_cold | 5 | 1.16 | 0 | 220 | 2 | 0 |
 
-The burst sits 9 ns after quench rises, at the sensitivity peak measured at tt. At the slow corners no code up to 31 reaches the noise onset, so the calibration stops at 31 minus the back-off of 8 and almost nothing regenerates. At ff_cold the calibration ends at code 0, with no room below.
+The burst sits 9 ns after quench rises, near the sensitivity peak that a core-only run found at code 20 and tt (0.2 dB above 8 ns, 2.5 dB above 11 ns). At the slow corners no code up to 31 reaches the noise onset, so the calibration stops at 31 minus the back-off of 8 and almost nothing regenerates. At ff_cold the calibration ends at code 0, with no room below.
 
 Each figure names the run that made it. Schematic means the leaf cells as drawn in xschem, with estimated wire loads and without layout. The receiver figures come from the whole macro in ngspice with wink_sync co-simulated in Icarus through d_cosim. ngspice devices are silent in a transient, so the rx benches add a seeded input noise source sized from .noise of the front end at the start of the same run. That noise is an estimate.
 

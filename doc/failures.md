@@ -1,21 +1,21 @@
 # Design failures
 
-Each entry is a failure met while designing, with its symptom, cause and fix.
+Each entry is a failure met while designing, with its symptom, cause and fix. Figures marked core-only come from design runs of the tank, pair, detector, LNA and quench_drv with ideal bias currents, which are not kept in the project. The others come from the benches named.
 
 ## Tank resonated at 7.8 GHz with a Q near 3
-- Symptom: with 1.25 pF per node the coil alone peaked at 7.8 GHz, and the whole tank damped a kick within 0.2 ns.
+- Symptom: in a core-only .ac run with 1.25 pF per node the coil alone peaked at 7.8 GHz, and the whole tank damped a kick within 0.2 ns.
 - Cause: both coil halves were written from the outer terminal to the tap, so a differential current ran against the coupling and the differential inductance was 0.67 nH instead of 2 nH.
 - Fix: the second half runs from the tap outwards (spice/coil.spice). The coil alone now peaks at 4.51 GHz with 568 ohm differential.
 
 ## Detector step far below the Bessel law
-- Symptom: 200 mV of tank amplitude at quench end gave 6.7 mV between env and env_ref, where about 23 mV was expected.
+- Symptom: in a core-only run, 200 mV of tank amplitude at quench end gave 6.7 mV between env and env_ref, where about 23 mV was expected.
 - Cause: 4 um by 0.5 um devices at 5 uA sat in moderate inversion, and a 0.49 pF hold behind a 0.5 um switch could not follow a peak that lasts about 1 ns.
 - Fix: 8 um by 0.35 um devices at 10 uA each, a 20 uA sink, 0.1 pF hold behind a 1 um switch. The same 200 mV now gives 11 mV.
 
 ## Hold switch offset of -7 mV
-- Symptom: env sat 7 mV below env_ref during every hold with no input.
+- Symptom: in a core-only run, env sat 7 mV below env_ref during every hold with no input.
 - Cause: channel charge and overlap feedthrough of the hold switch land on the hold capacitor when track falls, and the replica has no switch.
-- Fix: a half-size dummy switch on env, driven by the inverted track, takes the charge back. The offset with no input is now -0.4 mV at tt.
+- Fix: a half-size dummy switch on env, driven by the inverted track, takes the charge back. The offset bench now reads -0.48 mV at tt with nominal devices.
 
 ## Free-running frequency below the trim range centre
 - Symptom: the trim bench found code 1 best, with the free-running frequency stepping only 54 MHz a code.
@@ -38,12 +38,12 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
 - Fix: the burst amplitude is a fixed expression times a 0 or 1 parameter, and alterparam sets only that parameter.
 
 ## Gear integration damped the tank
-- Symptom: a -60 dBm burst at code 16 reached 228 mV at quench end with 5 ps steps of trapezoidal integration, but 196 mV with 5 ps of gear and 96 mV with 10 ps of gear.
+- Symptom: in a core-only run, a -60 dBm burst at code 16 reached 228 mV at quench end with 5 ps steps of trapezoidal integration, but 196 mV with 5 ps of gear and 96 mV with 10 ps of gear.
 - Cause: gear integration adds numerical damping, which at a 10 ps step costs several dB of regeneration.
 - Fix: the RF benches use trapezoidal integration with trtol=1 and a 50 ps ceiling, which reached 220 mV in half the time of a fixed 10 ps step.
 
 ## Stepped random noise source slowed the transient fourfold
-- Symptom: a seeded trrandom source held for 10 ps raised the time points of a 200 ns run from 20,000 to 89,000.
+- Symptom: in the full rx deck, a seeded trrandom source held for 10 ps raised the time points of a 200 ns run from 20,000 to 89,000.
 - Cause: every step of the source is a breakpoint, and the solver restarts with small steps after each.
 - Fix: the input noise is 32 tones at seeded random frequencies and phases across 4.1 to 4.9 GHz, sized from the .noise density.
 
@@ -64,5 +64,5 @@ Each entry is a failure met while designing, with its symptom, cause and fix.
 
 ## No noise onset at the slow corners (open)
 - Symptom: rx_55 at ss_hot and ss_cold calibrated to code 23 (31 minus the back-off) and a -55 dBm one left 3.8 and 0.9 mV at quench end, so nothing was received.
-- Cause: the ramp current comes from the constant-gm reference, which falls by about 38% at ss_cold, and the ramp top falls with vdd at 1.08 V. The crossing of the critical current moves out of the window. Scratch runs with 1.5 and 2.5 times the ramp current moved tt to code 0 while ss stayed short, so the spread is wider than the 5-bit range.
+- Cause: the ramp current comes from the constant-gm reference, which falls by about 38% at ss_cold, and the ramp top falls with vdd at 1.08 V. The crossing of the critical current moves out of the window. Core-only runs with 1.5 and 2.5 times the ramp current moved tt to code 0 while ss stayed short, so the spread is wider than the 5-bit range.
 - Fix: not made yet. The ramp needs a current that holds at the slow corners and the DAC a wider range (signoff/pending).
