@@ -1,34 +1,66 @@
-// Quench synchroniser: regeneration calibration, slot search, lock and data retiming.
+// Quench synchroniser with offset and gain calibration, slot search, lock and data retiming.
 `timescale 1ns / 1ps
 
 module wink_sync #(
-  parameter int BACKOFF = 8  // codes between onset and operation
+  parameter int BACKOFF         = 9,     // gain codes from the 20% point down to the locked code
+  parameter int SEARCH_DROP     = 2,
+  parameter int CHECK_DROP      = 3,
+  parameter int THRESHOLD_CODES = 10,    // offset codes above the 50% point
+  parameter int TRIAL_PERIOD    = 40000  // clocks between trials while searching
 ) (
   input  logic       clk,
   input  logic       en,
   input  logic       q,
   output logic       quench,
   output logic       slice_clk,
-  output logic [4:0] gain,
+  output logic [8:0] gain,
+  output logic [7:0] offset,
   output logic       data,
   output logic       lock,
   output logic       strobe
 );
 
+  localparam int HOLD_SLOTS          = 19;   // first slicer clock 0.5 us or more after en
+  localparam int LOCKED_TRIAL_PERIOD = 640;  // 64 bits
+  localparam int TRIAL_WINDOWS       = 32;
+  localparam int TIMER_LIMIT         = (TRIAL_PERIOD > LOCKED_TRIAL_PERIOD) ? TRIAL_PERIOD : LOCKED_TRIAL_PERIOD;
+  localparam int TIMER_BITS          = $clog2(TIMER_LIMIT + 1);
+
   typedef enum logic [2:0] {
     HOLD,
-    CALIBRATE,
+    OFFSET_CAL,
+    GAIN_CAL,
+    IDLE,
     SEARCH,
-    TRIAL,
-    CONFIRM,
+    CHECK,
     LOCKED
   } mode_t;
 
-  function automatic logic [4:0] operating_code(input logic [4:0] onset_code);
-    operating_code = (onset_code > 5'(BACKOFF)) ? onset_code - 5'(BACKOFF) : 5'd0;
+  typedef enum logic [1:0] {
+    MEASURE,     // calibration or trial window
+    PROBE,       // search window
+    NEIGHBOUR,   // slot after the detection, one bit later
+    HELD
+  } tag_t;
+
+  typedef enum logic [1:0] {
+    KEEP,
+    STEP_UP,
+    STEP_DOWN
+  } adjust_t;
+
+  localparam logic [4:0] SLOT0 = 5'b00000;
+  localparam logic [4:0] SLOT9 = 5'b10000;
+
+  function automatic logic [4:0] advance(input logic [4:0] state);
+    advance = {state[3:0], ~state[4]};
   endfunction
 
-  // RESET
+  function automatic logic [4:0] retreat(input logic [4:0] state);
+    retreat = {~state[0], state[4:1]};
+  endfunction
+
+  // RESET RELEASE
   logic [1:0] release_sync;
   logic       reset_n;
 
@@ -40,213 +72,337 @@ module wink_sync #(
   assign reset_n = release_sync[1];
 
   // STATE
-  mode_t      mode, mode_next;
-  logic [4:0] johnson;                          // slot counter, 10 states
-  logic       slot_odd;
-  logic [4:0] held, held_next;                  // window slot while confirming or locked
-  logic       search_odd, search_odd_next;      // window parity of the search bit
-  logic [4:0] onset, onset_next;                // onset estimate, SAR result during calibration
-  logic [4:0] probe, probe_next;                // SAR bit under test
-  logic [3:0] count, count_next;                // hold-off bits, ones, search bits or misses
-  logic       trial_low, trial_low_next;        // next trial tests onset - 1
-  logic [4:0] gain_next;
-  logic       data_next, lock_next, strobe_next;
-  logic       window, window_next;              // quench enable of the current slot
-  logic       slice;                            // current slot carries a decision
-  logic       q_sampled;
+  mode_t                 mode, mode_next;
+  logic [4:0]            johnson, johnson_next;        // slot in the bit, Johnson code
+  logic                  stall;                        // counter held for the extra search slot
+  logic                  half, half_next;              // second run of the search cycle
+  logic [6:0]            count, count_next;            // hold-off and step slots, trial windows
+  logic [5:0]            ones, ones_next;
+  logic [8:0]            mask, mask_next;              // bit under test
+  logic [7:0]            offset_next;
+  logic [8:0]            onset, onset_next;            // 20% code
+  logic [8:0]            gain_next, code_next;
+  logic [4:0]            held, held_next;
+  logic                  checking, checking_next;      // neighbour decision outstanding
+  logic [3:0]            misses, misses_next;
+  logic                  trial, trial_next;
+  adjust_t               adjust, adjust_next;
+  logic [TIMER_BITS-1:0] timer, timer_next;
+  logic                  chunk_on, chunk_on_next;      // trial windows replace the plan
+  logic [2:0]            chunk, chunk_next;
+  logic                  data_next, lock_next, strobe_next;
 
-  // SLOT DECODE
-  // Two adjacent Johnson bits identify a slot.
-  logic [4:0] johnson_next, window_slot;
-  logic       slot8, slot9, one, held_decision;
-
-  assign johnson_next  = {johnson[3:0], ~johnson[4]};
-  assign window_slot   = {~johnson[0], johnson[4:1]};
-  assign slot8         = johnson[3] & ~johnson[2];
-  assign slot9         = johnson[4] & ~johnson[3];
-  assign one           = slice & q_sampled;
-  assign held_decision = slice & (window_slot == held);
+  // WINDOW PIPELINE
+  logic                  window, window_next;          // quench, rising edge half
+  logic                  window_late;                  // quench, falling edge half
+  logic                  window_previous;
+  logic                  slice, slice_next;
+  tag_t                  tag, tag_next, tag_previous, tag_slice;
+  logic                  q_sampled;
 
   // DECISION SAMPLING
-  // q is read on the falling edge of the slot after the window, half a clock
-  // after slice_clk rose, so the slicer's SR latch has settled.
+  // q is read half a clock after slice_clk rises, so the slicer latch has settled.
   always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) q_sampled <= 1'b0;
     else          q_sampled <= q;
   end
 
   // NEXT STATE
-  logic       measure_pass;
-  logic       settle;                           // gain returns to the operating code
+  logic       at_nine, hold_next, planned, safe, fine, vote, keep, chunk_start, counted;
+  logic [4:0] window_slot;
+  logic [5:0] ones_plus;
+  logic [6:0] last_index;
+  logic [7:0] offset_result;
+  logic [8:0] offset_raised, drop;
+  logic [9:0] lowered;
 
   always_comb begin
-    mode_next       = mode;
-    held_next       = held;
-    search_odd_next = search_odd;
-    onset_next      = onset;
-    probe_next      = probe;
-    count_next      = count;
-    trial_low_next  = trial_low;
-    data_next       = data;
-    lock_next       = lock;
-    strobe_next     = 1'b0;
-    settle          = 1'b0;
-    gain_next       = gain;
+    mode_next     = mode;
+    johnson_next  = advance(johnson);
+    half_next     = half;
+    count_next    = count;
+    ones_next     = ones;
+    mask_next     = mask;
+    offset_next   = offset;
+    onset_next    = onset;
+    held_next     = held;
+    checking_next = checking;
+    misses_next   = misses;
+    trial_next    = trial;
+    adjust_next   = adjust;
+    timer_next    = (trial || timer == TIMER_BITS'(TIMER_LIMIT)) ? timer : timer + 1'b1;
+    chunk_on_next = 1'b0;
+    chunk_next    = 3'd0;
+    data_next     = data;
+    lock_next     = lock;
+    strobe_next   = 1'b0;
+    planned       = 1'b0;
+    tag_next      = MEASURE;
 
-    measure_pass = (count[1:0] == 2'd3) || (count[1:0] == 2'd2 && one);
+    at_nine      = (johnson == SLOT9);
+    window_slot  = stall ? retreat(johnson) : retreat(retreat(johnson));
+    counted      = (mode == OFFSET_CAL) ? (count != 7'd0) : (tag_slice == MEASURE);
+    ones_plus    = ones + 6'(slice && counted && q_sampled);
+    fine         = |mask[2:0];
+    last_index   = fine ? 7'd65 : 7'd9;
+    vote         = fine ? (ones_plus >= 6'd7) : (ones_plus >= 6'd3);
+    keep         = ones_plus >= 6'd2;
+    offset_result = keep ? offset : (offset & ~mask[7:0]);
+    offset_raised = {1'b0, offset_result} + 9'(THRESHOLD_CODES);
+
+    ones_next    = ones_plus;
 
     case (mode)
       HOLD: begin
-        if (slot9) begin
-          count_next = count + 4'd1;
-          if (count[0]) begin
-            mode_next  = CALIBRATE;
-            count_next = 4'd0;
-          end
+        count_next = count + 1'b1;
+        if (count == 7'(HOLD_SLOTS - 1)) begin
+          mode_next  = OFFSET_CAL;
+          count_next = '0;
         end
       end
 
-      // Binary search, windows in slots 1, 3, 5 and 7. The code changes at the
-      // start of slot 9, which never holds a window, to keep DAC steps off a ramp.
-      CALIBRATE: begin
-        if (one) count_next = count + 4'd1;
-        if (slot8) begin
-          count_next = 4'd0;
-          onset_next = measure_pass ? onset : (onset | probe);
-          probe_next = probe >> 1;
-          gain_next  = onset_next | (probe_next - 5'd1);
-          if (probe[0]) begin
-            mode_next       = SEARCH;
-            search_odd_next = 1'b0;
-            settle          = 1'b1;
-          end
-        end
-      end
-
-      SEARCH: begin
-        if (one) begin
-          mode_next = CONFIRM;
-          held_next = window_slot;
-        end else if (slot9) begin
-          if (count != 4'd7) count_next = count + 4'd1;
-          // A trial only follows an even bit, whose last window (slot 8) is
-          // decided before the trial code is applied.
-          if (count == 4'd7 && !search_odd) begin
-            mode_next  = TRIAL;
-            count_next = 4'd0;
-            gain_next  = onset - 5'(trial_low && onset != 5'd0);
+      // The slicer decides every slot. The first decision after a code change
+      // is dropped while the DAC settles, and the next four are counted.
+      OFFSET_CAL: begin
+        count_next = count + 1'b1;
+        if (count == 7'd4) begin
+          count_next = '0;
+          ones_next  = '0;
+          mask_next  = mask >> 1;
+          if (mask[0]) begin
+            offset_next = offset_raised[8] ? 8'd255 : offset_raised[7:0];
+            mask_next   = 9'h100;
+            mode_next   = GAIN_CAL;
           end else begin
-            search_odd_next = ~search_odd;
+            offset_next = offset_result | (mask[7:0] >> 1);
           end
         end
       end
 
-      TRIAL: begin
-        if (one) count_next = count + 4'd1;
-        if (slot8) begin
-          if (trial_low ? (measure_pass && onset != 5'd0) : (!measure_pass && onset != 5'd31))
-            onset_next = onset + (trial_low ? 5'h1f : 5'h01);
-          trial_low_next  = ~trial_low;
-          mode_next       = SEARCH;
-          search_odd_next = 1'b0;
-          count_next      = 4'd0;
-          settle          = 1'b1;
-        end
-      end
-
-      // A slot 9 detection arrives after slot 0 of the next bit has opened as a
-      // search window. That window does not match held and is dropped.
-      CONFIRM: begin
-        count_next = 4'd0;
-        if (held_decision) begin
-          if (q_sampled) begin
-            mode_next = LOCKED;
-            lock_next = 1'b1;
-          end else begin
-            mode_next       = SEARCH;
-            search_odd_next = ~slot_odd;
+      // Each step opens its windows on odd slots and changes the code in slot 0.
+      GAIN_CAL: begin
+        count_next = count + 1'b1;
+        if (count == last_index) begin
+          count_next = '0;
+          ones_next  = '0;
+          mask_next  = mask >> 1;
+          if (!vote) onset_next = onset | mask;
+          if (mask[0]) begin
+            mode_next    = IDLE;
+            johnson_next = SLOT0;
+            half_next    = 1'b0;
+            timer_next   = '0;
           end
         end
       end
 
-      // Search resumes in the parity of the held slot, from two slots after it.
-      LOCKED: begin
-        if (held_decision) begin
-          data_next   = q_sampled;
-          strobe_next = 1'b1;
-          count_next  = q_sampled ? 4'd0 : count + 4'd1;
-          if (!q_sampled && count == 4'd15) begin
-            mode_next       = SEARCH;
-            lock_next       = 1'b0;
-            search_odd_next = ~slot_odd;
-          end
-        end
+      IDLE: begin
+        if (at_nine) mode_next = SEARCH;
       end
 
-      default: mode_next = HOLD;
+      default: begin
+        if (slice) begin
+          case (tag_slice)
+            PROBE: begin
+              if (mode == SEARCH && q_sampled) begin
+                mode_next   = CHECK;
+                held_next   = window_slot;
+                lock_next   = 1'b1;
+                data_next   = 1'b1;
+                strobe_next = 1'b1;
+                misses_next = '0;
+              end
+            end
+
+            NEIGHBOUR: begin
+              checking_next = 1'b0;
+              data_next     = q_sampled;
+              strobe_next   = 1'b1;
+              if (!q_sampled) begin
+                held_next   = retreat(held);
+                misses_next = misses + 1'b1;
+              end
+            end
+
+            HELD: begin
+              data_next   = q_sampled;
+              strobe_next = 1'b1;
+              misses_next = q_sampled ? 4'd0 : misses + 1'b1;
+              if (!q_sampled && misses == 4'd15) begin
+                mode_next = SEARCH;
+                lock_next = 1'b0;
+                half_next = 1'b0;
+              end
+            end
+
+            default: ;
+          endcase
+        end
+      end
     endcase
 
-    if (settle) gain_next = operating_code(onset_next);
-  end
+    // TRIALS
+    // A search trial takes the extra slot after every second run and stretches
+    // it to eight slots. The last search decision arrives in its first slot and
+    // a detection cancels the trial windows before they open.
+    chunk_start = trial && (
+      (mode == SEARCH && at_nine && !stall && half) ||
+      (mode == LOCKED && !checking && window_previous && tag_previous == HELD));
 
-  // WINDOW PLAN
-  always_comb begin
+    if (chunk_start) begin
+      chunk_on_next = 1'b1;
+    end else if (chunk_on && chunk != 3'd7 && mode_next == mode) begin
+      chunk_on_next = 1'b1;
+      chunk_next    = chunk + 1'b1;
+    end
+
+    if (chunk_on && chunk == 3'd7 && count == 7'(TRIAL_WINDOWS)) begin
+      if (ones_plus >= 6'd10)     adjust_next = STEP_DOWN;
+      else if (ones_plus <= 6'd3) adjust_next = STEP_UP;
+      trial_next = 1'b0;
+      timer_next = '0;
+      count_next = '0;
+      ones_next  = '0;
+    end
+
+    if (!trial && !chunk_on &&
+        ((mode == SEARCH && timer >= TIMER_BITS'(TRIAL_PERIOD)) ||
+         (mode == LOCKED && !checking && timer >= TIMER_BITS'(LOCKED_TRIAL_PERIOD))))
+      trial_next = 1'b1;
+
+    // SLOT COUNTER
+    // The search holds the counter for one extra slot after slot 9, so each
+    // run of five windows is 11 slots long and the window parity flips.
+    hold_next = (mode == SEARCH || mode == CHECK) && at_nine && (!stall || (chunk_on_next && mode_next == SEARCH));
+    if (hold_next) johnson_next = johnson;
+    if (mode == SEARCH && at_nine && !stall) half_next = ~half;
+
+    // WINDOW PLAN
     case (mode_next)
-      SEARCH:           window_next = (slot_odd != search_odd_next);
-      CALIBRATE, TRIAL: window_next = !slot_odd && !slot8;
-      CONFIRM, LOCKED:  window_next = (johnson_next == held_next);
-      default:          window_next = 1'b0;
+      GAIN_CAL: planned = count_next[0] && count_next < (|mask_next[2:0] ? 7'd64 : 7'd8);
+      SEARCH: begin
+        planned  = !hold_next && !(^johnson_next);
+        tag_next = PROBE;
+      end
+      LOCKED: begin
+        planned  = (johnson_next == held);
+        tag_next = HELD;
+      end
+      default: ;
     endcase
+
+    if (mode == CHECK && !hold_next && johnson_next == held) begin
+      planned       = 1'b1;
+      tag_next      = NEIGHBOUR;
+      mode_next     = LOCKED;
+      checking_next = 1'b1;
+    end
+
+    if (chunk_on_next && chunk_next[0] && chunk_next != 3'd7 && count < 7'(TRIAL_WINDOWS)) begin
+      planned    = 1'b1;
+      tag_next   = MEASURE;
+      count_next = count + 1'b1;
+    end
+
+    // GAIN CODE
+    // The code only moves when neither this slot nor the next holds a window,
+    // so every window starts after an idle slot at its own code.
+    safe = !window && !planned;
+    if (safe && adjust != KEEP) begin
+      adjust_next = KEEP;
+      if (adjust == STEP_UP ? onset != 9'd511 : onset != 9'd0)
+        onset_next = onset + (adjust == STEP_DOWN ? 9'h1ff : 9'h001);
+    end
+
+    if (chunk_on_next && chunk_next != 3'd7) drop = '0;
+    else if (mode_next == LOCKED)            drop = 9'(BACKOFF);
+    else if (mode_next == CHECK)             drop = 9'(BACKOFF + CHECK_DROP);
+    else                                     drop = 9'(BACKOFF + SEARCH_DROP);
+    lowered   = {1'b0, onset_next} - {1'b0, drop};
+    code_next = (mode_next == GAIN_CAL) ? (onset_next | mask_next) : (lowered[9] ? 9'd0 : lowered[8:0]);
+
+    gain_next   = (safe && mode_next != HOLD && mode_next != OFFSET_CAL) ? code_next : gain;
+
+    // A search window whose code is not in place yet is skipped
+    window_next = planned && !(tag_next == PROBE && gain != code_next);
+    slice_next  = window_previous || mode_next == OFFSET_CAL;
   end
 
   // REGISTERS
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      mode       <= HOLD;
-      johnson    <= 5'b00000;
-      slot_odd   <= 1'b0;
-      held       <= 5'b00000;
-      search_odd <= 1'b0;
-      onset      <= 5'd0;
-      probe      <= 5'b10000;
-      count      <= 4'd0;
-      trial_low  <= 1'b1;
-      gain       <= 5'b01111;
-      data       <= 1'b0;
-      lock       <= 1'b0;
-      strobe     <= 1'b0;
-      window     <= 1'b0;
-      slice      <= 1'b0;
+      mode            <= HOLD;
+      johnson         <= SLOT0;
+      stall           <= 1'b0;
+      half            <= 1'b0;
+      count           <= '0;
+      ones            <= '0;
+      mask            <= 9'h080;
+      offset          <= 8'h80;
+      onset           <= '0;
+      gain            <= 9'h100;
+      held            <= SLOT0;
+      checking        <= 1'b0;
+      misses          <= '0;
+      trial           <= 1'b0;
+      adjust          <= KEEP;
+      timer           <= '0;
+      chunk_on        <= 1'b0;
+      chunk           <= '0;
+      data            <= 1'b0;
+      lock            <= 1'b0;
+      strobe          <= 1'b0;
+      window          <= 1'b0;
+      window_previous <= 1'b0;
+      slice           <= 1'b0;
+      tag             <= MEASURE;
+      tag_previous    <= MEASURE;
+      tag_slice       <= MEASURE;
     end else begin
-      mode       <= mode_next;
-      johnson    <= johnson_next;
-      slot_odd   <= ~slot_odd;
-      held       <= held_next;
-      search_odd <= search_odd_next;
-      onset      <= onset_next;
-      probe      <= probe_next;
-      count      <= count_next;
-      trial_low  <= trial_low_next;
-      gain       <= gain_next;
-      data       <= data_next;
-      lock       <= lock_next;
-      strobe     <= strobe_next;
-      window     <= window_next;
-      slice      <= window;
+      mode            <= mode_next;
+      johnson         <= johnson_next;
+      stall           <= hold_next;
+      half            <= half_next;
+      count           <= count_next;
+      ones            <= ones_next;
+      mask            <= mask_next;
+      offset          <= offset_next;
+      onset           <= onset_next;
+      gain            <= gain_next;
+      held            <= held_next;
+      checking        <= checking_next;
+      misses          <= misses_next;
+      trial           <= trial_next;
+      adjust          <= adjust_next;
+      timer           <= timer_next;
+      chunk_on        <= chunk_on_next;
+      chunk           <= chunk_next;
+      data            <= data_next;
+      lock            <= lock_next;
+      strobe          <= strobe_next;
+      window          <= window_next;
+      window_previous <= window;
+      slice           <= slice_next;
+      tag             <= tag_next;
+      tag_previous    <= tag;
+      tag_slice       <= tag_previous;
     end
   end
 
-  // CLOCK GATES
-  wink_clock_gate quench_gate (
-    .clk      (clk),
-    .enable   (window_next),
-    .reset_n  (reset_n),
-    .gated_clk(quench)
-  );
+  // QUENCH
+  // A posedge register ORed with its negedge copy gives 1.5 slots without a
+  // gated clock, so quench cannot glitch.
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) window_late <= 1'b0;
+    else          window_late <= window;
+  end
 
+  assign quench = window | window_late;
+
+  // SLICER CLOCK
   wink_clock_gate slice_gate (
     .clk      (clk),
-    .enable   (window),
+    .enable   (slice_next),
     .reset_n  (reset_n),
     .gated_clk(slice_clk)
   );

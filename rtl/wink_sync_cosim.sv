@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module wink_sync_cosim (
-  input  wire [2:0] din,  // {q, en, clk}
-  output wire [9:0] dout  // {strobe, lock, data, gain[4:0], slice_clk, quench}
+  input  wire [2:0]  din,  // {q, en, clk}
+  output wire [21:0] dout  // {strobe, lock, data, offset[7:0], gain[8:0], slice_clk, quench}
 );
 
   wink_sync sync (
@@ -12,10 +12,11 @@ module wink_sync_cosim (
     .q        (din[2]),
     .quench   (dout[0]),
     .slice_clk(dout[1]),
-    .gain     (dout[6:2]),
-    .data     (dout[7]),
-    .lock     (dout[8]),
-    .strobe   (dout[9])
+    .gain     (dout[10:2]),
+    .offset   (dout[18:11]),
+    .data     (dout[19]),
+    .lock     (dout[20]),
+    .strobe   (dout[21])
   );
 
 endmodule

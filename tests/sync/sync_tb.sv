@@ -1,53 +1,34 @@
-// Self-checking testbench of wink_sync around a stub slicer (a behavioural source in this file, not the receiver model).
+// Self-checking testbench of wink_sync around a seeded stub slicer.
 `timescale 1ns / 1ps
 
 module sync_tb;
 
-  localparam int BACKOFF   = 8;
-  localparam int MAX_BITS  = 512;
-  localparam int HOLDOFF_NS = 500;
-  localparam int FIRST_SEARCH_BIT = 7;        // 2 hold-off bits, then 5 calibration bits
-  localparam int DRIFT_BOUND_BITS = 64;
+  localparam int BACKOFF         = 9;
+  localparam int SEARCH_DROP     = 2;
+  localparam int CHECK_DROP      = 3;
+  localparam int THRESHOLD_CODES = 10;
+  localparam int TRIAL_PERIOD    = 40000;
+  localparam int MAX_SLOTS       = 44000;
+  localparam int CAL_WINDOWS     = 6 * 4 + 3 * 32;
   localparam logic [7:0] PAYLOAD = 8'b10110010;
 
   logic       clk = 1'b0;
   logic       en  = 1'b0;
   logic       q   = 1'b0;
   logic       quench, slice_clk, data, lock, strobe;
-  logic [4:0] gain;
+  logic [8:0] gain;
+  logic [7:0] offset;
 
-  wink_sync #(.BACKOFF(BACKOFF)) dut (
-    .clk, .en, .q, .quench, .slice_clk, .gain, .data, .lock, .strobe
+  wink_sync #(
+    .BACKOFF(BACKOFF), .SEARCH_DROP(SEARCH_DROP), .CHECK_DROP(CHECK_DROP),
+    .THRESHOLD_CODES(THRESHOLD_CODES), .TRIAL_PERIOD(TRIAL_PERIOD)
+  ) dut (
+    .clk, .en, .q, .quench, .slice_clk, .gain, .offset, .data, .lock, .strobe
   );
 
   always #12.5 clk = ~clk;
 
-  // STUB SLICER
-  // A window reads one when a pulse or a stray one is placed in its slot, or
-  // when its gain code is at or above onset_code (noise regenerated to the threshold).
-  int onset_code;
-  int pulse_slot [MAX_BITS];
-  int stray_slot [MAX_BITS];
-  logic pending_outcome;
-
-  function automatic logic outcome(int bit_number, int slot_number, int code);
-    return pulse_slot[bit_number] == slot_number || stray_slot[bit_number] == slot_number
-           || code >= onset_code;
-  endfunction
-
-  // RECORDS
-  int   window_gain [MAX_BITS][10];           // -1 where no window opened
-  int   strobe_data [MAX_BITS];               // -1 where no strobe, indexed by the window's bit
-  int   strobe_count [MAX_BITS];
-  int   strobe_slot [MAX_BITS];
-  int   lock_rise_slot, lock_fall_slot;       // absolute slot numbers, -1 if none
-  int   lock_last_rise;
-  logic previous_lock;
-  bit   tracking;
-  int   slot, bit_index, absolute_slot;
-  logic previous_window;
-  realtime en_rise_time, first_window_time;
-  int   failures;
+  int failures = 0;
 
   task automatic check(bit ok, string what);
     if (!ok) begin
@@ -56,328 +37,554 @@ module sync_tb;
     end
   endtask
 
+  // SLOT RECORDS
+  // Slot 0 starts at the first rising clk edge after en rises.
+  int  base;
+  bit  window_at  [MAX_SLOTS];
+  bit  outcome_at [MAX_SLOTS];
+  bit  slice_at   [MAX_SLOTS];
+  bit  strobe_at  [MAX_SLOTS];
+  int  code_at    [MAX_SLOTS];
+  int  decided_at [MAX_SLOTS];               // data strobed for the window in this slot, -1 if none
+  int  pulse_at   [MAX_SLOTS];               // pulse time into the slot in ns, -1 if none
+
+  function automatic int now_slot();
+    return int'($floor(($realtime - 12.5) / 25.0 + 1.0e-6)) - base;
+  endfunction
+
+  // STUB SLICER
+  // Noise fires a window with probability exp(-ln5 * 1.434^(onset - code)):
+  // 20% at the onset code, 7% to 93% over 10 codes, and a Rayleigh tail below.
+  int         stub_onset;
+  int         stub_offset;                   // decisions read one while offset is below it
+  bit [31:0]  rng;
+  int         forced_window [int];           // outcome by window number
+  int         forced_slot   [int];           // outcome by slot
+
+  function automatic real draw();
+    rng ^= rng << 13;
+    rng ^= rng >> 17;
+    rng ^= rng << 5;
+    return real'(rng) / 4294967296.0;
+  endfunction
+
+  function automatic real fire_probability(int code);
+    return $exp(-$ln(5.0) * $exp($ln(1.434) * real'(stub_onset - code)));
+  endfunction
+
+  // A pulse is caught by its own window and, in its first 5 ns, by the window before
+  function automatic bit pulse_hit(int s);
+    return (pulse_at[s] >= 0) || (s + 1 < MAX_SLOTS && pulse_at[s + 1] >= 0 && pulse_at[s + 1] < 5);
+  endfunction
+
+  // REFERENCE CALIBRATION
+  int  windows;                              // windows since en
+  int  offset_slices;
+  int  offset_code, offset_mask, offset_ones;
+  int  operating_offset;
+  int  gain_onset, gain_mask, gain_count, gain_ones;
+  int  step_code [9];
+  int  onset;                                // 20% code, follows the trials
+  int  onset_previous;                       // the code moves at the next idle pair of slots
+  int  first_slice, first_window, last_cal_window, first_search;
+  realtime en_rise, first_slice_time;
+  int  trial_windows, trial_ones, trial_count, trial_first [$], trial_steps [$];
+  bit  trial_seen;
+
+  function automatic int clamp(int code);
+    return code < 0 ? 0 : code;
+  endfunction
+
+  function automatic int locked_code();  return clamp(onset - BACKOFF);                endfunction
+  function automatic int search_code();  return clamp(onset - BACKOFF - SEARCH_DROP);  endfunction
+  function automatic int check_code();   return clamp(onset - BACKOFF - CHECK_DROP);   endfunction
+
   task automatic clear_records();
-    for (int b = 0; b < MAX_BITS; b++) begin
-      pulse_slot[b]   = -1;
-      stray_slot[b]   = -1;
-      strobe_data[b]  = -1;
-      strobe_count[b] = 0;
-      strobe_slot[b]  = -1;
-      for (int s = 0; s < 10; s++) window_gain[b][s] = -1;
+    for (int s = 0; s < MAX_SLOTS; s++) begin
+      window_at[s]  = 0;
+      outcome_at[s] = 0;
+      slice_at[s]   = 0;
+      strobe_at[s]  = 0;
+      code_at[s]    = -1;
+      decided_at[s] = -1;
+      pulse_at[s]   = -1;
     end
-    lock_rise_slot    = -1;
-    lock_fall_slot    = -1;
-    lock_last_rise    = -1;
-    previous_lock     = 1'b0;
-    first_window_time = -1;
+    forced_window.delete();
+    forced_slot.delete();
+    windows          = 0;
+    offset_slices    = 0;
+    offset_code      = 128;
+    offset_mask      = 128;
+    offset_ones      = 0;
+    operating_offset = -1;
+    gain_onset       = 0;
+    gain_mask        = 256;
+    gain_count       = 0;
+    gain_ones        = 0;
+    onset            = -1;
+    first_slice      = -1;
+    first_window     = -1;
+    last_cal_window  = -1;
+    first_search     = -1;
+    trial_windows    = 0;
+    trial_ones       = 0;
+    trial_count      = 0;
+    trial_seen       = 0;
+    trial_first.delete();
+    trial_steps.delete();
   endtask
 
-  // MONITOR
-  // Slots are counted from the first window after enable, which is slot 1 of bit 2.
-  always @(posedge clk) begin
-    #1;
-    if (!en) begin
-      tracking        = 1'b0;
-      previous_window = 1'b0;
-    end else if (tracking) begin
-      slot = (slot == 9) ? 0 : slot + 1;
-      if (slot == 0) bit_index++;
-    end else if (quench) begin
-      tracking          = 1'b1;
-      slot              = 1;
-      bit_index         = 2;
-      first_window_time = $realtime;
-    end
+  // WINDOW MONITOR
+  realtime quench_rise;
 
-    if (tracking && bit_index < MAX_BITS) begin
-      absolute_slot = bit_index * 10 + slot;
-      check(slice_clk == previous_window, $sformatf("slice_clk follows the window (bit %0d slot %0d)", bit_index, slot));
-      if (slice_clk) q = pending_outcome;
-      if (quench) begin
-        window_gain[bit_index][slot] = int'(gain);
-        pending_outcome = outcome(bit_index, slot, int'(gain));
-      end
-      previous_window = quench;
+  always @(posedge quench) begin
+    automatic int s = now_slot();
+    automatic int code = int'(gain);
+    automatic bit result;
+    quench_rise = $realtime;
+    if (s >= 0 && s < MAX_SLOTS - 2) begin
+      check(s == 0 || !window_at[s - 1], $sformatf("windows adjoin in slots %0d and %0d", s - 1, s));
+      window_at[s] = 1;
+      code_at[s]   = code;
+      if (first_window < 0) first_window = s;
 
-      if (strobe) begin
-        automatic int window_slot = slot - 2;
-        automatic int window_bit  = bit_index;
-        if (window_slot < 0) begin
-          window_slot += 10;
-          window_bit--;
+      if (pulse_hit(s))                      result = 1;
+      else if (forced_window.exists(windows)) result = forced_window[windows] != 0;
+      else if (forced_slot.exists(s))       result = forced_slot[s] != 0;
+      else                                  result = draw() < fire_probability(code);
+      outcome_at[s] = result;
+
+      if (windows < CAL_WINDOWS) begin
+        automatic int size = gain_mask >= 8 ? 4 : 32;
+        check(operating_offset >= 0 && int'(offset) == operating_offset,
+              $sformatf("offset %0d during gain calibration, expected %0d", offset, operating_offset));
+        check(code == (gain_onset | gain_mask),
+              $sformatf("calibration window %0d at code %0d, expected %0d", windows, code, gain_onset | gain_mask));
+        if (gain_count == 0) step_code[$clog2(gain_mask)] = code;
+        gain_count++;
+        gain_ones += result;
+        if (gain_count == size) begin
+          if (gain_ones < (size == 4 ? 3 : 7)) gain_onset |= gain_mask;
+          gain_mask >>= 1;
+          gain_count = 0;
+          gain_ones  = 0;
         end
-        strobe_data[window_bit]  = int'(data);
-        strobe_slot[window_bit]  = window_slot;
-        strobe_count[window_bit]++;
-        check(window_gain[window_bit][window_slot] >= 0, $sformatf("strobe without a window (bit %0d)", window_bit));
+        if (windows == CAL_WINDOWS - 1) begin
+          onset = gain_onset;
+          onset_previous = onset;
+          last_cal_window = s;
+        end
+      end else begin
+        if (first_search < 0) begin
+          first_search = s;
+          check(s == last_cal_window + 13,
+                $sformatf("first search window in slot %0d, expected %0d", s, last_cal_window + 13));
+        end
+        if (code == onset) begin
+          if (trial_windows == 0) trial_first.push_back(s);
+          trial_windows++;
+          trial_ones += result;
+          trial_seen = 1;
+          if (trial_windows == 32) begin
+            automatic int step = trial_ones >= 10 ? -1 : (trial_ones <= 3 ? 1 : 0);
+            trial_steps.push_back(step);
+            onset_previous = onset;
+            onset = onset + step;
+            trial_windows = 0;
+            trial_ones    = 0;
+            trial_count++;
+          end
+        end else begin
+          automatic int drop = onset_previous - code;
+          check(code == search_code() || code == check_code() || code == locked_code() ||
+                drop == BACKOFF || drop == BACKOFF + SEARCH_DROP || drop == BACKOFF + CHECK_DROP,
+                $sformatf("window in slot %0d at code %0d, none of %0d %0d %0d %0d", s, code,
+                          search_code(), check_code(), locked_code(), onset));
+        end
       end
-
-      if (lock && lock_rise_slot < 0) lock_rise_slot = absolute_slot;
-      if (lock && !previous_lock) lock_last_rise = absolute_slot;
-      previous_lock = lock;
-      if (!lock && lock_rise_slot >= 0 && lock_fall_slot < 0) lock_fall_slot = absolute_slot;
+      windows++;
     end
   end
 
-  // Both gated clocks must be low while clk is low
-  always @(negedge clk) begin
+  always @(negedge quench)
+    if (en) check($realtime - quench_rise == 37.5, $sformatf("quench high for %0.2f ns", $realtime - quench_rise));
+
+  // Gated outputs move only on clk edges, every 12.5 ns
+  always @(quench or slice_clk)
+    if (en) check($realtime / 12.5 == $floor($realtime / 12.5),
+                  $sformatf("quench or slice_clk moved off a clk edge at %0.3f ns", $realtime));
+
+  // SLICER AND OFFSET REFERENCE
+  realtime previous_slice;
+
+  always @(posedge slice_clk) begin
+    automatic int  s = now_slot();
+    automatic bit  answer;
+    // Read the DUT after its own updates at this edge
     #1;
-    if (en) check(!quench && !slice_clk, "gated clock high in the low phase");
+    check($realtime - en_rise >= 500.0 || first_slice >= 0, "slice_clk inside the hold-off");
+    if (first_slice < 0) begin
+      first_slice = s;
+      first_slice_time = $realtime;
+    end
+    if (s >= 0 && s < MAX_SLOTS) slice_at[s] = 1;
+    if (s >= 2 && window_at[s - 2]) begin
+      answer = outcome_at[s - 2];
+    end else begin
+      // The slot after a code change reads the wrong way, as an unsettled DAC may
+      automatic bit truth = int'(offset) < stub_offset;
+      automatic int index = offset_slices % 5;
+      answer = (index == 0) ? !truth : truth;
+      check(first_window < 0 && offset_slices < 40, $sformatf("slice_clk without a window in slot %0d", s));
+      check(int'(offset) == offset_code, $sformatf("offset slice %0d at code %0d, expected %0d", offset_slices, offset, offset_code));
+      check(offset_slices == 0 || $realtime - previous_slice == 25.0, "offset decisions not in every slot");
+      if (index != 0) offset_ones += answer;
+      if (index == 4) begin
+        if (offset_ones < 2) offset_code &= ~offset_mask;
+        offset_mask >>= 1;
+        offset_ones = 0;
+        if (offset_mask == 0) begin
+          operating_offset = offset_code + THRESHOLD_CODES > 255 ? 255 : offset_code + THRESHOLD_CODES;
+          offset_code = -1;
+        end else begin
+          offset_code |= offset_mask;
+        end
+      end
+      offset_slices++;
+      previous_slice = $realtime;
+    end
+    #1 q = answer;
+  end
+
+  // CLOCKED MONITOR
+  int  gain_before;
+  int  lock_rise, lock_fall;                 // slots, -1 if none
+  bit  lock_before;
+
+  always @(posedge clk) begin
+    #1;
+    if (en) begin
+      automatic int s = now_slot();
+      if (s > 0 && s < MAX_SLOTS) begin
+        check(int'(gain) == gain_before || (!window_at[s - 1] && !window_at[s]),
+              $sformatf("gain moved from %0d to %0d at slot %0d next to a window", gain_before, gain, s));
+        // Every decision slot follows its window by two slots once the windows start
+        if (first_window >= 0 && s - 1 > first_window && s >= 3)
+          check(slice_at[s - 1] == window_at[s - 3], $sformatf("slice_clk in slot %0d does not match the window plan", s - 1));
+        if (strobe) begin
+          check(s >= 3 && window_at[s - 3], $sformatf("strobe in slot %0d without a window", s));
+          check(!strobe_at[s - 1], $sformatf("strobe longer than a clock at slot %0d", s));
+          check(lock || lock_before, $sformatf("strobe without lock at slot %0d", s));
+          strobe_at[s] = 1;
+          if (s >= 3) decided_at[s - 3] = int'(data);
+        end
+        if (lock && !lock_before) lock_rise = s;
+        if (!lock && lock_before) lock_fall = s;
+      end
+      gain_before = int'(gain);
+      lock_before = lock;
+    end
   end
 
   // HELPERS
-  // Returns 2 ns after the monitor has moved to the target slot
   task automatic wait_slot(int target);
-    forever begin
-      if (tracking && absolute_slot >= target) return;
-      @(posedge clk);
-      #2;
-    end
+    while (now_slot() < target) @(posedge clk);
+    #2;
   endtask
 
-  task automatic enable(int onset);
+  task automatic start(int onset_code, int offset_code_50, int seed);
     en = 1'b0;
     repeat (4) @(posedge clk);
-    clear_records();
-    onset_code = onset;
     #7.3;
-    en = 1'b1;
-    en_rise_time = $realtime;
+    clear_records();
+    stub_onset  = onset_code;
+    stub_offset = offset_code_50;
+    rng         = 32'(seed) ^ 32'h9e3779b9;
+    lock_rise   = -1;
+    lock_fall   = -1;
+    lock_before = 0;
+    gain_before = int'(gain);
+    base        = int'($floor(($realtime - 12.5) / 25.0)) + 1;
+    en          = 1'b1;
+    en_rise     = $realtime;
   endtask
 
-  function automatic int expected_code(int onset, int step);
-    int result = 0;
-    for (int k = 0; k <= step; k++) begin
-      int bit_value = 16 >> k;
-      int test_code = result | (bit_value - 1);
-      if (k == step) return test_code;
-      if (test_code < onset) result |= bit_value;
-    end
-    return -1;
-  endfunction
-
-  function automatic int expected_operating(int onset);
-    int found = onset > 31 ? 31 : onset;
-    return found > BACKOFF ? found - BACKOFF : 0;
-  endfunction
-
-  function automatic int window_total(int bit_number);
-    int total = 0;
-    for (int s = 0; s < 10; s++) if (window_gain[bit_number][s] >= 0) total++;
-    return total;
-  endfunction
-
-  // Hold-off, the calibration windows and their codes, and the operating code
-  task automatic check_calibration(int onset, string label);
-    wait_slot(FIRST_SEARCH_BIT * 10 + 1);
-    check(first_window_time - en_rise_time >= HOLDOFF_NS,
-          $sformatf("%s: first window %0.1f ns after en", label, first_window_time - en_rise_time));
-    for (int b = 0; b < 2; b++)
-      check(window_total(b) == 0, $sformatf("%s: window in hold-off bit %0d", label, b));
-    for (int step = 0; step < 5; step++) begin
-      automatic int b = 2 + step;
-      automatic int code = expected_code(onset, step);
-      for (int s = 0; s < 10; s++) begin
-        if (s == 1 || s == 3 || s == 5 || s == 7)
-          check(window_gain[b][s] == code,
-                $sformatf("%s: calibration bit %0d slot %0d code %0d, expected %0d", label, b, s, window_gain[b][s], code));
-        else
-          check(window_gain[b][s] < 0, $sformatf("%s: extra calibration window in bit %0d slot %0d", label, b, s));
-      end
-    end
-    check(int'(gain) == expected_operating(onset),
-          $sformatf("%s: operating code %0d, expected %0d", label, gain, expected_operating(onset)));
+  // Returns once the last calibration window has opened, so pulses can be placed
+  task automatic wait_calibration(string label);
+    while (last_cal_window < 0) @(posedge clk);
+    #2;
+    check(first_slice_time - en_rise >= 500.0, $sformatf("%s: first slice_clk %0.1f ns after en", label, first_slice_time - en_rise));
+    check(first_window == first_slice + 40 + 1, $sformatf("%s: first window in slot %0d, offset calibration began in %0d", label, first_window, first_slice));
   endtask
 
-  task automatic place_packet(int first_bit, int pulse, int preamble_bits = 4);
-    for (int i = 0; i < preamble_bits; i++) pulse_slot[first_bit + i] = pulse;
+  function automatic int frame(int bit_number, int phase);
+    return last_cal_window + 13 + 10 * bit_number + phase;
+  endfunction
+
+  // Pulses in bits first to last of the frame that starts with the first search window
+  task automatic place_ones(int first, int last, int phase, int into_slot);
+    for (int b = first; b <= last; b++) pulse_at[frame(b, phase)] = into_slot;
+  endtask
+
+  task automatic place_packet(int first, int phase, int into_slot);
+    place_ones(first, first + 3, phase, into_slot);
     for (int i = 0; i < 8; i++)
-      if (PAYLOAD[7 - i]) pulse_slot[first_bit + preamble_bits + i] = pulse;
+      if (PAYLOAD[7 - i]) pulse_at[frame(first + 4 + i, phase)] = into_slot;
   endtask
 
-  // Every payload bit strobed exactly once with the sent value
-  task automatic check_payload(int first_bit, string label);
+  // Held windows in the payload bits strobe the sent value, exactly once a bit
+  task automatic check_payload(int first, int phase, string label);
     int errors = 0;
     for (int i = 0; i < 8; i++) begin
-      automatic int b = first_bit + 4 + i;
-      if (strobe_count[b] != 1 || strobe_data[b] != int'(PAYLOAD[7 - i])) errors++;
+      automatic int s = frame(first + 4 + i, phase);
+      if (!window_at[s] || decided_at[s] != int'(PAYLOAD[7 - i]) || code_at[s] != locked_code()) errors++;
     end
     check(errors == 0, $sformatf("%s: %0d payload bits missed or wrong", label, errors));
   endtask
 
+  function automatic int first_window_after(int from);
+    for (int s = from; s < MAX_SLOTS; s++) if (window_at[s]) return s;
+    return -1;
+  endfunction
+
+  // Window whose decision raised lock, from the lock rise slot
+  function automatic int detection_window();
+    return lock_rise - 3;
+  endfunction
+
   // CASES
-  task automatic case_acquire(int pulse);
-    string label = $sformatf("acquire slot %0d", pulse);
-    int preamble = FIRST_SEARCH_BIT + 1;      // one idle odd search bit first
-    enable(20);
-    place_packet(preamble, pulse);
-    check_calibration(20, label);
-    wait_slot((preamble + 2) * 10 + pulse + 2);
-    check(lock, $sformatf("%s: not locked by the third preamble bit", label));
-    check(lock_rise_slot >= (preamble + 1) * 10, $sformatf("%s: locked on a single detection", label));
-    wait_slot((preamble + 12) * 10 + pulse + 2);
-    check(lock, $sformatf("%s: lock lost in the payload", label));
-    check_payload(preamble, label);
-    for (int b = preamble; b < preamble + 4; b++)
-      if (strobe_count[b] > 0) check(strobe_data[b] == 1, $sformatf("%s: preamble bit %0d read zero", label, b));
-    $display("case a, pulse slot %0d: lock at bit %0d slot %0d", pulse, lock_rise_slot / 10, lock_rise_slot % 10);
+  int worst_lock_bit = 0;
+  int slowest_lock   = 0;
+
+  // The vote at exactly two and three ones of four, and the 32-window steps at six and seven
+  task automatic case_votes();
+    string label = "votes";
+    start(200, 100, 1);
+    for (int w = 0; w < 4; w++)  forced_window[w] = int'(w < 2);          // bit 8, two ones: kept
+    for (int w = 4; w < 8; w++)  forced_window[w] = int'(w < 7);          // bit 7, three ones: cleared
+    for (int w = 24; w < 56; w++) forced_window[w] = int'(w < 30);        // bit 2, six ones: kept
+    for (int w = 56; w < 88; w++) forced_window[w] = int'(w < 63);        // bit 1, seven ones: cleared
+    wait_calibration(label);
+    check(step_code[7] == 384, $sformatf("%s: bit 8 not kept on two ones (code %0d)", label, step_code[7]));
+    check(step_code[6] == 320, $sformatf("%s: bit 7 not cleared on three ones (code %0d)", label, step_code[6]));
+    check((step_code[1] & 4) != 0 && (step_code[1] & 2) != 0, $sformatf("%s: bit 2 not kept on six ones", label));
+    check((step_code[0] & 2) == 0 && (step_code[0] & 1) != 0, $sformatf("%s: bit 1 not cleared on seven ones", label));
+    wait_slot(frame(0, 2));
+    check(int'(gain) == search_code(), $sformatf("%s: search code %0d, expected %0d", label, gain, search_code()));
+    $display("votes: step codes %0d %0d %0d %0d %0d %0d %0d %0d %0d, 20%% code %0d, locked %0d",
+             step_code[8], step_code[7], step_code[6], step_code[5], step_code[4],
+             step_code[3], step_code[2], step_code[1], step_code[0], onset, locked_code());
   endtask
 
-  task automatic case_stray(int stray);
-    string label = $sformatf("stray slot %0d", stray);
-    int stray_bit = FIRST_SEARCH_BIT;
-    enable(20);
-    stray_slot[stray_bit] = stray;
-    check_calibration(20, label);
-    wait_slot((stray_bit + 20) * 10);
-    check(lock_rise_slot < 0, $sformatf("%s: lock rose", label));
-    // Slot 0 after a slot 9 detection has already opened as a search window
-    begin
-      automatic int early = 0;
-      for (int s = (stray == 9) ? 1 : 0; s < stray; s++) if (window_gain[stray_bit + 1][s] >= 0) early++;
-      check(early == 0 && window_gain[stray_bit + 1][stray] >= 0,
-            $sformatf("%s: confirmation bit holds %0d windows before its slot", label, early));
-    end
-    check(window_total(stray_bit + 2) >= 4, $sformatf("%s: search did not resume", label));
-    $display("case b, stray one in slot %0d: lock %s", stray, lock_rise_slot < 0 ? "stayed low" : "rose");
+  task automatic case_calibration(int onset_code, int offset_code_50, int seed);
+    string label = $sformatf("calibration onset %0d offset %0d", onset_code, offset_code_50);
+    int expected_offset;
+    start(onset_code, offset_code_50, seed);
+    wait_calibration(label);
+    expected_offset = offset_code_50 - 1 + THRESHOLD_CODES;
+    if (offset_code_50 == 0) expected_offset = THRESHOLD_CODES;
+    if (expected_offset > 255) expected_offset = 255;
+    check(operating_offset == expected_offset, $sformatf("%s: offset %0d, expected %0d", label, operating_offset, expected_offset));
+    check(onset >= onset_code - 3 && onset <= onset_code + 1, $sformatf("%s: 20%% code %0d", label, onset));
+    $display("calibration onset %0d, 50%% offset %0d: offset %0d, 20%% code %0d, locked %0d, offset %0.2f us, gain %0.2f us",
+             onset_code, offset_code_50, operating_offset, onset, locked_code(),
+             40 * 0.025, (last_cal_window + 3 - first_window + 1) * 0.025);
   endtask
 
-  task automatic case_calibration(int onset, int stray_step);
-    string label = $sformatf("calibration onset %0d", onset);
-    enable(onset);
-    // A stray one in the first window of a code that reads zero must not move the search
-    if (stray_step >= 0) stray_slot[2 + stray_step] = 1;
-    check_calibration(onset, label);
-    $display("case c, onset %0d%s: codes %0d %0d %0d %0d %0d, operating %0d", onset,
-             stray_step >= 0 ? $sformatf(" with a stray one in step %0d", stray_step) : "",
-             window_gain[2][1], window_gain[3][1], window_gain[4][1], window_gain[5][1], window_gain[6][1], gain);
+  // A pulse train from the first search bit. A pulse 2 ns into its slot is
+  // also caught by the window before, which the neighbour check must correct.
+  task automatic case_acquire(int phase, int into_slot);
+    string label = $sformatf("acquire phase %0d at %0d ns", phase, into_slot);
+    int detected, held, lock_slots;
+    start(200, 128, 10 + phase);
+    wait_calibration(label);
+    place_ones(0, 12, phase, into_slot);
+    wait_slot(frame(10, 0));
+    detected = detection_window();
+    lock_slots = lock_rise - first_search;
+    check(lock_rise >= 0 && detected - first_search < 21,
+          $sformatf("%s: detection by the window in slot %0d of the search", label, detected - first_search));
+    check(detected >= 0 && code_at[detected] == search_code(), $sformatf("%s: detection at code %0d", label, code_at[detected]));
+    check(window_at[detected + 11] && code_at[detected + 11] == check_code(),
+          $sformatf("%s: no neighbour window one bit and one slot later", label));
+    held = first_window_after(detected + 12);
+    check((held - frame(0, 0)) % 10 == phase, $sformatf("%s: held slot %0d", label, (held - frame(0, 0)) % 10));
+    for (int b = (detected + 11 - frame(0, 0)) / 10 + 1; b < 9; b++)
+      check(window_at[frame(b, phase)] && decided_at[frame(b, phase)] == 1,
+            $sformatf("%s: held window in bit %0d missing or zero", label, b));
+    if (lock_slots > slowest_lock) slowest_lock = lock_slots;
+    $display("acquire phase %0d, %0d ns into the slot: detected by slot %0d of the search, lock after %0d slots, held phase %0d",
+             phase, into_slot, detected - first_search, lock_slots, (held - frame(0, 0)) % 10);
+  endtask
+
+  // Idle bit, preamble from bit 1, payload. Returns the preamble bit of the lock.
+  task automatic case_packet(int phase);
+    string label = $sformatf("packet phase %0d", phase);
+    int lock_bit;
+    start(200, 128, 30 + phase);
+    wait_calibration(label);
+    place_packet(1, phase, 12);
+    wait_slot(frame(14, 0));
+    lock_bit = (detection_window() - frame(1, 0)) / 10 + 1;
+    check(lock_rise >= 0 && lock_bit >= 1 && lock_bit <= 3, $sformatf("%s: lock in preamble bit %0d", label, lock_bit));
+    check_payload(1, phase, label);
+    if (lock_bit > worst_lock_bit) worst_lock_bit = lock_bit;
+    $display("packet phase %0d: lock in preamble bit %0d, payload decoded", phase, lock_bit);
+  endtask
+
+  // Pulses in slots k and k+1 of every bit, k tested first: the held slot moves to k+1
+  task automatic case_neighbour();
+    string label = "neighbour";
+    int held;
+    start(200, 128, 50);
+    wait_calibration(label);
+    place_ones(0, 8, 4, 12);
+    place_ones(0, 8, 5, 12);
+    wait_slot(frame(6, 0));
+    held = first_window_after(detection_window() + 12);
+    check(detection_window() == frame(0, 4), $sformatf("%s: detected in slot %0d", label, detection_window() - first_search));
+    check(decided_at[detection_window() + 11] == 1, $sformatf("%s: neighbour window read zero", label));
+    check(held == frame(2, 5), $sformatf("%s: held slot %0d, expected 5", label, (held - frame(0, 0)) % 10));
+    $display("neighbour: detected in slot 4, neighbour read one, held slot moved to %0d", (held - frame(0, 0)) % 10);
+  endtask
+
+  // A trial falls due one bit before the preamble
+  task automatic case_trial_before_packet(int phase);
+    string label = $sformatf("trial before packet phase %0d", phase);
+    int due_bit, lock_bit, trial_start;
+    start(200, 128, 60 + phase);
+    wait_calibration(label);
+    due_bit = (TRIAL_PERIOD - 10 + 9) / 10;
+    place_packet(due_bit + 1, phase, 12);
+    wait_slot(frame(due_bit + 14, 0));
+    trial_start = trial_first.size() > 0 ? trial_first[0] : -1;
+    lock_bit = (detection_window() - frame(due_bit + 1, 0)) / 10 + 1;
+    check(trial_start >= 0 && trial_start < detection_window(), $sformatf("%s: no trial window before the lock", label));
+    check(lock_rise >= 0 && lock_bit >= 1 && lock_bit <= 4, $sformatf("%s: lock in preamble bit %0d", label, lock_bit));
+    check_payload(due_bit + 1, phase, label);
+    $display("trial before packet, phase %0d: first trial window %0d slots before the preamble, lock in preamble bit %0d",
+             phase, frame(due_bit + 1, 0) - trial_start, lock_bit);
+  endtask
+
+  // A single one from noise during search
+  task automatic case_stray();
+    string label = "stray one";
+    int kept, detected, resumed, zeros = 0;
+    start(200, 128, 70);
+    wait_calibration(label);
+    kept = locked_code();
+    forced_slot[frame(2, 4)] = 1;
+    wait_slot(frame(25, 0));
+    detected = detection_window();
+    check(detected == frame(2, 4), $sformatf("%s: lock rose from slot %0d", label, detected - first_search));
+    for (int s = detected + 1; s < lock_fall; s++) if (decided_at[s] == 0) zeros++;
+    check(lock_fall > 0 && zeros == 16, $sformatf("%s: lock fell after %0d zeros", label, zeros));
+    check(locked_code() == kept, $sformatf("%s: code moved", label));
+    resumed = first_window_after(lock_fall);
+    check(resumed > 0 && resumed - lock_fall <= 3 && code_at[resumed] == search_code(),
+          $sformatf("%s: search resumed %0d slots after lock fell", label, resumed - lock_fall));
+    $display("stray one: lock rose in slot %0d and fell %0d slots later after %0d zeros, search resumed %0d slots after, code %0d kept",
+             lock_rise, lock_fall - lock_rise, zeros, resumed - lock_fall, kept);
   endtask
 
   task automatic case_disable();
     string label = "disable";
-    int preamble = FIRST_SEARCH_BIT + 1;
-    int pulse = 5;
-    bit was_locked, had_data;
-    enable(20);
-    place_packet(preamble, pulse);
-    wait_slot((preamble + 7) * 10 + 3);
+    bit was_locked;
+    start(200, 128, 80);
+    wait_calibration(label);
+    place_packet(1, 6, 12);
+    wait_slot(frame(8, 9));
     was_locked = lock;
-    had_data   = data;
     #4.1;
     en = 1'b0;
+    #0.5;
+    check(was_locked, $sformatf("%s: not locked in the payload", label));
+    check(!lock && !data && !strobe && !quench && !slice_clk && int'(offset) == 128 && int'(gain) == 256,
+          $sformatf("%s: outputs not cleared at once", label));
+    repeat (10) @(posedge clk);
     #1;
-    check(was_locked && had_data, $sformatf("%s: not locked with data 1 before en fell", label));
-    check(!lock && !data && !strobe && !quench && !slice_clk, $sformatf("%s: outputs not cleared", label));
-    repeat (6) @(posedge clk);
     check(!lock && !data && !strobe && !quench && !slice_clk, $sformatf("%s: outputs not held clear", label));
-    #3.9;
-    en = 1'b1;
-    en_rise_time = $realtime;
-    clear_records();
-    onset_code = 14;
-    check_calibration(14, label);
-    $display("case d, en fell in bit %0d: lock, data, strobe cleared; recalibrated to %0d", preamble + 7, gain);
+    start(150, 90, 81);
+    wait_calibration(label);
+    check(operating_offset == 89 + THRESHOLD_CODES, $sformatf("%s: recalibrated offset %0d", label, operating_offset));
+    $display("disable: en fell in payload bit %0d, outputs cleared, recalibrated to offset %0d and 20%% code %0d",
+             4, operating_offset, onset);
   endtask
 
-  task automatic case_loss(int second_pulse, string name);
-    string label = second_pulse < 0 ? "loss of lock" : $sformatf("second packet slot %0d", second_pulse);
-    int preamble = FIRST_SEARCH_BIT + 1;
-    int pulse = 3;
-    int last_one = preamble + 10;             // payload ends in a single zero
-    int falling_bit = last_one + 16;
-    int operating;
-    enable(20);
-    place_packet(preamble, pulse);
-    if (second_pulse >= 0) place_packet(falling_bit, second_pulse);
-    check_calibration(20, label);
-    operating = int'(gain);
-
-    wait_slot((falling_bit - 1) * 10 + pulse + 2);
-    check(lock, $sformatf("%s: lock fell before 16 zeros", label));
-    wait_slot(falling_bit * 10 + pulse + 2);
-    check(!lock, $sformatf("%s: lock still high after 16 zeros", label));
-    check(lock_fall_slot == falling_bit * 10 + pulse + 2,
-          $sformatf("%s: lock fell at bit %0d slot %0d", label, lock_fall_slot / 10, lock_fall_slot % 10));
-
-    if (second_pulse < 0) begin
-      automatic int zero_strobes = 0;
-      for (int b = last_one + 1; b <= falling_bit; b++) if (strobe_count[b] == 1 && strobe_data[b] == 0) zero_strobes++;
-      check(zero_strobes == 16, $sformatf("%s: %0d zero strobes", label, zero_strobes));
-      wait_slot((falling_bit + 8) * 10);
-      check(window_gain[falling_bit][5] >= 0 && window_gain[falling_bit][7] >= 0 && window_gain[falling_bit][9] >= 0,
-            $sformatf("%s: search did not resume in the same bit", label));
-      for (int b = falling_bit; b < falling_bit + 8; b++)
-        for (int s = 0; s < 10; s++)
-          if (window_gain[b][s] >= 0)
-            check(window_gain[b][s] == operating, $sformatf("%s: code %0d in bit %0d after lock fell", label, window_gain[b][s], b));
-      $display("case e, locked slot %0d: lock fell at bit %0d slot %0d after 16 zeros, search resumed at code %0d",
-               pulse, lock_fall_slot / 10, lock_fall_slot % 10, operating);
-    end else begin
-      automatic int relock;
-      wait_slot((falling_bit + 3) * 10 + second_pulse + 2);
-      check(lock, $sformatf("%s: not locked within the preamble", label));
-      wait_slot((falling_bit + 12) * 10 + second_pulse + 2);
-      check_payload(falling_bit, label);
-      relock = lock_last_rise;
-      $display("case f, %s: lock fell at bit %0d slot %0d, rose again at bit %0d slot %0d (preamble bits %0d to %0d)",
-               name, lock_fall_slot / 10, lock_fall_slot % 10, relock / 10, relock % 10, falling_bit, falling_bit + 3);
-    end
+  // Locked for 300 bits while the noise moves by shift codes
+  task automatic case_track_locked(int shift);
+    string label = $sformatf("tracking locked, shift %0d", shift);
+    int calibrated, held_errors = 0, spacing = 1000000, toward;
+    start(200, 128, 2);
+    wait_calibration(label);
+    calibrated = onset;
+    place_ones(1, 300, 3, 12);
+    stub_onset = 200 + shift;
+    toward = stub_onset > calibrated ? 1 : -1;
+    wait_slot(frame(302, 0));
+    for (int b = 3; b < 300; b++)
+      if (!window_at[frame(b, 3)] || decided_at[frame(b, 3)] != 1 || code_at[frame(b, 3)] < 0) held_errors++;
+    check(held_errors == 0, $sformatf("%s: %0d held bits missed", label, held_errors));
+    for (int i = 1; i < trial_first.size(); i++)
+      if (trial_first[i] - trial_first[i - 1] < spacing) spacing = trial_first[i] - trial_first[i - 1];
+    check(trial_count >= 3, $sformatf("%s: %0d trials", label, trial_count));
+    check(spacing >= 640, $sformatf("%s: trials %0d slots apart", label, spacing));
+    check(onset == stub_onset || (onset - calibrated) * toward > 0, $sformatf("%s: 20%% code %0d from %0d", label, onset, calibrated));
+    for (int i = 0; i < trial_steps.size(); i++)
+      check(trial_steps[i] != -toward || onset == stub_onset, $sformatf("%s: trial %0d stepped the wrong way", label, i));
+    $display("tracking locked, noise moved %0d codes: %0d trials at least %0d slots apart, 20%% code %0d to %0d",
+             shift, trial_count, spacing, calibrated, onset);
   endtask
 
-  task automatic case_drift(int shift);
-    string label = $sformatf("drift %0d", shift);
-    int target = expected_operating(20 + shift);
-    int reached = -1;
-    int last_trial = -100;
-    int trials = 0;
-    enable(20);
-    check_calibration(20, label);
-    onset_code = 20 + shift;
-    // Sampled in slot 9, where a trial bit has already returned to the operating code
-    for (int b = FIRST_SEARCH_BIT; b < FIRST_SEARCH_BIT + DRIFT_BOUND_BITS + 16; b++) begin
-      wait_slot(b * 10 + 9);
-      if (window_total(b) == 4 && window_gain[b][1] >= 0 && window_gain[b][7] >= 0) begin
-        check(b - last_trial >= 8, $sformatf("%s: trial bits %0d and %0d too close", label, last_trial, b));
-        last_trial = b;
-        trials++;
-      end
-      if (reached < 0 && int'(gain) == target) reached = b;
-      if (reached >= 0) check(int'(gain) == target, $sformatf("%s: code left %0d at bit %0d", label, target, b));
-    end
-    check(reached >= 0 && reached - FIRST_SEARCH_BIT <= DRIFT_BOUND_BITS,
-          $sformatf("%s: operating code %0d not reached within %0d bits", label, target, DRIFT_BOUND_BITS));
-    $display("case g, onset moved by %0d: operating code %0d reached %0d bits after calibration, %0d trials",
-             shift, target, reached - FIRST_SEARCH_BIT, trials);
+  // Searching for 1.2 ms while the noise moves
+  task automatic case_track_search(int shift);
+    string label = $sformatf("tracking search, shift %0d", shift);
+    int calibrated;
+    start(200, 128, 2);
+    wait_calibration(label);
+    calibrated = onset;
+    stub_onset = 200 + shift;
+    wait_slot(frame(4200, 0));
+    check(trial_count == 1, $sformatf("%s: %0d trials", label, trial_count));
+    check(trial_first.size() > 0 && trial_first[0] - (last_cal_window + 3) >= TRIAL_PERIOD,
+          $sformatf("%s: trial %0d clocks after calibration", label, trial_first.size() > 0 ? trial_first[0] - last_cal_window - 3 : -1));
+    check(lock_rise < 0, $sformatf("%s: lock rose", label));
+    check(onset == calibrated + (stub_onset > calibrated ? 1 : -1), $sformatf("%s: 20%% code %0d from %0d", label, onset, calibrated));
+    $display("tracking search, noise moved %0d codes: trial %0.1f us after calibration, 20%% code %0d to %0d",
+             shift, (trial_first[0] - last_cal_window - 3) * 0.025, calibrated, onset);
   endtask
 
   // SEQUENCE
   initial begin
-    failures = 0;
     clear_records();
+    base = 0;
 
-    for (int p = 0; p < 10; p++) case_acquire(p);
-    case_stray(3);
-    case_stray(9);
-    case_calibration(20, -1);
-    case_calibration(20, 2);
-    case_calibration(0, -1);
-    case_calibration(5, -1);
-    case_calibration(31, -1);
-    case_calibration(32, -1);
+    case_votes();
+    case_calibration(200, 100, 2);
+    case_calibration(120, 0, 3);
+    case_calibration(60, 1, 4);
+    case_calibration(300, 250, 5);
+    case_calibration(450, 256, 6);
+    for (int p = 0; p < 10; p++) case_acquire(p, 12);
+    for (int p = 0; p < 10; p++) case_acquire(p, 2);
+    for (int p = 0; p < 10; p++) case_packet(p);
+    case_neighbour();
+    for (int p = 0; p < 10; p += 3) case_trial_before_packet(p);
+    case_stray();
     case_disable();
-    case_loss(-1, "");
-    for (int p = 0; p < 10; p++)
-      if (p != 3) case_loss(p, $sformatf("pulse slot %0d", p));
-    case_drift(3);
-    case_drift(-3);
+    case_track_locked(3);
+    case_track_locked(-3);
+    case_track_search(3);
+    case_track_search(-3);
 
+    $display("slowest lock %0d slots after the first search window, latest lock in preamble bit %0d", slowest_lock, worst_lock_bit);
     $display("failures = %0d", failures);
     $finish;
   end
 
   // Guard against a hung case
   initial begin
-    #5ms;
+    #30ms;
     $display("  FAIL timeout");
     $display("failures = %0d", failures + 1);
     $finish;
