@@ -108,7 +108,8 @@ module wink_sync #(
   end
 
   // NEXT STATE
-  logic       at_nine, hold_next, planned, safe, fine, vote, keep, chunk_start, counted;
+  logic       at_nine, hold_next, planned, safe, fine, vote, keep, counted;
+  logic       chunk_start, chunk_last, returning;
   logic [4:0] window_slot;
   logic [5:0] ones_plus;
   logic [6:0] last_index;
@@ -249,14 +250,17 @@ module wink_sync #(
       (mode == SEARCH && at_nine && !stall && half) ||
       (mode == LOCKED && !checking && window_previous && tag_previous == HELD));
 
+    // The last chunk holds two windows and returns two slots early
+    chunk_last = chunk == 3'd7 || (chunk == 3'd5 && count == 7'(TRIAL_WINDOWS));
+
     if (chunk_start) begin
       chunk_on_next = 1'b1;
-    end else if (chunk_on && chunk != 3'd7 && mode_next == mode) begin
+    end else if (chunk_on && !chunk_last && mode_next == mode) begin
       chunk_on_next = 1'b1;
       chunk_next    = chunk + 1'b1;
     end
 
-    if (chunk_on && chunk == 3'd7 && count == 7'(TRIAL_WINDOWS)) begin
+    if (chunk_on && chunk_last && count == 7'(TRIAL_WINDOWS)) begin
       if (ones_plus >= 6'd10)     adjust_next = STEP_DOWN;
       else if (ones_plus <= 6'd3) adjust_next = STEP_UP;
       trial_next = 1'b0;
@@ -298,7 +302,8 @@ module wink_sync #(
       checking_next = 1'b1;
     end
 
-    if (chunk_on_next && chunk_next[0] && chunk_next != 3'd7 && count < 7'(TRIAL_WINDOWS)) begin
+    returning = chunk_next == 3'd7 || (chunk_next == 3'd5 && count == 7'(TRIAL_WINDOWS));
+    if (chunk_on_next && chunk_next[0] && !returning) begin
       planned    = 1'b1;
       tag_next   = MEASURE;
       count_next = count + 1'b1;
@@ -314,7 +319,7 @@ module wink_sync #(
         onset_next = onset + (adjust == STEP_DOWN ? 9'h1ff : 9'h001);
     end
 
-    if (chunk_on_next && chunk_next != 3'd7) drop = '0;
+    if (chunk_on_next && !returning)         drop = '0;
     else if (mode_next == LOCKED)            drop = 9'(BACKOFF);
     else if (mode_next == CHECK)             drop = 9'(BACKOFF + CHECK_DROP);
     else                                     drop = 9'(BACKOFF + SEARCH_DROP);

@@ -539,7 +539,7 @@ module sync_tb;
   // Searching for 1.2 ms while the noise moves
   task automatic case_track_search(int shift);
     string label = $sformatf("tracking search, shift %0d", shift);
-    int calibrated;
+    int calibrated, gap = 0;
     start(200, 128, 2);
     wait_calibration(label);
     calibrated = onset;
@@ -549,9 +549,16 @@ module sync_tb;
     check(trial_first.size() > 0 && trial_first[0] - (last_cal_window + 3) >= TRIAL_PERIOD,
           $sformatf("%s: trial %0d clocks after calibration", label, trial_first.size() > 0 ? trial_first[0] - last_cal_window - 3 : -1));
     check(lock_rise < 0, $sformatf("%s: lock rose", label));
+    // The trial pauses the search only for its own windows, so no gap exceeds three slots
+    for (int s = first_search, previous = first_search; s < frame(4200, 0); s++)
+      if (window_at[s]) begin
+        if (s - previous > gap) gap = s - previous;
+        previous = s;
+      end
+    check(gap <= 3, $sformatf("%s: the search idled for %0d slots", label, gap));
     check(onset == calibrated + (stub_onset > calibrated ? 1 : -1), $sformatf("%s: 20%% code %0d from %0d", label, onset, calibrated));
-    $display("tracking search, noise moved %0d codes: trial %0.1f us after calibration, 20%% code %0d to %0d",
-             shift, (trial_first[0] - last_cal_window - 3) * 0.025, calibrated, onset);
+    $display("tracking search, noise moved %0d codes: trial %0.1f us after calibration, longest gap %0d slots, 20%% code %0d to %0d",
+             shift, (trial_first[0] - last_cal_window - 3) * 0.025, gap, calibrated, onset);
   endtask
 
   // SEQUENCE
@@ -569,7 +576,7 @@ module sync_tb;
     for (int p = 0; p < 10; p++) case_acquire(p, 2);
     for (int p = 0; p < 10; p++) case_packet(p);
     case_neighbour();
-    for (int p = 0; p < 10; p += 3) case_trial_before_packet(p);
+    for (int p = 0; p < 10; p++) case_trial_before_packet(p);
     case_stray();
     case_disable();
     case_track_locked(3);
