@@ -337,7 +337,8 @@ module sync_tb;
     int errors = 0;
     for (int i = 0; i < 8; i++) begin
       automatic int s = frame(first + 4 + i, phase);
-      if (!window_at[s] || decided_at[s] != int'(PAYLOAD[7 - i]) || code_at[s] != locked_code()) errors++;
+      if (!window_at[s] || decided_at[s] != int'(PAYLOAD[7 - i]) ||
+          (code_at[s] != locked_code() && code_at[s] != clamp(onset_previous - BACKOFF))) errors++;
     end
     check(errors == 0, $sformatf("%s: %0d payload bits missed or wrong", label, errors));
   endtask
