@@ -82,6 +82,5 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), xschem, 
 | tests/ | pytest tests, the synchroniser benches and their test inputs |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
 | doc/ | design review table, design failures |
-| tools/ | spice2sch.py, which placed the first version of each leaf schematic from a device list |
 
 The synchroniser bench (sync_tb) drives wink_sync from a stub source that reads one for a pulse in a window or for a gain code at or above a set onset. It does not run the real-number model yet, because that model is not built.
