@@ -13,7 +13,7 @@ N 180 -130 180 -90 {}
 N 240 -130 240 -60 {}
 N 220 -60 240 -60 {}
 N 180 -30 180 0 {}
-N 120 -60 180 -60 {}
+N 180 -60 180 -30 {}
 N 40 100 210 100 {}
 N 270 100 330 100 {}
 N 330 100 400 100 {}
@@ -40,15 +40,13 @@ N 820 -30 820 0 {}
 N 820 0 820 70 {}
 N 820 0 1000 0 {}
 N 1000 60 1000 260 {}
-N 780 100 820 100 {}
-N 780 100 780 260 {}
+N 820 100 820 130 {}
 N 820 130 820 260 {}
 N 860 100 880 100 {}
 N 880 100 880 260 {}
 N 40 260 400 260 {}
 N 400 260 620 260 {}
-N 620 260 780 260 {}
-N 780 260 820 260 {}
+N 620 260 820 260 {}
 N 820 260 880 260 {}
 N 880 260 1000 260 {}
 C {iopin.sym} 40 100 0 1 {name=p1 lab=in}
@@ -65,7 +63,6 @@ T {40 kohm gate feed, far above
 the source impedance} 260 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 1 {name=M1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l1 lab=vss}
-C {lab_pin.sym} 120 -60 0 0 {name=l2 lab=vss}
 T {bias diode, 1/125 of XM2
 for 2.5 mA from 20 uA} 60 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 100 0 0 {name=M2 l=0.13u w=100u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
