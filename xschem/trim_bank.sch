@@ -218,9 +218,9 @@ T {DC path} 1300 605 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1160 770 2 1 {name=R4 w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {DC path} 1300 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 1160 0 0 {name=C7 model=cap_cmim w=11.08e-6 l=11.08e-6 m=1 spiceprefix=X}
-T {184 fF} 1120 1150 0 0 0.2 0.2 {}
+T {184 fF} 1140 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 1640 2 1 {name=C8 model=cap_cmim w=11.08e-6 l=11.08e-6 m=1 spiceprefix=X}
-T {matches XC7} 1120 1630 0 0 0.2 0.2 {}
+T {matches XC7} 1140 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 1400 0 0 {name=M3 l=0.13u w=22.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {four times bit 0} 1015 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1160 1330 0 0 {name=R5 w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
