@@ -4,7 +4,7 @@ WINK slicer decision time, offset and offset DAC
 .param period = 25n
 .param base = {vref}
 .param overdrive = 0
-.param span = 16m
+.param span = 24m
 .param ramp_start = 400n
 .param ramp_stop = 1200n
 .param dac_start = 0
@@ -143,11 +143,12 @@ meas tran supply avg i(vsupply) from=400n to=1200n
 let supply_ua = -supply * 1e6
 echo "supply_ua = $&supply_ua"
 
-* The threshold lies half a ramp step below the input at the first decision that reads one.
+* The coarse ramp moves 1.5 mV a decision, and the threshold lies half a step below the
+* input at the first decision that reads one.
 meas tran t_coarse when v(q) = $&half_vdd rise=1 td=401n
 let edge = floor(t_coarse / period) * period
 meas tran vin_coarse find v(insrc) at=edge
-let trip_coarse = vin_coarse - 0.5m
+let trip_coarse = vin_coarse - 0.75m
 
 * FINE RAMP
 * 0.1 mV a decision through the coarse threshold.
