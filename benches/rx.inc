@@ -1,15 +1,17 @@
-* Receiver bench body shared by rx_60 and rx_55; the deck sets level (dBm peak) first
+* Receiver bench body shared by rx_60 and rx_55; the deck sets level (dBm peak) and phase (burst peak after its slot starts) first
 .include $ROOT/spice/wink_rx.spice
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/package.spice
 
 * PACKET TIMING
-* en rises at 100 ns, the Johnson counter starts two clocks later, so bit k
-* opens at 125 ns + k x 250 ns. Hold-off takes bits 0 and 1, calibration bits
-* 2 to 6, and search starts with an odd bit (7), the idle bit. The preamble
-* pulses sit in slot 0 of bits 8 to 11, so the odd-to-even boundary is crossed.
-.param phase=9n sigma=0.966n tbit=250n
-.param t_pre={2125n+phase} t_pay={3125n+phase}
+* en rises at 100 ns. The logic holds off for 0.5 us, calibrates the slicer
+* offset (1 us) and the tail code (6.45 us), leaves one bit idle and opens its
+* first search window at 8.3 us. The search runs for one bit with no input, then
+* the preamble 1111 and the payload 10110010 follow, each pulse in slot 0 of its
+* bit. With the 22-slot search pattern that slot is first tested in the third
+* preamble bit, so the bench sees the worst alignment of the search.
+.param sigma=0.966n tbit=250n
+.param t_pre={8550n+phase} t_pay={9550n+phase}
 .param amp={2*sqrt(2*50*1e-3*pow(10,level/10))}
 
 * INPUT NOISE
@@ -84,7 +86,8 @@ rsource rf_source rf 50
 xpkg rf pad src 0 package
 
 * RECEIVER
-xrx pad src iref en t0 t1 t2 quench slice_clk g0 g1 g2 g3 g4 q vdd 0 wink_rx
+xrx pad src iref en t0 t1 t2 quench slice_clk g0 g1 g2 g3 g4 g5 g6 g7 g8
++ o0 o1 o2 o3 o4 o5 o6 o7 q vdd 0 wink_rx
 
 * SYNCHRONISER
 * A d_cosim model runs only once, so the trim search parses the deck with the
@@ -94,29 +97,48 @@ xrx pad src iref en t0 t1 t2 quench slice_clk g0 g1 g2 g3 g4 q vdd 0 wink_rx
 .param vvp_file="$ROOT/build/rtl/wink_sync_cosim.vvp"
 aadc [q en clk] [q_d en_d clk_d] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-async [q_d en_d clk_d] [strobe_d lock_d data_d g4_d g3_d g2_d g1_d g0_d slice_d quench_d] sync
+async [q_d en_d clk_d]
++ [strobe_d lock_d data_d o7_d o6_d o5_d o4_d o3_d o2_d o1_d o0_d
++ g8_d g7_d g6_d g5_d g4_d g3_d g2_d g1_d g0_d slice_d quench_d] sync
 .model sync d_cosim simulation="ivlng" sim_args=[{vvp_file}]
-adac [strobe_d lock_d data_d g4_d g3_d g2_d g1_d g0_d slice_d quench_d]
-+ [strobe lock data g4 g3 g2 g1 g0 slice_clk quench] bridge_out
+adac [strobe_d lock_d data_d o7_d o6_d o5_d o4_d o3_d o2_d o1_d o0_d
++ g8_d g7_d g6_d g5_d g4_d g3_d g2_d g1_d g0_d slice_d quench_d]
++ [strobe lock data o7 o6 o5 o4 o3 o2 o1 o0
++ g8 g7 g6 g5 g4 g3 g2 g1 g0 slice_clk quench] bridge_out
 * The logic is unknown until en first falls at 20 ns, and an unknown output
 * drives the analog blocks low.
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 .else
+* logic outputs held idle through 1 ohm, offset at mid-scale
 vidle idle 0 0
+vmid mid 0 {vdd}
 vquench_idle quench_level 0 {vdd*quench_on}
-ridle1 quench_level quench 1
-ridle2 idle slice_clk 1
-ridle3 idle g0 1
-ridle4 idle g1 1
-ridle5 idle g2 1
-ridle6 idle g3 1
-ridle7 idle g4 1
+ridle_q quench_level quench 1
+ridle_s idle slice_clk 1
+ridle_g0 idle g0 1
+ridle_g1 idle g1 1
+ridle_g2 idle g2 1
+ridle_g3 idle g3 1
+ridle_g4 idle g4 1
+ridle_g5 idle g5 1
+ridle_g6 idle g6 1
+ridle_g7 idle g7 1
+ridle_g8 idle g8 1
+ridle_o0 idle o0 1
+ridle_o1 idle o1 1
+ridle_o2 idle o2 1
+ridle_o3 idle o3 1
+ridle_o4 idle o4 1
+ridle_o5 idle o5 1
+ridle_o6 idle o6 1
+ridle_o7 mid o7 1
 .endif
 
 * gear damps the tank numerically, so RF runs use trapezoidal integration.
-* In a core-only run at tt, trtol=1 with a 50 ps ceiling kept the quench-end
-* amplitude within 0.3 dB of a 5 ps run in half the time of a fixed 10 ps step.
-.option method=trap reltol=1e-4 trtol=1
+* In a core-only run at tt (code 290, -60 dBm at 12.5 ns), trtol=4 with a 50 ps
+* ceiling kept the quench-end amplitude within 0.1 dB of a 5 ps run, in half
+* the time of trtol=1.
+.option method=trap reltol=1e-4 trtol=4
 
 .control
 set num_threads=1
@@ -163,23 +185,49 @@ alterparam cosim = 1
 reset
 
 * PACKET
-save v(vdd) v(data) v(strobe) v(lock) v(g0) v(g1) v(g2) v(g3) v(g4) i(vdd) v(xrx.tp) v(xrx.tn)
-tran 10p 5.15u 0 50p
+save v(vdd) v(data) v(strobe) v(lock) v(q) i(vdd) v(xrx.tp) v(xrx.tn)
++ v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8)
++ v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7)
+tran 10p 11.56u 0 50p
 let vdd_level = v(vdd)[0]
 
-* FIGURES
-let gain_code = (16*v(g4) + 8*v(g3) + 4*v(g2) + 2*v(g1) + v(g0))/vdd_level
-meas tran calibrated_code find gain_code at=2.1u
+* CODES
+let gain_code = (256*v(g8) + 128*v(g7) + 64*v(g6) + 32*v(g5) + 16*v(g4) + 8*v(g3) + 4*v(g2) + 2*v(g1) + v(g0))/vdd_level
+let offset_value = (128*v(o7) + 64*v(o6) + 32*v(o5) + 16*v(o4) + 8*v(o3) + 4*v(o2) + 2*v(o1) + v(o0))/vdd_level
+meas tran offset_code find offset_value at=8.2u
+meas tran search_code find gain_code at=8.4u
+meas tran locked_code find gain_code at=11.5u
+let phase_ns = phase*1e9
+echo "burst_phase_ns = $&phase_ns"
+
+* FIRING RATE
+* The last calibration step reads 32 windows near the 20% code, whose
+* decisions are held on q from 7 ns after each slice_clk (50 ns after its window).
+let ones = 0
+let window = 0
+while window < 32
+  let t_read = 6.4261u + 50n*window + 57n
+  meas tran q_read find v(q) at=$&t_read
+  if q_read > vdd_level/2
+    let ones = ones + 1
+  end
+  let window = window + 1
+end
+let fire_rate_pct = 100*ones/32
+echo "fire_rate_pct = $&fire_rate_pct"
+
+* ONE AT QUENCH END
+* first payload one, its window closes 37.5 ns after the bit starts
 let vtank = v(xrx.tp)-v(xrx.tn)
-meas tran one_high max vtank from=3137n to=3141n
-meas tran one_low min vtank from=3137n to=3141n
+meas tran one_high max vtank from=9585n to=9587.5n
+meas tran one_low min vtank from=9585n to=9587.5n
 let one_amp_mv = 1e3*(one_high-one_low)/2
 echo "one_amp_mv = $&one_amp_mv"
-let phase_ns = 9
-echo "burst_phase_ns = $&phase_ns"
+
+* POWER WHILE LOCKED
 * The payload follows the preamble, so a receiver that meets the lock row is locked throughout
 let supply_power = -v(vdd)*i(vdd)
-meas tran mean_power avg supply_power from=3125n to=5.125u
+meas tran mean_power avg supply_power from=9550n to=11.55u
 let power_mw = 1e3*mean_power
 let energy_nj = power_mw/4
 echo "power_mw = $&power_mw"
@@ -189,6 +237,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata rx.dat v(data) v(strobe) v(lock)
 echo "vdd = $&vdd_level" > bits.txt
-echo "bit_starts = 2125e-9 2375e-9 2625e-9 2875e-9 3125e-9 3375e-9 3625e-9 3875e-9 4125e-9 4375e-9 4625e-9 4875e-9" >> bits.txt
+echo "bit_starts = 8550e-9 8800e-9 9050e-9 9300e-9 9550e-9 9800e-9 10050e-9 10300e-9 10550e-9 10800e-9 11050e-9 11300e-9" >> bits.txt
 echo "payload = 10110010" >> bits.txt
 .endc

@@ -1,4 +1,4 @@
-rx_60: whole receiver at -60 dBm peak, synchroniser in d_cosim
-.param level=-60
+rx_60: whole receiver at -60 dBm peak at the sensitivity peak, synchroniser in d_cosim
+.param level=-60 phase=12.5n
 .include $ROOT/benches/rx.inc
 .end

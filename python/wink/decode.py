@@ -11,7 +11,7 @@ LEVEL_MARGIN = 0.2  # logic swing allowed outside 0..vdd, as a share of vdd
 
 @dataclass
 class DecodeResult:
-    lock_bit: int  # transmitted bits started before lock first rose
+    lock_bit: int  # transmitted bits started before lock first rose; len + 1 if never or early
     errors: int  # payload bits missed or read wrong
     bits: list  # decided payload bits, None where no strobe came
     zeros_read_as_ones: int
@@ -46,8 +46,10 @@ def decode(t, data, strobe, lock, vdd, bit_starts, payload):
         )
 
     # LOCK
+    # A lock that rises before the first transmitted bit came from noise, and
+    # counts as no lock at all rather than a lock in bit 0.
     lock_rises = _crossings(t, lock, threshold, rising=True)
-    if len(lock_rises):
+    if len(lock_rises) and lock_rises[0] >= bit_starts[0]:
         lock_bit = int(np.count_nonzero(bit_starts < lock_rises[0]))
     else:
         lock_bit = len(bit_starts) + 1

@@ -16,6 +16,8 @@ def read_bit_plan(path):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from error
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"{path}: not UTF-8 text (byte {error.start})") from None
 
     values = {}
     for number, line in enumerate(lines, 1):

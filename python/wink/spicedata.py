@@ -25,6 +25,8 @@ def read_wrdata(path, names=()):
         text = path.read_text()
     except OSError as error:
         raise SpiceDataError(f"{path}: cannot read ({error.strerror})") from error
+    except UnicodeDecodeError as error:
+        raise SpiceDataError(f"{path}: not UTF-8 text (byte {error.start})") from None
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
     lines = [(number, fields) for number, fields in lines if fields]

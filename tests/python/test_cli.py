@@ -70,6 +70,30 @@ def test_rxmeasure_bad_bit_file(tmp_path, bits, message):
     assert message in result.stderr
 
 
+def test_rxmeasure_bits_not_utf8(tmp_path):
+    write_receiver(tmp_path / "rx.dat")
+    result = tool("rxmeasure", tmp_path / "rx.dat", CASES / "not_utf8_bits.txt")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "not UTF-8" in result.stderr
+
+
+def test_rxmeasure_truncated_last_row(tmp_path):
+    write_receiver(tmp_path / "rx.dat")
+    lines = (tmp_path / "rx.dat").read_text().splitlines()
+    lines[-1] = " ".join(lines[-1].split()[:2])
+    (tmp_path / "rx.dat").write_text("\n".join(lines) + "\n")
+    result = tool("rxmeasure", tmp_path / "rx.dat", CASES / "rx_bits.txt")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "values, header has 4" in result.stderr
+
+
+def test_rxmeasure_early_lock_fails_the_row(tmp_path):
+    write_receiver(tmp_path / "rx.dat", lock_at=BIT_STARTS[0] - 30e-9)
+    assert figures(tool("rxmeasure", tmp_path / "rx.dat", CASES / "rx_bits.txt"))["lock_bit"] == len(BIT_STARTS) + 1
+
+
 def test_rxmeasure_missing_files(tmp_path):
     result = tool("rxmeasure", tmp_path / "rx.dat", CASES / "rx_bits.txt")
     assert result.returncode == 1 and "cannot read" in result.stderr

@@ -39,6 +39,17 @@ def test_lock_uses_the_first_rising_edge():
     assert result.errors == 0
 
 
+def test_lock_before_the_first_bit_fails():
+    transitions = [BIT_STARTS[0] - 20e-9]
+    result = run(receiver_outputs(lock_transitions=transitions))
+    assert result.lock_bit == len(BIT_STARTS) + 1
+
+
+def test_lock_just_after_the_first_bit_start_counts_one_bit():
+    transitions = [BIT_STARTS[0] + 1e-9]
+    assert run(receiver_outputs(lock_transitions=transitions)).lock_bit == 1
+
+
 def test_lock_never_rises():
     result = run(receiver_outputs(lock_at=None))
     assert result.lock_bit == len(BIT_STARTS) + 1

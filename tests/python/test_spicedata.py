@@ -49,6 +49,7 @@ def test_written_values_round_trip(tmp_path):
     ("nan_row.dat", ":3: NaN"),
     ("no_header.dat", "wr_vecnames"),
     ("multiscale.dat", "wr_singlescale"),
+    ("not_utf8.dat", "not UTF-8"),
 ])
 def test_broken_file_raises(name, message):
     with pytest.raises(SpiceDataError, match=message):
