@@ -4,190 +4,184 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=iref}
-C {iopin.sym} -400 30 0 0 {name=p2 lab=en}
-C {iopin.sym} -400 60 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -400 90 0 0 {name=p4 lab=vss}
-C {iopin.sym} -400 120 0 0 {name=p5 lab=ilna}
-C {iopin.sym} -400 150 0 0 {name=p6 lab=idet}
-C {iopin.sym} -400 180 0 0 {name=p7 lab=iota}
-C {iopin.sym} -400 210 0 0 {name=p8 lab=ith}
-C {iopin.sym} -400 240 0 0 {name=p9 lab=iramp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=enb}
-C {lab_pin.sym} -20 0 0 1 {name=l2 lab=en}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {enable inverter} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l5 lab=enb}
-C {lab_pin.sym} 500 0 0 1 {name=l6 lab=en}
-C {lab_pin.sym} 540 30 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 540 0 0 0 {name=l8 lab=vss}
-T {enable inverter} 580 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=4u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l9 lab=iref}
-C {lab_pin.sym} 1020 0 0 1 {name=l10 lab=iref}
-C {lab_pin.sym} 1060 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=vss}
-T {diode for iref, 10 uA} 1100 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M4 l=4u w=0.96u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 0 {name=l13 lab=nsw}
-C {lab_pin.sym} 1540 0 0 1 {name=l14 lab=iref}
-C {lab_pin.sym} 1580 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=vss}
-T {2.5 uA into the PMOS diode} 1620 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 190 0 0 {name=l17 lab=pbias}
-C {lab_pin.sym} -20 220 0 1 {name=l18 lab=en}
-C {lab_pin.sym} 20 250 0 0 {name=l19 lab=nsw}
-C {lab_pin.sym} 20 220 0 0 {name=l20 lab=vss}
-T {breaks the PMOS branch when en is low} 60 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 250 0 0 {name=l21 lab=pbias}
-C {lab_pin.sym} 500 220 0 1 {name=l22 lab=pbias}
-C {lab_pin.sym} 540 190 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 540 220 0 0 {name=l24 lab=vdd}
-T {PMOS diode, unit 2.5 uA} 580 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 250 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 1020 220 0 1 {name=l26 lab=en}
-C {lab_pin.sym} 1060 190 0 0 {name=l27 lab=pbias}
-C {lab_pin.sym} 1060 220 0 0 {name=l28 lab=vdd}
-T {holds pbias at vdd when en is low} 1100 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 220 0 0 {name=M8 l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 250 0 0 {name=l29 lab=ilna}
-C {lab_pin.sym} 1540 220 0 1 {name=l30 lab=pbias}
-C {lab_pin.sym} 1580 190 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 1580 220 0 0 {name=l32 lab=vdd}
-T {20 uA} 1620 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M9 l=2u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 0 {name=l33 lab=idet}
-C {lab_pin.sym} -20 440 0 1 {name=l34 lab=pbias}
-C {lab_pin.sym} 20 410 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 20 440 0 0 {name=l36 lab=vdd}
-T {10 uA} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=M10 l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 470 0 0 {name=l37 lab=iota}
-C {lab_pin.sym} 500 440 0 1 {name=l38 lab=pbias}
-C {lab_pin.sym} 540 410 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 540 440 0 0 {name=l40 lab=vdd}
-T {20 uA} 580 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=M11 l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 470 0 0 {name=l41 lab=ith}
-C {lab_pin.sym} 1020 440 0 1 {name=l42 lab=pbias}
-C {lab_pin.sym} 1060 410 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1060 440 0 0 {name=l44 lab=vdd}
-T {5 uA} 1100 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 440 0 0 {name=M12 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 410 0 0 {name=l45 lab=ngm}
-C {lab_pin.sym} 1540 440 0 1 {name=l46 lab=ngm}
-C {lab_pin.sym} 1580 470 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 1580 440 0 0 {name=l48 lab=vss}
-T {diode side, 2.5 uA in strong inversion} 1620 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=M13 l=2u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l49 lab=pgm}
-C {lab_pin.sym} -20 660 0 1 {name=l50 lab=ngm}
-C {lab_pin.sym} 20 690 0 0 {name=l51 lab=nres}
-C {lab_pin.sym} 20 660 0 0 {name=l52 lab=vss}
-T {K = 4, so gm of XM12 is 1/R} 60 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 660 0 0 {name=R1 w=0.5e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 630 0 0 {name=l53 lab=nres}
-C {lab_pin.sym} 520 690 0 0 {name=l54 lab=vss}
-T {sets 2.5 uA} 580 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 660 0 0 {name=M14 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 690 0 0 {name=l55 lab=pgm}
-C {lab_pin.sym} 1020 660 0 1 {name=l56 lab=pgm}
-C {lab_pin.sym} 1060 630 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 1060 660 0 0 {name=l58 lab=vdd}
-T {PMOS diode, unit 2.5 uA} 1100 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 660 0 0 {name=M15 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 690 0 0 {name=l59 lab=ngm}
-C {lab_pin.sym} 1540 660 0 1 {name=l60 lab=pgm}
-C {lab_pin.sym} 1580 630 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 1580 660 0 0 {name=l62 lab=vdd}
-T {mirror into the NMOS diode} 1620 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=M16 l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 910 0 0 {name=l63 lab=iramp}
-C {lab_pin.sym} -20 880 0 1 {name=l64 lab=pgm}
-C {lab_pin.sym} 20 850 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 20 880 0 0 {name=l66 lab=vdd}
-T {20 uA} 60 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 880 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 910 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 500 880 0 1 {name=l68 lab=en}
-C {lab_pin.sym} 540 850 0 0 {name=l69 lab=pgm}
-C {lab_pin.sym} 540 880 0 0 {name=l70 lab=vdd}
-T {holds pgm at vdd when en is low} 580 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 880 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 850 0 0 {name=l71 lab=ngm}
-C {lab_pin.sym} 1020 880 0 1 {name=l72 lab=enb}
-C {lab_pin.sym} 1060 910 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 1060 880 0 0 {name=l74 lab=vss}
-T {holds ngm at vss when en is low} 1100 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 880 0 0 {name=M19 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 910 0 0 {name=l75 lab=kick}
-C {lab_pin.sym} 1540 880 0 1 {name=l76 lab=enb}
-C {lab_pin.sym} 1580 850 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 1580 880 0 0 {name=l78 lab=vdd}
-T {weak pull-up, well under 1 uA} 1620 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=M20 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 0 {name=l79 lab=kick}
-C {lab_pin.sym} -20 1100 0 1 {name=l80 lab=ngm}
-C {lab_pin.sym} 20 1130 0 0 {name=l81 lab=vss}
-C {lab_pin.sym} 20 1100 0 0 {name=l82 lab=vss}
-T {releases the kick once ngm is up} 60 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=M21 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1070 0 0 {name=l83 lab=pgm}
-C {lab_pin.sym} 500 1100 0 1 {name=l84 lab=kick}
-C {lab_pin.sym} 540 1130 0 0 {name=l85 lab=vss}
-C {lab_pin.sym} 540 1100 0 0 {name=l86 lab=vss}
-T {pulls pgm down from the zero state} 580 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1100 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1070 0 0 {name=l87 lab=kick}
-C {lab_pin.sym} 1020 1100 0 1 {name=l88 lab=enb}
-C {lab_pin.sym} 1060 1130 0 0 {name=l89 lab=vss}
-C {lab_pin.sym} 1060 1100 0 0 {name=l90 lab=vss}
-T {clears the kick node when en is low} 1100 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1100 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1070 0 0 {name=l91 lab=ilna}
-C {lab_pin.sym} 1540 1100 0 1 {name=l92 lab=enb}
-C {lab_pin.sym} 1580 1130 0 0 {name=l93 lab=vss}
-C {lab_pin.sym} 1580 1100 0 0 {name=l94 lab=vss}
-T {output at vss when off} 1620 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 0 {name=l95 lab=idet}
-C {lab_pin.sym} -20 1320 0 1 {name=l96 lab=enb}
-C {lab_pin.sym} 20 1350 0 0 {name=l97 lab=vss}
-C {lab_pin.sym} 20 1320 0 0 {name=l98 lab=vss}
-T {output at vss when off} 60 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1290 0 0 {name=l99 lab=iota}
-C {lab_pin.sym} 500 1320 0 1 {name=l100 lab=enb}
-C {lab_pin.sym} 540 1350 0 0 {name=l101 lab=vss}
-C {lab_pin.sym} 540 1320 0 0 {name=l102 lab=vss}
-T {output at vss when off} 580 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1320 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1290 0 0 {name=l103 lab=ith}
-C {lab_pin.sym} 1020 1320 0 1 {name=l104 lab=enb}
-C {lab_pin.sym} 1060 1350 0 0 {name=l105 lab=vss}
-C {lab_pin.sym} 1060 1320 0 0 {name=l106 lab=vss}
-T {output at vss when off} 1100 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1320 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1290 0 0 {name=l107 lab=iramp}
-C {lab_pin.sym} 1540 1320 0 1 {name=l108 lab=enb}
-C {lab_pin.sym} 1580 1350 0 0 {name=l109 lab=vss}
-C {lab_pin.sym} 1580 1320 0 0 {name=l110 lab=vss}
-T {output at vss when off} 1620 1360 0 0 0.2 0.2 {}
-C {capa.sym} 0 1540 0 0 {name=Cw1 value=20f m=1}
-C {lab_pin.sym} 0 1510 0 0 {name=l111 lab=pbias}
-C {lab_pin.sym} 0 1570 0 0 {name=l112 lab=vss}
-T {wire estimate} 60 1580 0 0 0.2 0.2 {}
-C {capa.sym} 520 1540 0 0 {name=Cw2 value=10f m=1}
-C {lab_pin.sym} 520 1510 0 0 {name=l113 lab=pgm}
-C {lab_pin.sym} 520 1570 0 0 {name=l114 lab=vss}
-T {wire estimate} 580 1580 0 0 0.2 0.2 {}
-C {capa.sym} 1040 1540 0 0 {name=Cw3 value=5f m=1}
-C {lab_pin.sym} 1040 1510 0 0 {name=l115 lab=ngm}
-C {lab_pin.sym} 1040 1570 0 0 {name=l116 lab=vss}
-T {wire estimate} 1100 1580 0 0 0.2 0.2 {}
+T {diode for
+iref, 10 uA} -870 160 0 0 0.2 0.2 {}
+T {2.4 uA into the PMOS diode} -525 232 0 0 0.2 0.2 {}
+T {breaks the PMOS branch
+when en is low} -525 -50 0 0 0.2 0.2 {}
+T {PMOS diode,
+unit 2.4 uA} -490 -195 0 0 0.2 0.2 {}
+T {holds pbias at vdd
+when en is low} -880 -135 0 0 0.2 0.2 {}
+T {estimated wire load} 1215 -38 0 0 0.2 0.2 {}
+T {enable inverter} -290 225 0 0 0.2 0.2 {}
+T {19.2 uA} -130 -70 0 0 0.2 0.2 {}
+T {9.6 uA} 110 -70 0 0 0.2 0.2 {}
+T {19.2 uA} 350 -70 0 0 0.2 0.2 {}
+T {4.8 uA} 590 -70 0 0 0.2 0.2 {}
+T {4.8 uA, ramp
+slope reference} 830 -70 0 0 0.2 0.2 {}
+T {38.4 uA, tail
+DAC reference} 1070 -70 0 0 0.2 0.2 {}
+T {at vss when off} -130 160 0 0 0.2 0.2 {}
+T {at vss when off} 110 160 0 0 0.2 0.2 {}
+T {at vss when off} 350 160 0 0 0.2 0.2 {}
+T {at vss when off} 590 160 0 0 0.2 0.2 {}
+T {at vss when off} 830 160 0 0 0.2 0.2 {}
+T {at vss when off} 1070 160 0 0 0.2 0.2 {}
+N -800 -240 -700 -240 {}
+N -700 -240 -540 -240 {}
+N -540 -240 -140 -240 {}
+N -140 -240 100 -240 {}
+N 100 -240 340 -240 {}
+N 340 -240 580 -240 {}
+N 580 -240 820 -240 {}
+N 820 -240 1060 -240 {}
+N -800 260 -700 260 {}
+N -700 260 -540 260 {}
+N -540 260 -300 260 {}
+N -300 260 -140 260 {}
+N -140 260 100 260 {}
+N 100 260 340 260 {}
+N 340 260 580 260 {}
+N 580 260 820 260 {}
+N 820 260 1060 260 {}
+N -700 -170 -700 -200 {}
+N -700 -200 -700 -240 {}
+N -700 -140 -700 -110 {}
+N -700 -110 -540 -110 {}
+N -780 -170 -740 -170 {}
+N -540 -170 -540 -200 {}
+N -540 -200 -540 -240 {}
+N -540 -140 -540 -110 {}
+N -540 -110 -540 30 {}
+N -500 -170 -500 -110 {}
+N -540 -110 -500 -110 {}
+N -500 -110 -180 -110 {}
+N -180 -110 60 -110 {}
+N 60 -110 300 -110 {}
+N 300 -110 540 -110 {}
+N 540 -110 780 -110 {}
+N 780 -110 1020 -110 {}
+N 1020 -110 1200 -110 {}
+N 1200 -110 1200 -90 {}
+N 1200 -30 1200 10 {}
+N -620 60 -580 60 {}
+N -540 90 -540 150 {}
+N -540 60 -480 60 {}
+N -660 180 -620 180 {}
+N -620 180 -580 180 {}
+N -700 150 -700 120 {}
+N -700 120 -620 120 {}
+N -620 120 -620 180 {}
+N -800 120 -700 120 {}
+N -700 180 -700 210 {}
+N -700 210 -700 260 {}
+N -540 180 -540 210 {}
+N -540 210 -540 260 {}
+N -300 40 -300 10 {}
+N -300 10 -300 -20 {}
+N -300 70 -300 100 {}
+N -300 100 -300 130 {}
+N -340 40 -340 100 {}
+N -340 100 -340 160 {}
+N -440 100 -340 100 {}
+N -300 160 -300 190 {}
+N -300 190 -300 260 {}
+N -300 100 -220 100 {}
+N -220 100 -220 200 {}
+N -220 200 -180 200 {}
+N -180 200 60 200 {}
+N 60 200 300 200 {}
+N 300 200 540 200 {}
+N 540 200 780 200 {}
+N 780 200 1020 200 {}
+N -180 -170 -180 -110 {}
+N -140 -170 -140 -200 {}
+N -140 -200 -140 -240 {}
+N -140 -140 -140 20 {}
+N -140 20 -140 90 {}
+N -140 20 -100 20 {}
+N -180 120 -180 200 {}
+N -140 120 -140 150 {}
+N -140 150 -140 260 {}
+N 60 -170 60 -110 {}
+N 100 -170 100 -200 {}
+N 100 -200 100 -240 {}
+N 100 -140 100 20 {}
+N 100 20 100 90 {}
+N 100 20 140 20 {}
+N 60 120 60 200 {}
+N 100 120 100 150 {}
+N 100 150 100 260 {}
+N 300 -170 300 -110 {}
+N 340 -170 340 -200 {}
+N 340 -200 340 -240 {}
+N 340 -140 340 20 {}
+N 340 20 340 90 {}
+N 340 20 380 20 {}
+N 300 120 300 200 {}
+N 340 120 340 150 {}
+N 340 150 340 260 {}
+N 540 -170 540 -110 {}
+N 580 -170 580 -200 {}
+N 580 -200 580 -240 {}
+N 580 -140 580 20 {}
+N 580 20 580 90 {}
+N 580 20 620 20 {}
+N 540 120 540 200 {}
+N 580 120 580 150 {}
+N 580 150 580 260 {}
+N 780 -170 780 -110 {}
+N 820 -170 820 -200 {}
+N 820 -200 820 -240 {}
+N 820 -140 820 20 {}
+N 820 20 820 90 {}
+N 820 20 860 20 {}
+N 780 120 780 200 {}
+N 820 120 820 150 {}
+N 820 150 820 260 {}
+N 1020 -170 1020 -110 {}
+N 1060 -170 1060 -200 {}
+N 1060 -200 1060 -240 {}
+N 1060 -140 1060 20 {}
+N 1060 20 1060 90 {}
+N 1060 20 1100 20 {}
+N 1020 120 1020 200 {}
+N 1060 120 1060 150 {}
+N 1060 150 1060 260 {}
+C {iopin.sym} -800 120 0 1 {name=p1 lab=iref}
+C {iopin.sym} -440 100 0 1 {name=p2 lab=en}
+C {iopin.sym} -800 -240 0 1 {name=p3 lab=vdd}
+C {iopin.sym} -800 260 0 1 {name=p4 lab=vss}
+C {iopin.sym} -100 20 0 0 {name=p5 lab=ilna}
+C {iopin.sym} 140 20 0 0 {name=p6 lab=idet}
+C {iopin.sym} 380 20 0 0 {name=p7 lab=iota}
+C {iopin.sym} 620 20 0 0 {name=p8 lab=ith}
+C {iopin.sym} 860 20 0 0 {name=p9 lab=iramp}
+C {iopin.sym} 1100 20 0 0 {name=p10 lab=itail}
+C {lab_pin.sym} -780 -170 0 0 {name=l1 lab=en}
+C {lab_pin.sym} -620 60 0 0 {name=l2 lab=en}
+C {lab_pin.sym} -480 60 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 1200 10 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} -300 -20 0 0 {name=l5 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 40 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 160 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -680 180 0 1 {name=M3 l=4u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 180 0 0 {name=M4 l=4u w=0.96u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 60 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 -170 0 1 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -720 -170 2 1 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -170 0 0 {name=M8 l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -170 0 0 {name=M9 l=2u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -170 0 0 {name=M10 l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -170 0 0 {name=M11 l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -170 0 0 {name=M12 l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -170 0 0 {name=M13 l=2u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 120 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 120 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 120 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 120 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 120 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 120 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {capa.sym} 1200 -60 0 0 {name=Cw1 value=30f m=1}
