@@ -4,230 +4,405 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=quench}
-C {iopin.sym} -400 30 0 0 {name=p2 lab=slice_clk}
-C {iopin.sym} -400 60 0 0 {name=p3 lab=iramp}
-C {iopin.sym} -400 90 0 0 {name=p4 lab=vramp}
-C {iopin.sym} -400 120 0 0 {name=p5 lab=track}
-C {iopin.sym} -400 150 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 180 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=qn}
-C {lab_pin.sym} -20 0 0 1 {name=l2 lab=quench}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {first stage, light load on the logic} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 30 0 0 {name=l5 lab=qn}
-C {lab_pin.sym} 500 0 0 1 {name=l6 lab=quench}
-C {lab_pin.sym} 540 -30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 540 0 0 0 {name=l8 lab=vdd}
-T {first stage} 580 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l9 lab=qb}
-C {lab_pin.sym} 1020 0 0 1 {name=l10 lab=qn}
-C {lab_pin.sym} 1060 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=vss}
-T {second stage} 1100 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 30 0 0 {name=l13 lab=qb}
-C {lab_pin.sym} 1540 0 0 1 {name=l14 lab=qn}
-C {lab_pin.sym} 1580 -30 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=vdd}
-T {second stage} 1620 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 190 0 0 {name=l17 lab=iramp}
-C {lab_pin.sym} -20 220 0 1 {name=l18 lab=iramp}
-C {lab_pin.sym} 20 250 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 20 220 0 0 {name=l20 lab=vss}
-T {20 uA diode from the constant-gm reference} 60 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 190 0 0 {name=l21 lab=pr}
-C {lab_pin.sym} 500 220 0 1 {name=l22 lab=iramp}
-C {lab_pin.sym} 540 250 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 540 220 0 0 {name=l24 lab=vss}
-T {twice the reference} 580 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=M7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 250 0 0 {name=l25 lab=pr}
-C {lab_pin.sym} 1020 220 0 1 {name=l26 lab=pr}
-C {lab_pin.sym} 1060 190 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 1060 220 0 0 {name=l28 lab=vdd}
-T {PMOS diode} 1100 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 220 0 0 {name=M8 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 250 0 0 {name=l29 lab=rs}
-C {lab_pin.sym} 1540 220 0 1 {name=l30 lab=pr}
-C {lab_pin.sym} 1580 190 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 1580 220 0 0 {name=l32 lab=vdd}
-T {40 uA ramp current} 1620 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 0 {name=l33 lab=vramp}
-C {lab_pin.sym} -20 440 0 1 {name=l34 lab=qn}
-C {lab_pin.sym} 20 410 0 0 {name=l35 lab=rs}
-C {lab_pin.sym} 20 440 0 0 {name=l36 lab=vdd}
-T {passes the ramp current while quench is high} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=M10 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 410 0 0 {name=l37 lab=vramp}
-C {lab_pin.sym} 500 440 0 1 {name=l38 lab=qn}
-C {lab_pin.sym} 540 470 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 540 440 0 0 {name=l40 lab=vss}
-T {discharges the ramp within 1 ns of quench falling} 580 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 440 0 0 {name=C1 model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 410 0 0 {name=l41 lab=vramp}
-C {lab_pin.sym} 1040 470 0 0 {name=l42 lab=vss}
-T {0.54 pF, about 65 mV/ns with the tail gates} 1100 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 440 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 410 0 0 {name=l43 lab=sn}
-C {lab_pin.sym} 1540 440 0 1 {name=l44 lab=slice_clk}
-C {lab_pin.sym} 1580 470 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 1580 440 0 0 {name=l46 lab=vss}
-T {first stage} 1620 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 690 0 0 {name=l47 lab=sn}
-C {lab_pin.sym} -20 660 0 1 {name=l48 lab=slice_clk}
-C {lab_pin.sym} 20 630 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 20 660 0 0 {name=l50 lab=vdd}
-T {first stage} 60 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 630 0 0 {name=l51 lab=sb}
-C {lab_pin.sym} 500 660 0 1 {name=l52 lab=sn}
-C {lab_pin.sym} 540 690 0 0 {name=l53 lab=vss}
-C {lab_pin.sym} 540 660 0 0 {name=l54 lab=vss}
-T {drives both delay lines} 580 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 660 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 690 0 0 {name=l55 lab=sb}
-C {lab_pin.sym} 1020 660 0 1 {name=l56 lab=sn}
-C {lab_pin.sym} 1060 630 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 1060 660 0 0 {name=l58 lab=vdd}
-T {drives both delay lines} 1100 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 660 0 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 630 0 0 {name=l59 lab=sb}
-C {lab_pin.sym} 1560 690 0 0 {name=l60 lab=r1}
-T {10 kohm, with XC2 about 0.9 ns to the reset start} 1620 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 880 0 0 {name=C2 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 850 0 0 {name=l61 lab=r1}
-C {lab_pin.sym} 0 910 0 0 {name=l62 lab=vss}
-T {100 fF} 60 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 880 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 850 0 0 {name=l63 lab=s1n}
-C {lab_pin.sym} 500 880 0 1 {name=l64 lab=r1}
-C {lab_pin.sym} 540 910 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 540 880 0 0 {name=l66 lab=vss}
-T {threshold of the first delay} 580 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 880 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 910 0 0 {name=l67 lab=s1n}
-C {lab_pin.sym} 1020 880 0 1 {name=l68 lab=r1}
-C {lab_pin.sym} 1060 850 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 1060 880 0 0 {name=l70 lab=vdd}
-T {threshold of the first delay} 1100 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 880 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 850 0 0 {name=l71 lab=d1}
-C {lab_pin.sym} 1540 880 0 1 {name=l72 lab=s1n}
-C {lab_pin.sym} 1580 910 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 1580 880 0 0 {name=l74 lab=vss}
-T {restores polarity} 1620 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1130 0 0 {name=l75 lab=d1}
-C {lab_pin.sym} -20 1100 0 1 {name=l76 lab=s1n}
-C {lab_pin.sym} 20 1070 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 20 1100 0 0 {name=l78 lab=vdd}
-T {restores polarity} 60 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1100 0 0 {name=R2 w=0.5e-6 l=55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 1070 0 0 {name=l79 lab=sb}
-C {lab_pin.sym} 520 1130 0 0 {name=l80 lab=r4}
-T {29 kohm, with XC3 about 4 ns to the reset end} 580 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1100 0 0 {name=C3 model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 1070 0 0 {name=l81 lab=r4}
-C {lab_pin.sym} 1040 1130 0 0 {name=l82 lab=vss}
-T {200 fF} 1100 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1100 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1070 0 0 {name=l83 lab=s4n}
-C {lab_pin.sym} 1540 1100 0 1 {name=l84 lab=r4}
-C {lab_pin.sym} 1580 1130 0 0 {name=l85 lab=vss}
-C {lab_pin.sym} 1580 1100 0 0 {name=l86 lab=vss}
-T {threshold of the second delay} 1620 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1350 0 0 {name=l87 lab=s4n}
-C {lab_pin.sym} -20 1320 0 1 {name=l88 lab=r4}
-C {lab_pin.sym} 20 1290 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 20 1320 0 0 {name=l90 lab=vdd}
-T {threshold of the second delay} 60 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1290 0 0 {name=l91 lab=rstn}
-C {lab_pin.sym} 500 1320 0 1 {name=l92 lab=d1}
-C {lab_pin.sym} 540 1350 0 0 {name=l93 lab=x1}
-C {lab_pin.sym} 540 1320 0 0 {name=l94 lab=vss}
-T {NAND of d1 and s4n} 580 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1320 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1290 0 0 {name=l95 lab=x1}
-C {lab_pin.sym} 1020 1320 0 1 {name=l96 lab=s4n}
-C {lab_pin.sym} 1060 1350 0 0 {name=l97 lab=vss}
-C {lab_pin.sym} 1060 1320 0 0 {name=l98 lab=vss}
-T {NAND of d1 and s4n} 1100 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1320 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1350 0 0 {name=l99 lab=rstn}
-C {lab_pin.sym} 1540 1320 0 1 {name=l100 lab=d1}
-C {lab_pin.sym} 1580 1290 0 0 {name=l101 lab=vdd}
-C {lab_pin.sym} 1580 1320 0 0 {name=l102 lab=vdd}
-T {NAND pull-up} 1620 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l103 lab=rstn}
-C {lab_pin.sym} -20 1540 0 1 {name=l104 lab=s4n}
-C {lab_pin.sym} 20 1510 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 20 1540 0 0 {name=l106 lab=vdd}
-T {NAND pull-up} 60 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1540 0 0 {name=R3 w=0.5e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 1510 0 0 {name=l107 lab=qb}
-C {lab_pin.sym} 520 1570 0 0 {name=l108 lab=rq}
-T {7 kohm, holds track about 0.6 ns past quench} 580 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1540 0 0 {name=C4 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 1510 0 0 {name=l109 lab=rq}
-C {lab_pin.sym} 1040 1570 0 0 {name=l110 lab=vss}
-T {100 fF} 1100 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1540 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1510 0 0 {name=l111 lab=qdn}
-C {lab_pin.sym} 1540 1540 0 1 {name=l112 lab=rq}
-C {lab_pin.sym} 1580 1570 0 0 {name=l113 lab=vss}
-C {lab_pin.sym} 1580 1540 0 0 {name=l114 lab=vss}
-T {threshold of the quench delay} 1620 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 0 {name=l115 lab=qdn}
-C {lab_pin.sym} -20 1760 0 1 {name=l116 lab=rq}
-C {lab_pin.sym} 20 1730 0 0 {name=l117 lab=vdd}
-C {lab_pin.sym} 20 1760 0 0 {name=l118 lab=vdd}
-T {threshold of the quench delay} 60 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1760 0 0 {name=M27 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1730 0 0 {name=l119 lab=track}
-C {lab_pin.sym} 500 1760 0 1 {name=l120 lab=qn}
-C {lab_pin.sym} 540 1790 0 0 {name=l121 lab=x2}
-C {lab_pin.sym} 540 1760 0 0 {name=l122 lab=vss}
-T {three-input NAND} 580 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1760 0 0 {name=M28 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1730 0 0 {name=l123 lab=x2}
-C {lab_pin.sym} 1020 1760 0 1 {name=l124 lab=qdn}
-C {lab_pin.sym} 1060 1790 0 0 {name=l125 lab=x3}
-C {lab_pin.sym} 1060 1760 0 0 {name=l126 lab=vss}
-T {three-input NAND} 1100 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1760 0 0 {name=M29 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1730 0 0 {name=l127 lab=x3}
-C {lab_pin.sym} 1540 1760 0 1 {name=l128 lab=rstn}
-C {lab_pin.sym} 1580 1790 0 0 {name=l129 lab=vss}
-C {lab_pin.sym} 1580 1760 0 0 {name=l130 lab=vss}
-T {three-input NAND} 1620 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2010 0 0 {name=l131 lab=track}
-C {lab_pin.sym} -20 1980 0 1 {name=l132 lab=qn}
-C {lab_pin.sym} 20 1950 0 0 {name=l133 lab=vdd}
-C {lab_pin.sym} 20 1980 0 0 {name=l134 lab=vdd}
-T {NAND pull-up} 60 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1980 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 2010 0 0 {name=l135 lab=track}
-C {lab_pin.sym} 500 1980 0 1 {name=l136 lab=qdn}
-C {lab_pin.sym} 540 1950 0 0 {name=l137 lab=vdd}
-C {lab_pin.sym} 540 1980 0 0 {name=l138 lab=vdd}
-T {NAND pull-up} 580 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1980 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 2010 0 0 {name=l139 lab=track}
-C {lab_pin.sym} 1020 1980 0 1 {name=l140 lab=rstn}
-C {lab_pin.sym} 1060 1950 0 0 {name=l141 lab=vdd}
-C {lab_pin.sym} 1060 1980 0 0 {name=l142 lab=vdd}
-T {NAND pull-up} 1100 2020 0 0 0.2 0.2 {}
+T {first stage, light
+load on the logic} -610 105 0 0 0.2 0.2 {}
+T {second stage} -370 405 0 0 0.2 0.2 {}
+T {6 kohm into about 70 fF of
+switch gate, an edge near 1 ns} -100 25 0 0 0.2 0.2 {}
+T {matches XR1} -110 265 0 0 0.2 0.2 {}
+T {iramp diode,
+4.8 uA} 135 375 0 0 0.2 0.2 {}
+T {4.8 uA into
+the PMOS diode} 480 365 0 0 0.2 0.2 {}
+T {PMOS diode} 470 -150 0 0 0.2 0.2 {}
+T {1.2 uA into
+the replica} 610 -70 0 0 0.2 0.2 {}
+T {2.4 uA charges
+the ramp cap} 780 -110 0 0 0.2 0.2 {}
+T {charges while
+quench is high} 870 -30 0 0 0.2 0.2 {}
+T {resets to vrep while
+quench is low} 610 165 0 0 0.2 0.2 {}
+T {replica sets the ramp start to the converter's
+own gate voltage, so Vt drops out} 560 455 0 0 0.2 0.2 {}
+T {2.4 uA into 0.3 pF,
+8 mV/ns} 895 395 0 0 0.2 0.2 {}
+T {20 kohm degeneration, about
+8 uA at the end of the window} 1035 395 0 0 0.2 0.2 {}
+T {PMOS diode} 930 -90 0 0 0.2 0.2 {}
+T {ramp current into sro_core} 1215 -60 0 0 0.2 0.2 {}
+T {7 kohm, holds track about
+0.6 ns past quench} -285 530 0 0 0.2 0.2 {}
+T {100 fF} -205 770 0 0 0.2 0.2 {}
+T {threshold of the
+quench delay} 175 690 0 0 0.2 0.2 {}
+T {NAND pull-up} 700 540 0 0 0.2 0.2 {}
+T {three-input NAND} 470 850 0 0 0.2 0.2 {}
+T {first stage} -610 1205 0 0 0.2 0.2 {}
+T {drives both
+delay lines} -450 1205 0 0 0.2 0.2 {}
+T {10 kohm, with XC2 about
+0.9 ns to the reset start} -380 1035 0 0 0.2 0.2 {}
+T {100 fF} -125 1200 0 0 0.2 0.2 {}
+T {threshold of
+the first delay} 50 1205 0 0 0.2 0.2 {}
+T {restores
+polarity} 210 1205 0 0 0.2 0.2 {}
+T {29 kohm, with XC3 about
+4 ns to the reset end} -520 1420 0 0 0.2 0.2 {}
+T {200 fF} -125 1500 0 0 0.2 0.2 {}
+T {threshold of
+the second delay} 50 1505 0 0 0.2 0.2 {}
+T {NAND pull-up} 395 1025 0 0 0.2 0.2 {}
+T {NAND of the
+two delays} 390 1350 0 0 0.2 0.2 {}
+N -760 0 -660 0 {}
+N -620 -60 -620 -90 {}
+N -620 -90 -620 -110 {}
+N -620 60 -620 90 {}
+N -620 90 -620 110 {}
+N -660 -60 -660 0 {}
+N -660 0 -660 60 {}
+N -620 -30 -620 0 {}
+N -620 0 -620 30 {}
+N -620 0 -480 0 {}
+N -480 0 -240 0 {}
+N -200 -60 -200 -90 {}
+N -200 -90 -200 -110 {}
+N -200 60 -200 90 {}
+N -200 90 -200 110 {}
+N -240 -60 -240 0 {}
+N -240 0 -240 60 {}
+N -200 -30 -200 0 {}
+N -200 0 -200 30 {}
+N -200 0 -100 0 {}
+N -40 0 20 0 {}
+N -480 0 -480 150 {}
+N -480 150 -480 300 {}
+N -480 300 -420 300 {}
+N -380 240 -380 210 {}
+N -380 210 -380 190 {}
+N -380 360 -380 390 {}
+N -380 390 -380 410 {}
+N -420 240 -420 300 {}
+N -420 300 -420 360 {}
+N -380 270 -380 300 {}
+N -380 300 -380 330 {}
+N -380 300 -300 300 {}
+N -300 300 -240 300 {}
+N -200 240 -200 210 {}
+N -200 210 -200 190 {}
+N -200 360 -200 390 {}
+N -200 390 -200 410 {}
+N -240 240 -240 300 {}
+N -240 300 -240 360 {}
+N -200 270 -200 300 {}
+N -200 300 -200 330 {}
+N -200 300 -100 300 {}
+N -40 300 20 300 {}
+N -480 150 120 150 {}
+N 120 150 680 150 {}
+N 420 -260 600 -260 {}
+N 600 -260 760 -260 {}
+N 760 -260 1020 -260 {}
+N 1020 -260 1200 -260 {}
+N 280 440 420 440 {}
+N 420 440 600 440 {}
+N 600 440 880 440 {}
+N 880 440 1020 440 {}
+N 280 380 280 410 {}
+N 280 410 280 440 {}
+N 420 380 420 410 {}
+N 420 410 420 440 {}
+N 320 380 350 380 {}
+N 350 380 380 380 {}
+N 280 350 280 320 {}
+N 280 320 350 320 {}
+N 350 320 350 380 {}
+N 180 320 280 320 {}
+N 420 -180 420 -210 {}
+N 420 -210 420 -260 {}
+N 600 -180 600 -210 {}
+N 600 -210 600 -260 {}
+N 760 -180 760 -210 {}
+N 760 -210 760 -260 {}
+N 420 -150 420 -100 {}
+N 420 -100 420 350 {}
+N 420 -100 460 -100 {}
+N 460 -100 560 -100 {}
+N 560 -100 720 -100 {}
+N 460 -180 460 -100 {}
+N 560 -180 560 -100 {}
+N 720 -180 720 -100 {}
+N 600 -150 600 200 {}
+N 600 200 600 230 {}
+N 760 -150 760 -30 {}
+N 760 0 820 0 {}
+N 760 30 760 70 {}
+N 760 70 760 110 {}
+N 760 140 820 140 {}
+N 720 0 720 70 {}
+N 720 70 720 140 {}
+N 760 170 760 200 {}
+N 760 200 600 200 {}
+N 680 150 680 70 {}
+N 680 70 720 70 {}
+N 560 260 560 200 {}
+N 560 200 600 200 {}
+N 600 260 660 260 {}
+N 600 290 600 320 {}
+N 600 380 600 440 {}
+N 760 70 820 70 {}
+N 820 70 880 70 {}
+N 880 70 980 70 {}
+N 880 70 880 270 {}
+N 880 330 880 440 {}
+N 980 70 980 200 {}
+N 1020 200 1080 200 {}
+N 1020 230 1020 270 {}
+N 1020 330 1020 440 {}
+N 1020 -180 1020 -210 {}
+N 1020 -210 1020 -260 {}
+N 1200 -180 1200 -210 {}
+N 1200 -210 1200 -260 {}
+N 1060 -180 1110 -180 {}
+N 1110 -180 1160 -180 {}
+N 1020 -150 1020 -100 {}
+N 1020 -100 1110 -100 {}
+N 1110 -100 1110 -180 {}
+N 1020 -100 1020 170 {}
+N 1200 -150 1200 -80 {}
+N 1200 -80 1280 -80 {}
+N -300 300 -300 530 {}
+N -300 590 -300 660 {}
+N -300 660 -220 660 {}
+N -220 660 40 660 {}
+N -220 660 -220 690 {}
+N -220 750 -220 770 {}
+N 80 600 80 570 {}
+N 80 570 80 550 {}
+N 80 720 80 750 {}
+N 80 750 80 770 {}
+N 40 600 40 660 {}
+N 40 660 40 720 {}
+N 80 630 80 660 {}
+N 80 660 80 690 {}
+N 80 660 160 660 {}
+N 160 660 160 800 {}
+N 160 800 280 800 {}
+N 280 800 340 800 {}
+N 280 800 280 520 {}
+N 280 520 460 520 {}
+N 460 520 460 600 {}
+N 460 600 480 600 {}
+N 120 150 120 480 {}
+N 120 480 300 480 {}
+N 300 480 300 600 {}
+N 300 600 340 600 {}
+N 300 600 300 720 {}
+N 300 720 340 720 {}
+N 380 600 380 570 {}
+N 380 570 380 550 {}
+N 520 600 520 570 {}
+N 520 570 520 550 {}
+N 660 600 660 570 {}
+N 660 570 660 550 {}
+N 380 630 380 660 {}
+N 520 630 520 660 {}
+N 660 630 660 660 {}
+N 380 660 520 660 {}
+N 520 660 660 660 {}
+N 660 660 740 660 {}
+N 380 660 380 690 {}
+N 380 720 440 720 {}
+N 380 750 380 770 {}
+N 380 800 440 800 {}
+N 380 830 380 850 {}
+N 380 880 380 910 {}
+N 380 910 380 930 {}
+N -760 1100 -660 1100 {}
+N -620 1040 -620 1010 {}
+N -620 1010 -620 990 {}
+N -620 1160 -620 1190 {}
+N -620 1190 -620 1210 {}
+N -660 1040 -660 1100 {}
+N -660 1100 -660 1160 {}
+N -620 1070 -620 1100 {}
+N -620 1100 -620 1130 {}
+N -620 1100 -500 1100 {}
+N -460 1040 -460 1010 {}
+N -460 1010 -460 990 {}
+N -460 1160 -460 1190 {}
+N -460 1190 -460 1210 {}
+N -500 1040 -500 1100 {}
+N -500 1100 -500 1160 {}
+N -460 1070 -460 1100 {}
+N -460 1100 -460 1130 {}
+N -460 1100 -400 1100 {}
+N -400 1100 -340 1100 {}
+N -280 1100 -140 1100 {}
+N -140 1100 0 1100 {}
+N -140 1100 -140 1130 {}
+N -140 1190 -140 1210 {}
+N 40 1040 40 1010 {}
+N 40 1010 40 990 {}
+N 40 1160 40 1190 {}
+N 40 1190 40 1210 {}
+N 0 1040 0 1100 {}
+N 0 1100 0 1160 {}
+N 40 1070 40 1100 {}
+N 40 1100 40 1130 {}
+N 40 1100 160 1100 {}
+N 200 1040 200 1010 {}
+N 200 1010 200 990 {}
+N 200 1160 200 1190 {}
+N 200 1190 200 1210 {}
+N 160 1040 160 1100 {}
+N 160 1100 160 1160 {}
+N 200 1070 200 1100 {}
+N 200 1100 200 1130 {}
+N -400 1100 -400 1270 {}
+N -400 1330 -400 1400 {}
+N -400 1400 -140 1400 {}
+N -140 1400 0 1400 {}
+N -140 1400 -140 1430 {}
+N -140 1490 -140 1510 {}
+N 40 1340 40 1310 {}
+N 40 1310 40 1290 {}
+N 40 1460 40 1490 {}
+N 40 1490 40 1510 {}
+N 0 1340 0 1400 {}
+N 0 1400 0 1460 {}
+N 40 1370 40 1400 {}
+N 40 1400 40 1430 {}
+N 200 1100 300 1100 {}
+N 300 1100 340 1100 {}
+N 300 1100 300 1220 {}
+N 300 1220 340 1220 {}
+N 380 1100 380 1070 {}
+N 380 1070 380 1050 {}
+N 540 1100 540 1070 {}
+N 540 1070 540 1050 {}
+N 380 1130 380 1160 {}
+N 540 1130 540 1160 {}
+N 380 1160 540 1160 {}
+N 540 1160 580 1160 {}
+N 580 1160 620 1160 {}
+N 620 1160 620 990 {}
+N 620 990 620 600 {}
+N 620 990 320 990 {}
+N 320 990 320 880 {}
+N 320 880 340 880 {}
+N 380 1160 380 1190 {}
+N 380 1220 440 1220 {}
+N 380 1250 380 1270 {}
+N 380 1300 380 1330 {}
+N 380 1330 380 1350 {}
+N 40 1400 260 1400 {}
+N 260 1400 260 1300 {}
+N 260 1300 340 1300 {}
+N 260 1400 480 1400 {}
+N 480 1400 480 1100 {}
+N 480 1100 500 1100 {}
+C {iopin.sym} -760 0 0 1 {name=p1 lab=quench}
+C {iopin.sym} -760 1100 0 1 {name=p2 lab=slice_clk}
+C {iopin.sym} 180 320 0 1 {name=p3 lab=iramp}
+C {iopin.sym} 1280 -80 0 0 {name=p4 lab=ramp}
+C {iopin.sym} 20 0 0 0 {name=p5 lab=qs}
+C {iopin.sym} 20 300 0 0 {name=p6 lab=qsb}
+C {iopin.sym} 740 660 0 0 {name=p7 lab=track}
+C {iopin.sym} -760 -300 0 1 {name=p8 lab=vdd}
+C {iopin.sym} -760 -260 0 1 {name=p9 lab=vss}
+C {lab_wire.sym} 820 70 0 0 {name=l1 lab=vr}
+C {lab_wire.sym} 580 1160 0 0 {name=l2 lab=rstn}
+C {lab_pin.sym} -620 -110 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} -620 110 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} -200 -110 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} -200 110 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} -380 190 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} -380 410 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} -200 190 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} -200 410 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} 420 -260 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 280 440 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} 820 0 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 820 140 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 660 260 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 1080 200 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} -220 770 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 80 550 0 0 {name=l18 lab=vdd}
+C {lab_pin.sym} 80 770 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 380 550 0 0 {name=l20 lab=vdd}
+C {lab_pin.sym} 520 550 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 660 550 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} 440 720 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 440 800 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 380 930 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} -620 990 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} -620 1210 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} -460 990 0 0 {name=l28 lab=vdd}
+C {lab_pin.sym} -460 1210 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} -140 1210 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 40 990 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 40 1210 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 200 990 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 200 1210 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} -140 1510 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 40 1290 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 40 1510 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 380 1050 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 540 1050 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 440 1220 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 380 1350 0 0 {name=l41 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 60 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -640 -60 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 360 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 240 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 60 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 -60 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -70 0 3 0 {name=R1 w=0.5e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 360 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 240 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -70 300 3 1 {name=R2 w=0.5e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 380 0 1 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -180 0 1 {name=M11 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -180 0 0 {name=M12 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -180 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 260 0 0 {name=M14 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 600 350 0 0 {name=R3 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 0 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 140 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 300 0 0 {name=C1 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M17 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1020 300 0 0 {name=R4 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -180 0 1 {name=M18 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -180 0 0 {name=M19 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 1160 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -640 1040 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 1160 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -480 1040 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -310 1100 3 1 {name=R5 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -140 1160 0 0 {name=C2 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 1160 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 1040 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 1160 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 1040 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -400 1300 0 1 {name=R6 w=0.5e-6 l=55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -140 1460 0 0 {name=C3 model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 1460 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 1340 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1220 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1300 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1100 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1100 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -300 560 0 1 {name=R7 w=0.5e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -220 720 0 0 {name=C4 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 720 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 600 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 720 0 0 {name=M36 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 800 0 0 {name=M37 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 880 0 0 {name=M38 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 600 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=M40 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=M41 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
