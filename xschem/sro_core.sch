@@ -4,349 +4,726 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=tp}
-C {iopin.sym} -400 30 0 0 {name=p2 lab=tn}
-C {iopin.sym} -400 60 0 0 {name=p3 lab=vramp}
-C {iopin.sym} -400 90 0 0 {name=p4 lab=g0}
-C {iopin.sym} -400 120 0 0 {name=p5 lab=g1}
-C {iopin.sym} -400 150 0 0 {name=p6 lab=g2}
-C {iopin.sym} -400 180 0 0 {name=p7 lab=g3}
-C {iopin.sym} -400 210 0 0 {name=p8 lab=g4}
-C {iopin.sym} -400 240 0 0 {name=p9 lab=track}
-C {iopin.sym} -400 270 0 0 {name=p10 lab=idet}
-C {iopin.sym} -400 300 0 0 {name=p11 lab=env}
-C {iopin.sym} -400 330 0 0 {name=p12 lab=env_ref}
-C {iopin.sym} -400 360 0 0 {name=p13 lab=vdd}
-C {iopin.sym} -400 390 0 0 {name=p14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tp}
-C {lab_pin.sym} -20 0 0 1 {name=l2 lab=tn}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {gm 7 mS at 0.9 mA, gm/2 reaches 2 G0} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l5 lab=tn}
-C {lab_pin.sym} 500 0 0 1 {name=l6 lab=tp}
-C {lab_pin.sym} 540 30 0 0 {name=l7 lab=tail}
-C {lab_pin.sym} 540 0 0 0 {name=l8 lab=vss}
-T {matches XM1} 580 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l9 lab=tail}
-C {lab_pin.sym} 1020 0 0 1 {name=l10 lab=vramp}
-C {lab_pin.sym} 1060 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=vss}
-T {base of 8 units sets the lowest code} 1100 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 0 {name=l13 lab=tail}
-C {lab_pin.sym} 1540 0 0 1 {name=l14 lab=gb0}
-C {lab_pin.sym} 1580 30 0 0 {name=l15 lab=d0}
-C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=vss}
-T {bit 0 switch, twice the unit} 1620 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 190 0 0 {name=l17 lab=d0}
-C {lab_pin.sym} -20 220 0 1 {name=l18 lab=vramp}
-C {lab_pin.sym} 20 250 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 20 220 0 0 {name=l20 lab=vss}
-T {bit 0, one unit} 60 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 190 0 0 {name=l21 lab=tail}
-C {lab_pin.sym} 500 220 0 1 {name=l22 lab=gb1}
-C {lab_pin.sym} 540 250 0 0 {name=l23 lab=d1}
-C {lab_pin.sym} 540 220 0 0 {name=l24 lab=vss}
-T {bit 1 switch} 580 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 220 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 190 0 0 {name=l25 lab=d1}
-C {lab_pin.sym} 1020 220 0 1 {name=l26 lab=vramp}
-C {lab_pin.sym} 1060 250 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 1060 220 0 0 {name=l28 lab=vss}
-T {bit 1, two units} 1100 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=M8 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 190 0 0 {name=l29 lab=tail}
-C {lab_pin.sym} 1540 220 0 1 {name=l30 lab=gb2}
-C {lab_pin.sym} 1580 250 0 0 {name=l31 lab=d2}
-C {lab_pin.sym} 1580 220 0 0 {name=l32 lab=vss}
-T {bit 2 switch} 1620 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M9 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 410 0 0 {name=l33 lab=d2}
-C {lab_pin.sym} -20 440 0 1 {name=l34 lab=vramp}
-C {lab_pin.sym} 20 470 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 20 440 0 0 {name=l36 lab=vss}
-T {bit 2, four units} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=M10 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 410 0 0 {name=l37 lab=tail}
-C {lab_pin.sym} 500 440 0 1 {name=l38 lab=gb3}
-C {lab_pin.sym} 540 470 0 0 {name=l39 lab=d3}
-C {lab_pin.sym} 540 440 0 0 {name=l40 lab=vss}
-T {bit 3 switch} 580 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=M11 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 410 0 0 {name=l41 lab=d3}
-C {lab_pin.sym} 1020 440 0 1 {name=l42 lab=vramp}
-C {lab_pin.sym} 1060 470 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 1060 440 0 0 {name=l44 lab=vss}
-T {bit 3, eight units} 1100 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 440 0 0 {name=M12 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 410 0 0 {name=l45 lab=tail}
-C {lab_pin.sym} 1540 440 0 1 {name=l46 lab=gb4}
-C {lab_pin.sym} 1580 470 0 0 {name=l47 lab=d4}
-C {lab_pin.sym} 1580 440 0 0 {name=l48 lab=vss}
-T {bit 4 switch} 1620 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=M13 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l49 lab=d4}
-C {lab_pin.sym} -20 660 0 1 {name=l50 lab=vramp}
-C {lab_pin.sym} 20 690 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 20 660 0 0 {name=l52 lab=vss}
-T {bit 4, sixteen units} 60 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 630 0 0 {name=l53 lab=gn0}
-C {lab_pin.sym} 500 660 0 1 {name=l54 lab=g0}
-C {lab_pin.sym} 540 690 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 540 660 0 0 {name=l56 lab=vss}
-T {minimum inverter} 580 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 660 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 690 0 0 {name=l57 lab=gn0}
-C {lab_pin.sym} 1020 660 0 1 {name=l58 lab=g0}
-C {lab_pin.sym} 1060 630 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 1060 660 0 0 {name=l60 lab=vdd}
-T {minimum inverter} 1100 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 660 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 630 0 0 {name=l61 lab=gb0}
-C {lab_pin.sym} 1540 660 0 1 {name=l62 lab=gn0}
-C {lab_pin.sym} 1580 690 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 1580 660 0 0 {name=l64 lab=vss}
-T {minimum inverter} 1620 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 910 0 0 {name=l65 lab=gb0}
-C {lab_pin.sym} -20 880 0 1 {name=l66 lab=gn0}
-C {lab_pin.sym} 20 850 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 20 880 0 0 {name=l68 lab=vdd}
-T {minimum inverter} 60 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 880 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 850 0 0 {name=l69 lab=gn1}
-C {lab_pin.sym} 500 880 0 1 {name=l70 lab=g1}
-C {lab_pin.sym} 540 910 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 540 880 0 0 {name=l72 lab=vss}
-T {minimum inverter} 580 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 880 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 910 0 0 {name=l73 lab=gn1}
-C {lab_pin.sym} 1020 880 0 1 {name=l74 lab=g1}
-C {lab_pin.sym} 1060 850 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 1060 880 0 0 {name=l76 lab=vdd}
-T {minimum inverter} 1100 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 880 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 850 0 0 {name=l77 lab=gb1}
-C {lab_pin.sym} 1540 880 0 1 {name=l78 lab=gn1}
-C {lab_pin.sym} 1580 910 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 1580 880 0 0 {name=l80 lab=vss}
-T {minimum inverter} 1620 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M21 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1130 0 0 {name=l81 lab=gb1}
-C {lab_pin.sym} -20 1100 0 1 {name=l82 lab=gn1}
-C {lab_pin.sym} 20 1070 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 20 1100 0 0 {name=l84 lab=vdd}
-T {minimum inverter} 60 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1070 0 0 {name=l85 lab=gn2}
-C {lab_pin.sym} 500 1100 0 1 {name=l86 lab=g2}
-C {lab_pin.sym} 540 1130 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 540 1100 0 0 {name=l88 lab=vss}
-T {minimum inverter} 580 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1100 0 0 {name=M23 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1130 0 0 {name=l89 lab=gn2}
-C {lab_pin.sym} 1020 1100 0 1 {name=l90 lab=g2}
-C {lab_pin.sym} 1060 1070 0 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 1060 1100 0 0 {name=l92 lab=vdd}
-T {minimum inverter} 1100 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1100 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1070 0 0 {name=l93 lab=gb2}
-C {lab_pin.sym} 1540 1100 0 1 {name=l94 lab=gn2}
-C {lab_pin.sym} 1580 1130 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 1580 1100 0 0 {name=l96 lab=vss}
-T {minimum inverter} 1620 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1350 0 0 {name=l97 lab=gb2}
-C {lab_pin.sym} -20 1320 0 1 {name=l98 lab=gn2}
-C {lab_pin.sym} 20 1290 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 20 1320 0 0 {name=l100 lab=vdd}
-T {minimum inverter} 60 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1290 0 0 {name=l101 lab=gn3}
-C {lab_pin.sym} 500 1320 0 1 {name=l102 lab=g3}
-C {lab_pin.sym} 540 1350 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 540 1320 0 0 {name=l104 lab=vss}
-T {minimum inverter} 580 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1320 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1350 0 0 {name=l105 lab=gn3}
-C {lab_pin.sym} 1020 1320 0 1 {name=l106 lab=g3}
-C {lab_pin.sym} 1060 1290 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 1060 1320 0 0 {name=l108 lab=vdd}
-T {minimum inverter} 1100 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1320 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1290 0 0 {name=l109 lab=gb3}
-C {lab_pin.sym} 1540 1320 0 1 {name=l110 lab=gn3}
-C {lab_pin.sym} 1580 1350 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1580 1320 0 0 {name=l112 lab=vss}
-T {minimum inverter} 1620 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=M29 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l113 lab=gb3}
-C {lab_pin.sym} -20 1540 0 1 {name=l114 lab=gn3}
-C {lab_pin.sym} 20 1510 0 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 20 1540 0 0 {name=l116 lab=vdd}
-T {minimum inverter} 60 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1540 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1510 0 0 {name=l117 lab=gn4}
-C {lab_pin.sym} 500 1540 0 1 {name=l118 lab=g4}
-C {lab_pin.sym} 540 1570 0 0 {name=l119 lab=vss}
-C {lab_pin.sym} 540 1540 0 0 {name=l120 lab=vss}
-T {minimum inverter} 580 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1540 0 0 {name=M31 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1570 0 0 {name=l121 lab=gn4}
-C {lab_pin.sym} 1020 1540 0 1 {name=l122 lab=g4}
-C {lab_pin.sym} 1060 1510 0 0 {name=l123 lab=vdd}
-C {lab_pin.sym} 1060 1540 0 0 {name=l124 lab=vdd}
-T {minimum inverter} 1100 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1540 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1510 0 0 {name=l125 lab=gb4}
-C {lab_pin.sym} 1540 1540 0 1 {name=l126 lab=gn4}
-C {lab_pin.sym} 1580 1570 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 1580 1540 0 0 {name=l128 lab=vss}
-T {minimum inverter} 1620 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=M33 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 0 {name=l129 lab=gb4}
-C {lab_pin.sym} -20 1760 0 1 {name=l130 lab=gn4}
-C {lab_pin.sym} 20 1730 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 20 1760 0 0 {name=l132 lab=vdd}
-T {minimum inverter} 60 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1760 0 0 {name=C1 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 1730 0 0 {name=l133 lab=tp}
-C {lab_pin.sym} 520 1790 0 0 {name=l134 lab=gp}
-T {100 fF, couples about 75% of the tank swing} 580 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1760 0 0 {name=C2 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 1730 0 0 {name=l135 lab=tn}
-C {lab_pin.sym} 1040 1790 0 0 {name=l136 lab=gn}
-T {matches XC1} 1100 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1560 1760 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 1730 0 0 {name=l137 lab=gp}
-C {lab_pin.sym} 1560 1790 0 0 {name=l138 lab=vbdet}
-T {about 110 kohm, gate bias far below the RF pole} 1620 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 1980 0 0 {name=R2 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1950 0 0 {name=l139 lab=gn}
-C {lab_pin.sym} 0 2010 0 0 {name=l140 lab=vbdet}
-T {matches XR1} 60 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1980 0 0 {name=M34 l=0.35u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1950 0 0 {name=l141 lab=vdd}
-C {lab_pin.sym} 500 1980 0 1 {name=l142 lab=gp}
-C {lab_pin.sym} 540 2010 0 0 {name=l143 lab=ds}
-C {lab_pin.sym} 540 1980 0 0 {name=l144 lab=vss}
-T {deep subthreshold at 10 uA, 2.8 um2 for a 3 mV offset} 580 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1980 0 0 {name=M35 l=0.35u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1950 0 0 {name=l145 lab=vdd}
-C {lab_pin.sym} 1020 1980 0 1 {name=l146 lab=gn}
-C {lab_pin.sym} 1060 2010 0 0 {name=l147 lab=ds}
-C {lab_pin.sym} 1060 1980 0 0 {name=l148 lab=vss}
-T {matches XM34} 1100 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1980 0 0 {name=M36 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1950 0 0 {name=l149 lab=ds}
-C {lab_pin.sym} 1540 1980 0 1 {name=l150 lab=idet}
-C {lab_pin.sym} 1580 2010 0 0 {name=l151 lab=vss}
-C {lab_pin.sym} 1580 1980 0 0 {name=l152 lab=vss}
-T {20 uA sink, fast enough attack on a 1 ns peak} 1620 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 0 {name=l153 lab=env}
-C {lab_pin.sym} -20 2200 0 1 {name=l154 lab=track}
-C {lab_pin.sym} 20 2230 0 0 {name=l155 lab=ds}
-C {lab_pin.sym} 20 2200 0 0 {name=l156 lab=vss}
-T {hold switch, 0.15 ns with the hold cap} 60 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2170 0 0 {name=l157 lab=env}
-C {lab_pin.sym} 500 2200 0 1 {name=l158 lab=trackb}
-C {lab_pin.sym} 540 2230 0 0 {name=l159 lab=env}
-C {lab_pin.sym} 540 2200 0 0 {name=l160 lab=vss}
-T {half-size dummy takes back the switch charge} 580 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2200 0 0 {name=M47 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2170 0 0 {name=l161 lab=trackb}
-C {lab_pin.sym} 1020 2200 0 1 {name=l162 lab=track}
-C {lab_pin.sym} 1060 2230 0 0 {name=l163 lab=vss}
-C {lab_pin.sym} 1060 2200 0 0 {name=l164 lab=vss}
-T {dummy drive} 1100 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2200 0 0 {name=M48 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 2230 0 0 {name=l165 lab=trackb}
-C {lab_pin.sym} 1540 2200 0 1 {name=l166 lab=track}
-C {lab_pin.sym} 1580 2170 0 0 {name=l167 lab=vdd}
-C {lab_pin.sym} 1580 2200 0 0 {name=l168 lab=vdd}
-T {dummy drive} 1620 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2420 0 0 {name=C3 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2390 0 0 {name=l169 lab=env}
-C {lab_pin.sym} 0 2450 0 0 {name=l170 lab=vss}
-T {0.1 pF hold, kT/C noise 0.2 mV} 60 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2420 0 0 {name=M38 l=0.35u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2390 0 0 {name=l171 lab=vdd}
-C {lab_pin.sym} 500 2420 0 1 {name=l172 lab=vbdet}
-C {lab_pin.sym} 540 2450 0 0 {name=l173 lab=env_ref}
-C {lab_pin.sym} 540 2420 0 0 {name=l174 lab=vss}
-T {replica of XM34} 580 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2420 0 0 {name=M39 l=0.35u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2390 0 0 {name=l175 lab=vdd}
-C {lab_pin.sym} 1020 2420 0 1 {name=l176 lab=vbdet}
-C {lab_pin.sym} 1060 2450 0 0 {name=l177 lab=env_ref}
-C {lab_pin.sym} 1060 2420 0 0 {name=l178 lab=vss}
-T {replica of XM35} 1100 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2420 0 0 {name=M40 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 2390 0 0 {name=l179 lab=env_ref}
-C {lab_pin.sym} 1540 2420 0 1 {name=l180 lab=idet}
-C {lab_pin.sym} 1580 2450 0 0 {name=l181 lab=vss}
-C {lab_pin.sym} 1580 2420 0 0 {name=l182 lab=vss}
-T {matches XM36} 1620 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2640 0 0 {name=C4 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2610 0 0 {name=l183 lab=env_ref}
-C {lab_pin.sym} 0 2670 0 0 {name=l184 lab=vss}
-T {0.94 pF, holds the reference against OTA feedback current} 60 2680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2640 0 0 {name=M41 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2610 0 0 {name=l185 lab=idet}
-C {lab_pin.sym} 500 2640 0 1 {name=l186 lab=idet}
-C {lab_pin.sym} 540 2670 0 0 {name=l187 lab=vss}
-C {lab_pin.sym} 540 2640 0 0 {name=l188 lab=vss}
-T {10 uA diode for the sinks} 580 2680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2640 0 0 {name=M42 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2610 0 0 {name=l189 lab=vsink_p}
-C {lab_pin.sym} 1020 2640 0 1 {name=l190 lab=idet}
-C {lab_pin.sym} 1060 2670 0 0 {name=l191 lab=vss}
-C {lab_pin.sym} 1060 2640 0 0 {name=l192 lab=vss}
-T {half copy, 5 uA} 1100 2680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2640 0 0 {name=M43 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 2670 0 0 {name=l193 lab=vsink_p}
-C {lab_pin.sym} 1540 2640 0 1 {name=l194 lab=vsink_p}
-C {lab_pin.sym} 1580 2610 0 0 {name=l195 lab=vdd}
-C {lab_pin.sym} 1580 2640 0 0 {name=l196 lab=vdd}
-T {PMOS diode} 1620 2680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=M44 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2890 0 0 {name=l197 lab=vbdet}
-C {lab_pin.sym} -20 2860 0 1 {name=l198 lab=vsink_p}
-C {lab_pin.sym} 20 2830 0 0 {name=l199 lab=vdd}
-C {lab_pin.sym} 20 2860 0 0 {name=l200 lab=vdd}
-T {5 uA into the gate-bias stack} 60 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2860 0 0 {name=M45 l=0.35u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2830 0 0 {name=l201 lab=vbdet}
-C {lab_pin.sym} 500 2860 0 1 {name=l202 lab=vbdet}
-C {lab_pin.sym} 540 2890 0 0 {name=l203 lab=sx}
-C {lab_pin.sym} 540 2860 0 0 {name=l204 lab=vss}
-T {one detector device at 5 uA, so env sits at the stack's foot} 580 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1040 2860 0 0 {name=R3 w=0.5e-6 l=22e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 2830 0 0 {name=l205 lab=sx}
-C {lab_pin.sym} 1040 2890 0 0 {name=l206 lab=vss}
-T {60 kohm, 0.3 V foot keeps env inside the OTA input range} 1100 2900 0 0 0.2 0.2 {}
-C {capa.sym} 1560 2860 0 0 {name=Cw1 value=50f m=1}
-C {lab_pin.sym} 1560 2830 0 0 {name=l207 lab=tp}
-C {lab_pin.sym} 1560 2890 0 0 {name=l208 lab=vss}
-T {tank wiring estimate} 1620 2900 0 0 0.2 0.2 {}
-C {capa.sym} 0 3080 0 0 {name=Cw2 value=50f m=1}
-C {lab_pin.sym} 0 3050 0 0 {name=l209 lab=tn}
-C {lab_pin.sym} 0 3110 0 0 {name=l210 lab=vss}
-T {tank wiring estimate} 60 3120 0 0 0.2 0.2 {}
-C {capa.sym} 520 3080 0 0 {name=Cw3 value=20f m=1}
-C {lab_pin.sym} 520 3050 0 0 {name=l211 lab=tail}
-C {lab_pin.sym} 520 3110 0 0 {name=l212 lab=vss}
-T {tail wiring estimate} 580 3120 0 0 0.2 0.2 {}
-C {capa.sym} 1040 3080 0 0 {name=Cw4 value=20f m=1}
-C {lab_pin.sym} 1040 3050 0 0 {name=l213 lab=vramp}
-C {lab_pin.sym} 1040 3110 0 0 {name=l214 lab=vss}
-T {ramp wiring estimate} 1100 3120 0 0 0.2 0.2 {}
+T {Cw1 to Cw6 are estimated wire loads} -600 -340 0 0 0.25 0.25 {}
+T {about 0.4 mA each at the crossing,
+gm/2 above G0} -440 -40 0 0 0.2 0.2 {}
+T {matches XM1} 210 -10 0 0 0.2 0.2 {}
+T {steering switch, 30 mV at 1.3 mA} 10 192 0 0 0.2 0.2 {}
+T {dump side, sized like the pair
+so dac barely moves} 240 170 0 0 0.2 0.2 {}
+T {cascode holds the leg drains still,
+so the gate line is not kicked} 10 325 0 0 0.2 0.2 {}
+T {about 5 uA into
+the diode stack} -330 55 0 0 0.2 0.2 {}
+T {two diodes put
+vcas near 0.78 V} -210 250 0 0 0.2 0.2 {}
+T {ramp diode} -680 925 0 0 0.2 0.2 {}
+T {ramp leg, 25 times
+the ramp current} -470 925 0 0 0.2 0.2 {}
+T {reference diode,
+20 units} -330 960 0 0 0.2 0.2 {}
+T {base, 0.29 mA, below
+the ff_cold crossing} -110 960 0 0 0.2 0.2 {}
+T {bit buffers, two
+minimum inverters} -30 875 0 0 0.2 0.2 {}
+T {bit switches,
+width with the leg} 310 795 0 0 0.2 0.2 {}
+T {fine LSB, 1.92 uA, about 0.4 dB} 310 920 0 0 0.2 0.2 {}
+T {coarse, 32 units} 2810 920 0 0 0.2 0.2 {}
+T {matches XC1} 600 -70 0 0 0.2 0.2 {}
+T {100 fF, couples about 75% of
+the tank swing} 1320 -75 0 0 0.2 0.2 {}
+T {about 110 kohm, gate bias
+far below the RF pole} 1100 0 0 0 0.2 0.2 {}
+T {matches XR2} 790 0 0 0 0.2 0.2 {}
+T {matches XM66} 560 75 0 0 0.2 0.2 {}
+T {deep subthreshold at 10 uA,
+2.8 um2 for a 3 mV offset} 1360 85 0 0 0.2 0.2 {}
+T {20 uA sink, fast enough
+attack on a 1 ns peak} 1440 505 0 0 0.2 0.2 {}
+T {hold switch, 0.15 ns
+with the hold cap} 1540 -50 0 0 0.2 0.2 {}
+T {half-size dummy takes
+back the switch charge} 1760 -50 0 0 0.2 0.2 {}
+T {dummy drive} 1675 380 0 0 0.2 0.2 {}
+T {0.1 pF hold,
+kT/C noise 0.2 mV} 1975 120 0 0 0.2 0.2 {}
+T {replica of XM67} 720 282 0 0 0.2 0.2 {}
+T {replica of XM66} 1155 370 0 0 0.2 0.2 {}
+T {matches XM68} 1010 525 0 0 0.2 0.2 {}
+T {0.94 pF, holds the reference
+against OTA feedback current} 1255 360 0 0 0.2 0.2 {}
+T {10 uA diode for the sinks} 635 550 0 0 0.2 0.2 {}
+T {half copy, 5 uA} 380 560 0 0 0.2 0.2 {}
+T {PMOS diode} 420 235 0 0 0.2 0.2 {}
+T {5 uA into the gate-bias stack} 680 130 0 0 0.2 0.2 {}
+T {one detector device at 5 uA,
+so env sits at the stack's foot} 700 225 0 0 0.2 0.2 {}
+T {60 kohm, 0.3 V foot keeps env
+inside the OTA input range} 640 360 0 0 0.2 0.2 {}
+N -160 -220 -80 -220 {}
+N -80 -220 1300 -220 {}
+N 1300 -220 1300 -140 {}
+N -80 -220 -80 -100 {}
+N -80 -100 -80 -60 {}
+N -80 -60 -80 -30 {}
+N -80 -100 -200 -100 {}
+N -200 -40 -200 -20 {}
+N -80 -60 20 -60 {}
+N 20 -60 20 0 {}
+N 20 0 40 0 {}
+N 80 -30 80 -40 {}
+N 80 -40 80 -100 {}
+N 80 -100 80 -160 {}
+N 80 -160 240 -160 {}
+N 240 -160 700 -160 {}
+N 700 -160 700 -140 {}
+N 240 -160 240 -190 {}
+N 80 -100 200 -100 {}
+N 200 -40 200 -20 {}
+N 80 -40 -20 -40 {}
+N -20 -40 -20 0 {}
+N -20 0 -40 0 {}
+N -80 0 -160 0 {}
+N 80 0 160 0 {}
+N -80 30 -80 60 {}
+N 80 30 80 60 {}
+N -160 60 -80 60 {}
+N -80 60 0 60 {}
+N 0 60 40 60 {}
+N 40 60 80 60 {}
+N 0 60 0 120 {}
+N -160 120 -160 140 {}
+N 0 150 80 150 {}
+N -100 150 -40 150 {}
+N 200 150 160 150 {}
+N 200 120 200 100 {}
+N 240 150 320 150 {}
+N 0 180 0 220 {}
+N 200 180 200 220 {}
+N 0 220 100 220 {}
+N 100 220 200 220 {}
+N 200 220 280 220 {}
+N 0 220 0 250 {}
+N 280 280 280 300 {}
+N 0 280 80 280 {}
+N 0 310 0 610 {}
+N -100 280 -40 280 {}
+N -100 200 -100 280 {}
+N -220 200 -100 200 {}
+N -260 120 -260 100 {}
+N -260 180 -260 200 {}
+N -260 200 -260 210 {}
+N -220 240 -220 200 {}
+N -220 200 -260 200 {}
+N -260 240 -300 240 {}
+N -260 270 -260 280 {}
+N -260 280 -260 290 {}
+N -220 320 -220 280 {}
+N -220 280 -260 280 {}
+N -260 320 -260 350 {}
+N -260 350 -260 370 {}
+N -580 870 -550 870 {}
+N -550 870 -520 870 {}
+N -620 840 -620 810 {}
+N -620 810 -550 810 {}
+N -550 810 -550 870 {}
+N -700 810 -620 810 {}
+N -620 870 -620 900 {}
+N -620 900 -620 915 {}
+N -480 870 -480 900 {}
+N -480 900 -480 915 {}
+N -480 840 -480 610 {}
+N -240 870 -200 870 {}
+N -200 870 -160 870 {}
+N -280 840 -280 810 {}
+N -280 810 -200 810 {}
+N -200 810 -200 870 {}
+N -360 810 -280 810 {}
+N -200 870 -200 950 {}
+N -280 870 -280 900 {}
+N -280 900 -280 915 {}
+N -120 870 -120 900 {}
+N -120 900 -120 915 {}
+N -120 840 -120 610 {}
+N -480 610 -120 610 {}
+N -120 610 0 610 {}
+N 0 610 300 610 {}
+N 300 610 800 610 {}
+N 800 610 1300 610 {}
+N 1300 610 1800 610 {}
+N 1800 610 2300 610 {}
+N 2300 610 2800 610 {}
+N 2800 610 3300 610 {}
+N 3300 610 3800 610 {}
+N 3800 610 4300 610 {}
+N 4300 610 4400 610 {}
+N 4400 670 4400 690 {}
+N -200 950 260 950 {}
+N 260 950 760 950 {}
+N 760 950 1260 950 {}
+N 1260 950 1760 950 {}
+N 1760 950 2260 950 {}
+N 2260 950 2760 950 {}
+N 2760 950 3260 950 {}
+N 3260 950 3760 950 {}
+N 3760 950 4260 950 {}
+N 4260 950 4400 950 {}
+N 4400 1010 4400 1030 {}
+N 20 690 20 660 {}
+N 20 660 20 645 {}
+N 20 810 20 840 {}
+N 20 840 20 855 {}
+N -20 690 -20 750 {}
+N -20 750 -20 810 {}
+N 20 720 20 750 {}
+N 20 750 20 780 {}
+N -60 750 -20 750 {}
+N 20 750 120 750 {}
+N 160 690 160 660 {}
+N 160 660 160 645 {}
+N 160 810 160 840 {}
+N 160 840 160 855 {}
+N 120 690 120 750 {}
+N 120 750 120 810 {}
+N 160 720 160 750 {}
+N 160 750 160 780 {}
+N 160 750 260 750 {}
+N 300 720 300 610 {}
+N 300 750 360 750 {}
+N 300 780 300 840 {}
+N 300 870 300 900 {}
+N 300 900 300 915 {}
+N 260 870 260 950 {}
+N 520 690 520 660 {}
+N 520 660 520 645 {}
+N 520 810 520 840 {}
+N 520 840 520 855 {}
+N 480 690 480 750 {}
+N 480 750 480 810 {}
+N 520 720 520 750 {}
+N 520 750 520 780 {}
+N 440 750 480 750 {}
+N 520 750 620 750 {}
+N 660 690 660 660 {}
+N 660 660 660 645 {}
+N 660 810 660 840 {}
+N 660 840 660 855 {}
+N 620 690 620 750 {}
+N 620 750 620 810 {}
+N 660 720 660 750 {}
+N 660 750 660 780 {}
+N 660 750 760 750 {}
+N 800 720 800 610 {}
+N 800 750 860 750 {}
+N 800 780 800 840 {}
+N 800 870 800 900 {}
+N 800 900 800 915 {}
+N 760 870 760 950 {}
+N 1020 690 1020 660 {}
+N 1020 660 1020 645 {}
+N 1020 810 1020 840 {}
+N 1020 840 1020 855 {}
+N 980 690 980 750 {}
+N 980 750 980 810 {}
+N 1020 720 1020 750 {}
+N 1020 750 1020 780 {}
+N 940 750 980 750 {}
+N 1020 750 1120 750 {}
+N 1160 690 1160 660 {}
+N 1160 660 1160 645 {}
+N 1160 810 1160 840 {}
+N 1160 840 1160 855 {}
+N 1120 690 1120 750 {}
+N 1120 750 1120 810 {}
+N 1160 720 1160 750 {}
+N 1160 750 1160 780 {}
+N 1160 750 1260 750 {}
+N 1300 720 1300 610 {}
+N 1300 750 1360 750 {}
+N 1300 780 1300 840 {}
+N 1300 870 1300 900 {}
+N 1300 900 1300 915 {}
+N 1260 870 1260 950 {}
+N 1520 690 1520 660 {}
+N 1520 660 1520 645 {}
+N 1520 810 1520 840 {}
+N 1520 840 1520 855 {}
+N 1480 690 1480 750 {}
+N 1480 750 1480 810 {}
+N 1520 720 1520 750 {}
+N 1520 750 1520 780 {}
+N 1440 750 1480 750 {}
+N 1520 750 1620 750 {}
+N 1660 690 1660 660 {}
+N 1660 660 1660 645 {}
+N 1660 810 1660 840 {}
+N 1660 840 1660 855 {}
+N 1620 690 1620 750 {}
+N 1620 750 1620 810 {}
+N 1660 720 1660 750 {}
+N 1660 750 1660 780 {}
+N 1660 750 1760 750 {}
+N 1800 720 1800 610 {}
+N 1800 750 1860 750 {}
+N 1800 780 1800 840 {}
+N 1800 870 1800 900 {}
+N 1800 900 1800 915 {}
+N 1760 870 1760 950 {}
+N 2020 690 2020 660 {}
+N 2020 660 2020 645 {}
+N 2020 810 2020 840 {}
+N 2020 840 2020 855 {}
+N 1980 690 1980 750 {}
+N 1980 750 1980 810 {}
+N 2020 720 2020 750 {}
+N 2020 750 2020 780 {}
+N 1940 750 1980 750 {}
+N 2020 750 2120 750 {}
+N 2160 690 2160 660 {}
+N 2160 660 2160 645 {}
+N 2160 810 2160 840 {}
+N 2160 840 2160 855 {}
+N 2120 690 2120 750 {}
+N 2120 750 2120 810 {}
+N 2160 720 2160 750 {}
+N 2160 750 2160 780 {}
+N 2160 750 2260 750 {}
+N 2300 720 2300 610 {}
+N 2300 750 2360 750 {}
+N 2300 780 2300 840 {}
+N 2300 870 2300 900 {}
+N 2300 900 2300 915 {}
+N 2260 870 2260 950 {}
+N 2520 690 2520 660 {}
+N 2520 660 2520 645 {}
+N 2520 810 2520 840 {}
+N 2520 840 2520 855 {}
+N 2480 690 2480 750 {}
+N 2480 750 2480 810 {}
+N 2520 720 2520 750 {}
+N 2520 750 2520 780 {}
+N 2440 750 2480 750 {}
+N 2520 750 2620 750 {}
+N 2660 690 2660 660 {}
+N 2660 660 2660 645 {}
+N 2660 810 2660 840 {}
+N 2660 840 2660 855 {}
+N 2620 690 2620 750 {}
+N 2620 750 2620 810 {}
+N 2660 720 2660 750 {}
+N 2660 750 2660 780 {}
+N 2660 750 2760 750 {}
+N 2800 720 2800 610 {}
+N 2800 750 2860 750 {}
+N 2800 780 2800 840 {}
+N 2800 870 2800 900 {}
+N 2800 900 2800 915 {}
+N 2760 870 2760 950 {}
+N 3020 690 3020 660 {}
+N 3020 660 3020 645 {}
+N 3020 810 3020 840 {}
+N 3020 840 3020 855 {}
+N 2980 690 2980 750 {}
+N 2980 750 2980 810 {}
+N 3020 720 3020 750 {}
+N 3020 750 3020 780 {}
+N 2940 750 2980 750 {}
+N 3020 750 3120 750 {}
+N 3160 690 3160 660 {}
+N 3160 660 3160 645 {}
+N 3160 810 3160 840 {}
+N 3160 840 3160 855 {}
+N 3120 690 3120 750 {}
+N 3120 750 3120 810 {}
+N 3160 720 3160 750 {}
+N 3160 750 3160 780 {}
+N 3160 750 3260 750 {}
+N 3300 720 3300 610 {}
+N 3300 750 3360 750 {}
+N 3300 780 3300 840 {}
+N 3300 870 3300 900 {}
+N 3300 900 3300 915 {}
+N 3260 870 3260 950 {}
+N 3520 690 3520 660 {}
+N 3520 660 3520 645 {}
+N 3520 810 3520 840 {}
+N 3520 840 3520 855 {}
+N 3480 690 3480 750 {}
+N 3480 750 3480 810 {}
+N 3520 720 3520 750 {}
+N 3520 750 3520 780 {}
+N 3440 750 3480 750 {}
+N 3520 750 3620 750 {}
+N 3660 690 3660 660 {}
+N 3660 660 3660 645 {}
+N 3660 810 3660 840 {}
+N 3660 840 3660 855 {}
+N 3620 690 3620 750 {}
+N 3620 750 3620 810 {}
+N 3660 720 3660 750 {}
+N 3660 750 3660 780 {}
+N 3660 750 3760 750 {}
+N 3800 720 3800 610 {}
+N 3800 750 3860 750 {}
+N 3800 780 3800 840 {}
+N 3800 870 3800 900 {}
+N 3800 900 3800 915 {}
+N 3760 870 3760 950 {}
+N 4020 690 4020 660 {}
+N 4020 660 4020 645 {}
+N 4020 810 4020 840 {}
+N 4020 840 4020 855 {}
+N 3980 690 3980 750 {}
+N 3980 750 3980 810 {}
+N 4020 720 4020 750 {}
+N 4020 750 4020 780 {}
+N 3940 750 3980 750 {}
+N 4020 750 4120 750 {}
+N 4160 690 4160 660 {}
+N 4160 660 4160 645 {}
+N 4160 810 4160 840 {}
+N 4160 840 4160 855 {}
+N 4120 690 4120 750 {}
+N 4120 750 4120 810 {}
+N 4160 720 4160 750 {}
+N 4160 750 4160 780 {}
+N 4160 750 4260 750 {}
+N 4300 720 4300 610 {}
+N 4300 750 4360 750 {}
+N 4300 780 4300 840 {}
+N 4300 870 4300 900 {}
+N 4300 900 4300 915 {}
+N 4260 870 4260 950 {}
+N 700 -80 700 -40 {}
+N 700 -40 740 -40 {}
+N 740 -40 780 -40 {}
+N 700 -40 700 40 {}
+N 840 -40 1000 -40 {}
+N 1300 -80 1300 -40 {}
+N 1300 -40 1260 -40 {}
+N 1260 -40 1220 -40 {}
+N 1300 -40 1300 40 {}
+N 1160 -40 1000 -40 {}
+N 1000 -40 1000 200 {}
+N 1000 200 1000 320 {}
+N 900 320 1000 320 {}
+N 1000 320 1100 320 {}
+N 620 200 1000 200 {}
+N 660 10 660 -10 {}
+N 1340 10 1340 -10 {}
+N 660 40 580 40 {}
+N 1340 40 1400 40 {}
+N 660 70 660 120 {}
+N 1340 70 1340 120 {}
+N 660 120 1340 120 {}
+N 1340 120 1420 120 {}
+N 1420 120 1480 120 {}
+N 1480 120 1600 120 {}
+N 1600 120 1600 90 {}
+N 1420 120 1420 440 {}
+N 860 290 860 270 {}
+N 1140 290 1140 270 {}
+N 860 320 780 320 {}
+N 1140 320 1200 320 {}
+N 860 350 860 400 {}
+N 1140 350 1140 400 {}
+N 860 400 1000 400 {}
+N 1000 400 1140 400 {}
+N 1140 400 1240 400 {}
+N 1240 400 1240 410 {}
+N 860 400 780 400 {}
+N 1000 400 1000 440 {}
+N 1000 470 1000 500 {}
+N 1000 500 1000 520 {}
+N 1240 470 1240 490 {}
+N 1420 470 1420 500 {}
+N 1420 500 1420 520 {}
+N 520 500 550 500 {}
+N 550 500 580 500 {}
+N 620 470 620 440 {}
+N 620 440 550 440 {}
+N 550 440 550 500 {}
+N 620 440 700 440 {}
+N 550 500 550 580 {}
+N 550 580 940 580 {}
+N 940 580 940 470 {}
+N 940 470 960 470 {}
+N 940 580 1360 580 {}
+N 1360 580 1360 470 {}
+N 1360 470 1380 470 {}
+N 480 500 480 530 {}
+N 480 530 480 550 {}
+N 620 500 620 530 {}
+N 620 530 620 550 {}
+N 520 160 550 160 {}
+N 550 160 580 160 {}
+N 480 190 480 220 {}
+N 480 220 550 220 {}
+N 550 220 550 160 {}
+N 480 220 480 470 {}
+N 480 160 480 130 {}
+N 480 130 480 110 {}
+N 620 160 620 130 {}
+N 620 130 620 110 {}
+N 620 190 620 200 {}
+N 620 200 620 230 {}
+N 620 230 620 250 {}
+N 580 280 580 230 {}
+N 580 230 620 230 {}
+N 620 280 680 280 {}
+N 620 310 620 340 {}
+N 620 400 620 420 {}
+N 1600 60 1660 60 {}
+N 1600 30 1600 0 {}
+N 1600 0 1800 0 {}
+N 1800 0 1880 0 {}
+N 1880 0 1960 0 {}
+N 1960 0 2020 0 {}
+N 1800 30 1800 0 {}
+N 1800 90 1800 110 {}
+N 1800 110 1880 110 {}
+N 1880 110 1880 0 {}
+N 1800 60 1830 60 {}
+N 1960 0 1960 30 {}
+N 1960 90 1960 110 {}
+N 1660 200 1660 170 {}
+N 1660 170 1660 150 {}
+N 1660 320 1660 350 {}
+N 1660 350 1660 370 {}
+N 1620 200 1620 260 {}
+N 1620 260 1620 320 {}
+N 1660 230 1660 260 {}
+N 1660 260 1660 290 {}
+N 1660 260 1740 260 {}
+N 1740 260 1740 60 {}
+N 1740 60 1760 60 {}
+N 1480 200 1520 200 {}
+N 1520 60 1560 60 {}
+N 1520 60 1520 200 {}
+N 1520 200 1520 260 {}
+N 1520 260 1620 260 {}
+C {iopin.sym} -160 -220 0 1 {name=p1 lab=tp}
+C {iopin.sym} 240 -190 0 0 {name=p2 lab=tn}
+C {iopin.sym} -100 150 0 1 {name=p3 lab=qs}
+C {iopin.sym} 320 150 0 0 {name=p4 lab=qsb}
+C {iopin.sym} -360 810 0 1 {name=p5 lab=itail}
+C {iopin.sym} -700 810 0 1 {name=p6 lab=ramp}
+C {iopin.sym} -760 1000 0 1 {name=p7 lab=g0}
+C {iopin.sym} -760 1040 0 1 {name=p8 lab=g1}
+C {iopin.sym} -760 1080 0 1 {name=p9 lab=g2}
+C {iopin.sym} -760 1120 0 1 {name=p10 lab=g3}
+C {iopin.sym} -760 1160 0 1 {name=p11 lab=g4}
+C {iopin.sym} -760 1200 0 1 {name=p12 lab=g5}
+C {iopin.sym} -760 1240 0 1 {name=p13 lab=g6}
+C {iopin.sym} -760 1280 0 1 {name=p14 lab=g7}
+C {iopin.sym} -760 1320 0 1 {name=p15 lab=g8}
+C {iopin.sym} 1480 200 0 1 {name=p16 lab=track}
+C {iopin.sym} 700 440 0 0 {name=p17 lab=idet}
+C {iopin.sym} 2020 0 0 0 {name=p18 lab=env}
+C {iopin.sym} 780 400 0 1 {name=p19 lab=env_ref}
+C {iopin.sym} -760 -300 0 1 {name=p20 lab=vdd}
+C {iopin.sym} -760 -260 0 1 {name=p21 lab=vss}
+C {lab_wire.sym} 40 60 0 0 {name=l1 lab=tail}
+C {lab_wire.sym} 100 220 0 0 {name=l2 lab=dac}
+C {lab_wire.sym} 1480 120 0 0 {name=l3 lab=ds}
+C {lab_wire.sym} 1260 -40 0 0 {name=l4 lab=gp}
+C {lab_wire.sym} 740 -40 0 0 {name=l5 lab=gn}
+C {lab_pin.sym} -200 -20 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 200 -20 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} -160 0 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 160 0 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} -160 140 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} 80 150 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 160 150 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} 200 100 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 280 300 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 80 280 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} -260 100 0 0 {name=l16 lab=vdd}
+C {lab_pin.sym} -300 240 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} -260 370 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} -620 915 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} -480 915 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} -280 915 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} -120 915 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 4400 690 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 4400 1030 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} 20 645 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 20 855 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} -60 750 0 0 {name=l27 lab=g0}
+C {lab_pin.sym} 160 645 0 0 {name=l28 lab=vdd}
+C {lab_pin.sym} 160 855 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 360 750 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 300 915 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 520 645 0 0 {name=l32 lab=vdd}
+C {lab_pin.sym} 520 855 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} 440 750 0 0 {name=l34 lab=g1}
+C {lab_pin.sym} 660 645 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 660 855 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 860 750 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 800 915 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 1020 645 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 1020 855 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 940 750 0 0 {name=l41 lab=g2}
+C {lab_pin.sym} 1160 645 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 1160 855 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1360 750 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 1300 915 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 1520 645 0 0 {name=l46 lab=vdd}
+C {lab_pin.sym} 1520 855 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 1440 750 0 0 {name=l48 lab=g3}
+C {lab_pin.sym} 1660 645 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 1660 855 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 1860 750 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 1800 915 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 2020 645 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 2020 855 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 1940 750 0 0 {name=l55 lab=g4}
+C {lab_pin.sym} 2160 645 0 0 {name=l56 lab=vdd}
+C {lab_pin.sym} 2160 855 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 2360 750 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 2300 915 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 2520 645 0 0 {name=l60 lab=vdd}
+C {lab_pin.sym} 2520 855 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 2440 750 0 0 {name=l62 lab=g5}
+C {lab_pin.sym} 2660 645 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 2660 855 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 2860 750 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 2800 915 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 3020 645 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 3020 855 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 2940 750 0 0 {name=l69 lab=g6}
+C {lab_pin.sym} 3160 645 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} 3160 855 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 3360 750 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 3300 915 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 3520 645 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 3520 855 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 3440 750 0 0 {name=l76 lab=g7}
+C {lab_pin.sym} 3660 645 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 3660 855 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 3860 750 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 3800 915 0 0 {name=l80 lab=vss}
+C {lab_pin.sym} 4020 645 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 4020 855 0 0 {name=l82 lab=vss}
+C {lab_pin.sym} 3940 750 0 0 {name=l83 lab=g8}
+C {lab_pin.sym} 4160 645 0 0 {name=l84 lab=vdd}
+C {lab_pin.sym} 4160 855 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 4360 750 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 4300 915 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 660 -10 0 0 {name=l88 lab=vdd}
+C {lab_pin.sym} 1340 -10 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 580 40 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 1400 40 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 860 270 0 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 1140 270 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 780 320 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 1200 320 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1000 520 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 1240 490 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 1420 520 0 0 {name=l98 lab=vss}
+C {lab_pin.sym} 480 550 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 620 550 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 480 110 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 620 110 0 0 {name=l102 lab=vdd}
+C {lab_pin.sym} 680 280 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 620 420 0 0 {name=l104 lab=vss}
+C {lab_pin.sym} 1660 60 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 1830 60 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 1960 110 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 1660 150 0 0 {name=l108 lab=vdd}
+C {lab_pin.sym} 1660 370 0 0 {name=l109 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 0 0 1 {name=M1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 150 0 0 {name=M3 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 150 0 1 {name=M4 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 280 0 0 {name=M5 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -260 150 0 1 {name=R1 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 240 0 1 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 320 0 1 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 870 0 1 {name=M8 l=0.5u w=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 870 0 0 {name=M9 l=0.5u w=1u ng=1 m=150 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 870 0 1 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 870 0 0 {name=M11 l=0.5u w=1u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 870 0 0 {name=M12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 870 0 0 {name=M13 l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 870 0 0 {name=M14 l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 870 0 0 {name=M15 l=0.5u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 870 0 0 {name=M16 l=0.5u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 870 0 0 {name=M17 l=0.5u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 870 0 0 {name=M18 l=0.5u w=1u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 870 0 0 {name=M19 l=0.5u w=1u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4280 870 0 0 {name=M20 l=0.5u w=1u ng=1 m=256 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 750 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 750 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 750 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 750 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 750 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 750 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 750 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 750 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4280 750 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 810 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 690 0 0 {name=M31 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 810 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 690 0 0 {name=M33 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 810 0 0 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 690 0 0 {name=M35 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 810 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 690 0 0 {name=M37 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 810 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 690 0 0 {name=M39 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 810 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 690 0 0 {name=M41 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 810 0 0 {name=M42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 690 0 0 {name=M43 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 810 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 690 0 0 {name=M45 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 810 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 690 0 0 {name=M47 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 810 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 690 0 0 {name=M49 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 810 0 0 {name=M50 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 690 0 0 {name=M51 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 810 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 690 0 0 {name=M53 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 810 0 0 {name=M54 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 690 0 0 {name=M55 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 810 0 0 {name=M56 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 690 0 0 {name=M57 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 810 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 690 0 0 {name=M59 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 810 0 0 {name=M60 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3640 690 0 0 {name=M61 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 810 0 0 {name=M62 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 690 0 0 {name=M63 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4140 810 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4140 690 0 0 {name=M65 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -110 0 0 {name=C1 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -110 0 0 {name=C2 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1190 -40 1 1 {name=R2 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 810 -40 3 0 {name=R3 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 40 0 0 {name=M66 l=0.35u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 40 0 1 {name=M67 l=0.35u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 470 0 0 {name=M68 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 60 0 0 {name=M69 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 60 0 0 {name=M70 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 320 0 0 {name=M71 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 200 0 0 {name=M72 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1960 60 0 0 {name=C3 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 320 0 0 {name=M73 l=0.35u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 320 0 1 {name=M74 l=0.35u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 470 0 0 {name=M75 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1240 440 0 0 {name=C4 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M76 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 500 0 1 {name=M77 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 160 0 1 {name=M78 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 160 0 0 {name=M79 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=M80 l=0.35u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 620 370 0 1 {name=R4 w=0.5e-6 l=22e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {capa.sym} -200 -70 0 0 {name=Cw1 value=50f m=1}
+C {capa.sym} 200 -70 0 0 {name=Cw2 value=50f m=1}
+C {capa.sym} -160 90 0 0 {name=Cw3 value=20f m=1}
+C {capa.sym} 280 250 0 0 {name=Cw4 value=20f m=1}
+C {capa.sym} 4400 640 0 0 {name=Cw5 value=40f m=1}
+C {capa.sym} 4400 980 0 0 {name=Cw6 value=40f m=1}
