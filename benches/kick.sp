@@ -1,59 +1,62 @@
-kick: quench-edge kick through mismatch against a -65 dBm one
-.include $ROOT/spice/wink_rx.spice
-.include $ROOT/spice/coil.spice
-.include $ROOT/spice/package.spice
-.param code=16 tburst=108n burst_on=0 sigma=0.966n
-.param amp={burst_on*2*sqrt(2*50*1e-3*pow(10,-65/10))}
-
-vdd vdd 0 {vdd}
-iref vdd iref 10u
-ven en 0 {vdd}
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 {vdd}
-vg0 g0 0 {vdd*(code%2)}
-vg1 g1 0 {vdd*(floor(code/2)%2)}
-vg2 g2 0 {vdd*(floor(code/4)%2)}
-vg3 g3 0 {vdd*(floor(code/8)%2)}
-vg4 g4 0 {vdd*(floor(code/16)%2)}
+kick: quench-edge kick through mismatch against a -65 dBm one and against the noise at quench end
+* Window code near the calibrated code at tt (the coverage bench's window_code)
+.param code=290 tcode=4 level=-65 burst_on=0 phase=12.5n tburst={20n+phase}
+vquench quench 0 pulse(0 {vdd} 20n 100p 100p 37.4n 100n)
 vslice slice_clk 0 0
-vquench quench 0 pulse(0 {vdd} 100n 100p 100p 12.4n 25n 1)
-xrx pad src iref en t0 t1 t2 quench slice_clk g0 g1 g2 g3 g4 q vdd 0 wink_rx
-xpkg rf pad src 0 package
-
-* BURST SOURCE
-brf burst 0 v={amp*exp(-(time-tburst)*(time-tburst)/(2*sigma*sigma))*sin(2*3.14159265*4.5e9*(time-tburst))}
-rsource burst rf 50
+.include $ROOT/benches/core.inc
 
 * gear damps the tank numerically, so RF runs use trapezoidal integration
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 trtol=4
 .control
 set num_threads=1
+
+* INPUT NOISE DENSITY
+noise v(xrx.tp,xrx.tn) vac lin 5 4.4e9 4.6e9
+let density = inoise_total/sqrt(0.2e9)
+set noise_density = "$&density"
+
+* QUENCH-END PHASORS
+* Each run demodulates the last nanosecond of the window at 4.5 GHz. The
+* kick, the burst and the noise add linearly at these amplitudes, so the burst
+* or the noise alone is the difference of two phasors.
 save v(xrx.tp) v(xrx.tn)
-
-* no input: the kick alone
-tran 5p 116n 95n 5p
+tran 20p 58n 50n 50p
 let vtank = v(xrx.tp)-v(xrx.tn)
-meas tran kick_high max vtank from=112n to=116n
-meas tran kick_low min vtank from=112n to=116n
-let kick = (kick_high-kick_low)/2
-set kick_amplitude = "$&kick"
+let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
+let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
+meas tran kick_i integ in_phase from=56.5n to=57.5n
+meas tran kick_q integ quadrature from=56.5n to=57.5n
 
-* -65 dBm at the sensitivity peak
-alterparam burst_on=1
+alterparam burst_on = 1
 reset
-tran 5p 116n 95n 5p
+tran 20p 58n 50n 50p
 let vtank = v(xrx.tp)-v(xrx.tn)
-meas tran signal_high max vtank from=112n to=116n
-meas tran signal_low min vtank from=112n to=116n
-let signal = (signal_high-signal_low)/2
-let kick = $kick_amplitude
+let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
+let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
+meas tran signal_i integ in_phase from=56.5n to=57.5n
+meas tran signal_q integ quadrature from=56.5n to=57.5n
 
-let kick_mv = 1e3*kick
-let signal_mv = 1e3*signal
-let margin = 20*log10(signal/kick)
+alterparam burst_on = 0
+alterparam noise_density = $noise_density
+reset
+tran 20p 58n 50n 50p
+let vtank = v(xrx.tp)-v(xrx.tn)
+let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
+let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
+meas tran noisy_i integ in_phase from=56.5n to=57.5n
+meas tran noisy_q integ quadrature from=56.5n to=57.5n
+
+* FIGURES
+* amplitude = 2/T times the phasor magnitude over the T = 1 ns record
+let kick_mv = 2e12*sqrt(kick_i^2+kick_q^2)
+let signal_mv = 2e12*sqrt((signal_i-kick_i)^2+(signal_q-kick_q)^2)
+let noise_mv = 2e12*sqrt((noisy_i-kick_i)^2+(noisy_q-kick_q)^2)
+let margin_db = 20*log10(signal_mv/kick_mv)
+let noise_margin_db = 20*log10(noise_mv/kick_mv)
 echo "kick_mv = $&kick_mv"
 echo "signal_mv = $&signal_mv"
-echo "margin_db = $&margin"
+echo "noise_mv = $&noise_mv"
+echo "margin_db = $&margin_db"
+echo "noise_margin_db = $&noise_margin_db"
 .endc
 .end

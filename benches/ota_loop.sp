@@ -22,7 +22,9 @@ rref refsrc env_ref 3k
 cref env_ref 0 2p
 
 xota env env_ref fb_top out ibias en vdd 0 bb_ota
-xslicer out env_ref ith clk q vdd_other 0 slicer
+xslicer out env_ref ith clk low low low low low low low high q vdd_other 0 slicer
+vlow low 0 0
+vhigh high 0 {vdd}
 
 * LOOP BREAK
 vinj fb_top out dc 0 ac 0

@@ -10,7 +10,8 @@ vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 {vdd}
 vlogic idle 0 0
-xrx pad src iref en t0 t1 t2 idle idle idle idle idle idle idle q vdd 0 wink_rx
+xrx pad src iref en t0 t1 t2 idle idle idle idle idle idle idle idle idle idle idle
++ idle idle idle idle idle idle idle idle q vdd 0 wink_rx
 xpkg rf pad src 0 package
 vport rf 0 dc 0 ac 1
 

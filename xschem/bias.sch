@@ -6,7 +6,7 @@ S {}
 E {}
 T {diode for
 iref, 10 uA} -870 160 0 0 0.2 0.2 {}
-T {2.4 uA into the PMOS diode} -525 232 0 0 0.2 0.2 {}
+T {19.2 uA into the PMOS diode, so pbias settles within 0.5 us} -525 232 0 0 0.2 0.2 {}
 T {breaks the PMOS branch
 when en is low} -525 -50 0 0 0.2 0.2 {}
 T {PMOS diode,
@@ -168,9 +168,9 @@ C {lab_pin.sym} -300 -20 0 0 {name=l5 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 40 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 160 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -680 180 0 1 {name=M3 l=4u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -560 180 0 0 {name=M4 l=4u w=0.96u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 180 0 0 {name=M4 l=4u w=0.96u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -560 60 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -520 -170 0 1 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 -170 0 1 {name=M6 l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 -170 2 1 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -170 0 0 {name=M8 l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 -170 0 0 {name=M9 l=2u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
