@@ -1,7 +1,6 @@
-* Core bench body: the macro with fixed logic levels; the deck sets the quench
+* Core bench body: the tank-side blocks with fixed logic levels; the deck sets the quench
 * and slice_clk sources, code (tail), tcode (trim), level (dBm peak, or burst_on = 0)
 * and tburst (burst peak), then includes this file.
-.include $ROOT/spice/wink_rx.spice
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/package.spice
 .param sigma=0.966n
@@ -13,7 +12,7 @@ iref vdd iref 10u
 ven en 0 {vdd}
 
 * LOGIC LEVELS
-* trim and tail codes from parameters, offset DAC at mid-scale
+* trim and tail codes from parameters
 vt0 t0 0 {vdd*(tcode%2)}
 vt1 t1 0 {vdd*(floor(tcode/2)%2)}
 vt2 t2 0 {vdd*floor(tcode/4)}
@@ -26,10 +25,26 @@ vg5 g5 0 {vdd*(floor(code/32)%2)}
 vg6 g6 0 {vdd*(floor(code/64)%2)}
 vg7 g7 0 {vdd*(floor(code/128)%2)}
 vg8 g8 0 {vdd*(floor(code/256)%2)}
-vlow low 0 0
-vhigh high 0 {vdd}
-xrx pad src iref en t0 t1 t2 quench slice_clk g0 g1 g2 g3 g4 g5 g6 g7 g8
-+ low low low low low low low high q vdd 0 wink_rx
+* BLOCKS
+* The macro without its slicer, whose input is the 20 fF on out: these benches
+* read the tank and the detector, and the slicer's 80 devices would double
+* their run time.
+xbias iref en vdd 0 ilna idet iota ith iramp itail bias
+xlna pad src tp tn ilna vdd 0 lna
+xcoil tp tn vdd coil
+xtrim tp tn t0 t1 t2 vdd 0 trim_bank
+xcore tp tn qs qsb itail ramp g0 g1 g2 g3 g4 g5 g6 g7 g8 track idet env env_ref vdd 0 sro_core
+xquench quench slice_clk iramp ramp qs qsb track vdd 0 quench_drv
+xota env env_ref out out iota en vdd 0 bb_ota
+cslicer_input out 0 20f
+cw_env env 0 15f
+cw_ref env_ref 0 15f
+cw_out out 0 20f
+cw_track track 0 10f
+cw_qs qs 0 10f
+cw_qsb qsb 0 10f
+cw_ramp ramp 0 10f
+cw_itail itail 0 20f
 xpkg rf pad src 0 package
 
 * BURST SOURCE

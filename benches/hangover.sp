@@ -10,9 +10,9 @@ vslice slice_clk 0 0
 .option method=trap reltol=1e-4 trtol=4
 .control
 set num_threads=1
-save v(xrx.tp) v(xrx.tn)
+save v(tp) v(tn)
 tran 20p 152n 95n 50p
-let vtank = v(xrx.tp)-v(xrx.tn)
+let vtank = v(tp)-v(tn)
 set wr_singlescale
 set wr_vecnames
 wrdata hangover.dat vtank

@@ -11,7 +11,7 @@ vslice slice_clk 0 0
 set num_threads=1
 
 * INPUT NOISE DENSITY
-noise v(xrx.tp,xrx.tn) vac lin 5 4.4e9 4.6e9
+noise v(tp,tn) vac lin 5 4.4e9 4.6e9
 let density = inoise_total/sqrt(0.2e9)
 set noise_density = "$&density"
 
@@ -19,9 +19,9 @@ set noise_density = "$&density"
 * Each run demodulates the last nanosecond of the window at 4.5 GHz. The
 * kick, the burst and the noise add linearly at these amplitudes, so the burst
 * or the noise alone is the difference of two phasors.
-save v(xrx.tp) v(xrx.tn)
+save v(tp) v(tn)
 tran 20p 58n 50n 50p
-let vtank = v(xrx.tp)-v(xrx.tn)
+let vtank = v(tp)-v(tn)
 let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
 let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
 meas tran kick_i integ in_phase from=56.5n to=57.5n
@@ -30,7 +30,7 @@ meas tran kick_q integ quadrature from=56.5n to=57.5n
 alterparam burst_on = 1
 reset
 tran 20p 58n 50n 50p
-let vtank = v(xrx.tp)-v(xrx.tn)
+let vtank = v(tp)-v(tn)
 let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
 let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
 meas tran signal_i integ in_phase from=56.5n to=57.5n
@@ -40,7 +40,7 @@ alterparam burst_on = 0
 alterparam noise_density = $noise_density
 reset
 tran 20p 58n 50n 50p
-let vtank = v(xrx.tp)-v(xrx.tn)
+let vtank = v(tp)-v(tn)
 let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
 let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
 meas tran noisy_i integ in_phase from=56.5n to=57.5n

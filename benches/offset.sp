@@ -10,13 +10,13 @@ vslice slice_clk 0 0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(xrx.env) v(xrx.env_ref) v(xrx.tp) v(xrx.tn)
+save v(env) v(env_ref) v(tp) v(tn)
 tran 20p 110n
-let vtank = v(xrx.tp)-v(xrx.tn)
+let vtank = v(tp)-v(tn)
 meas tran tank_high max vtank from=103n to=106n
 meas tran tank_low min vtank from=103n to=106n
-meas tran env_end avg v(xrx.env) from=103n to=106n
-meas tran ref_end avg v(xrx.env_ref) from=103n to=106n
+meas tran env_end avg v(env) from=103n to=106n
+meas tran ref_end avg v(env_ref) from=103n to=106n
 let offset = 1e3*(env_end-ref_end)
 let tank_mv = 1e3*(tank_high-tank_low)/2
 echo "offset_mv = $&offset"

@@ -47,20 +47,7 @@ xrx pad src iref en t0 t1 t2 quench slice_clk g0 g1 g2 g3 g4 g5 g6 g7 g8
 * logic outputs held idle, and the packet run parses it again with the model.
 .param cosim=0 quench_on=0
 .if (cosim == 1)
-.param vvp_file="$ROOT/build/rtl/wink_sync_cosim.vvp"
-aadc [q en clk] [q_d en_d clk_d] bridge_in
-.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-async [q_d en_d clk_d]
-+ [strobe_d lock_d data_d o7_d o6_d o5_d o4_d o3_d o2_d o1_d o0_d
-+ g8_d g7_d g6_d g5_d g4_d g3_d g2_d g1_d g0_d slice_d quench_d] sync
-.model sync d_cosim simulation="ivlng" sim_args=[{vvp_file}]
-adac [strobe_d lock_d data_d o7_d o6_d o5_d o4_d o3_d o2_d o1_d o0_d
-+ g8_d g7_d g6_d g5_d g4_d g3_d g2_d g1_d g0_d slice_d quench_d]
-+ [strobe lock data o7 o6 o5 o4 o3 o2 o1 o0
-+ g8 g7 g6 g5 g4 g3 g2 g1 g0 slice_clk quench] bridge_out
-* The logic is unknown until en first falls at 20 ns, and an unknown output
-* drives the analog blocks low.
-.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
+.include $ROOT/benches/cosim.inc
 .else
 * logic outputs held idle through 1 ohm, offset at mid-scale
 vidle idle 0 0

@@ -69,9 +69,8 @@ xslicer inp ref ith clk o0 o1 o2 o3 o4 o5 o6 o7 q vdd 0 slicer
 cload q 0 10f
 
 .option method=gear reltol=1e-4
-* The DAC output (vth) carries no label on the sheet, so the netlister calls it net3.
 * Check the name here after any edit of the sheet.
-.save v(clk) v(q) v(insrc) v(xslicer.net3) v(ref) i(vsupply)
+.save v(clk) v(q) v(insrc) v(xslicer.vth) v(ref) i(vsupply)
 
 .control
 set num_threads=1
@@ -79,7 +78,7 @@ set num_threads=1
 * DAC CODES AND COARSE RAMP
 * Each code is read 0.3 ns before the next decision, so it has had 22.7 ns to settle.
 tran 100p 1210n
-let dv = (v(xslicer.net3) - v(ref)) * 1e3
+let dv = (v(xslicer.vth) - v(ref)) * 1e3
 meas tran c0 find dv at=49.7n
 meas tran c255_early find dv at=74.7n
 meas tran c255 find dv at=99.7n
@@ -163,7 +162,7 @@ meas tran t_fine when v(q) = $&half_vdd rise=1 td=131n
 let edge = floor(t_fine / period) * period
 meas tran vin_fine find v(insrc) at=edge
 let before = edge - 0.3n
-meas tran vth_fine find v(xslicer.net3) at=before
+meas tran vth_fine find v(xslicer.vth) at=before
 let trip = vin_fine - 0.05m
 let offset_mv = (trip - vth_fine) * 1e3
 echo "offset_mv = $&offset_mv"

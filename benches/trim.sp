@@ -10,7 +10,7 @@ vslice slice_clk 0 0
 .option method=trap reltol=1e-4
 .control
 set num_threads=1
-save v(xrx.tp) v(xrx.tn)
+save v(tp) v(tn)
 let best_error = 1e12
 let best_code = -1
 let code = 0
@@ -18,7 +18,7 @@ while code < 8
   alterparam tcode = $&code
   reset
   tran 5p 36n 0 5p
-  let vtank = v(xrx.tp)-v(xrx.tn)
+  let vtank = v(tp)-v(tn)
   meas tran first when vtank=0 rise=1 from=26n
   meas tran last when vtank=0 rise=41 from=26n
   let frequency = 40/(last-first)

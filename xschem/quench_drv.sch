@@ -32,7 +32,7 @@ T {20 kohm degeneration, about
 T {PMOS diode} 930 -90 0 0 0.2 0.2 {}
 T {ramp current into sro_core} 1215 -60 0 0 0.2 0.2 {}
 T {7 kohm, holds track about
-0.6 ns past quench} -285 530 0 0 0.2 0.2 {}
+1 ns past quench} -285 530 0 0 0.2 0.2 {}
 T {100 fF} -205 770 0 0 0.2 0.2 {}
 T {threshold of the
 quench delay} 175 690 0 0 0.2 0.2 {}

@@ -606,3 +606,4 @@ N 6220 0 6260 0 {lab=q}
 N 6220 0 6220 30 {lab=q}
 C {capa.sym} 6220 60 0 0 {name=Cw5 value=5f m=1}
 C {lab_pin.sym} 6220 90 0 1 {name=l153 lab=vss}
+C {lab_wire.sym} 300 -190 0 0 {name=l_vth sig_type=std_logic lab=vth}

@@ -18,8 +18,8 @@ the diode stack} -330 55 0 0 0.2 0.2 {}
 T {two diodes put
 vcas near 0.78 V} -210 250 0 0 0.2 0.2 {}
 T {ramp diode} -680 925 0 0 0.2 0.2 {}
-T {ramp leg, 25 times
-the ramp current} -470 925 0 0 0.2 0.2 {}
+T {ramp leg, 14 times
+the ramp current, so the crossing sits mid-slot} -470 925 0 0 0.2 0.2 {}
 T {reference diode,
 20 units} -330 960 0 0 0.2 0.2 {}
 T {base, 0.29 mA, below
@@ -644,7 +644,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -240 320 0 1 {name=M7 l=0.5u w=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 870 0 1 {name=M8 l=0.5u w=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 870 0 0 {name=M9 l=0.5u w=1u ng=1 m=150 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 870 0 1 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 870 0 0 {name=M11 l=0.5u w=1u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 870 0 0 {name=M11 l=0.5u w=1u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 870 0 0 {name=M12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 870 0 0 {name=M13 l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 870 0 0 {name=M14 l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
