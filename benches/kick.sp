@@ -1,6 +1,7 @@
 kick: quench-edge kick through mismatch against a -65 dBm one and against the noise at quench end
-* Window code near the calibrated code at tt (the coverage bench's window_code)
-.param code=290 tcode=4 level=-65 burst_on=0 phase=12.5n tburst={20n+phase}
+* Kick, burst and noise regenerate alike, so their ratios hold at any tail code
+* below compression; 300 is near the window code at tt.
+.param code=300 tcode=4 level=-65 burst_on=0 phase=12.5n tburst={20n+phase}
 vquench quench 0 pulse(0 {vdd} 20n 100p 100p 37.4n 100n)
 vslice slice_clk 0 0
 .include $ROOT/benches/core.inc
@@ -26,6 +27,8 @@ let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
 let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
 meas tran kick_i integ in_phase from=56.5n to=57.5n
 meas tran kick_q integ quadrature from=56.5n to=57.5n
+set kick_i = "$&kick_i"
+set kick_q = "$&kick_q"
 
 alterparam burst_on = 1
 reset
@@ -35,6 +38,8 @@ let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
 let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
 meas tran signal_i integ in_phase from=56.5n to=57.5n
 meas tran signal_q integ quadrature from=56.5n to=57.5n
+set signal_i = "$&signal_i"
+set signal_q = "$&signal_q"
 
 alterparam burst_on = 0
 alterparam noise_density = $noise_density
@@ -45,12 +50,15 @@ let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
 let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
 meas tran noisy_i integ in_phase from=56.5n to=57.5n
 meas tran noisy_q integ quadrature from=56.5n to=57.5n
+set noisy_i = "$&noisy_i"
+set noisy_q = "$&noisy_q"
 
 * FIGURES
-* amplitude = 2/T times the phasor magnitude over the T = 1 ns record
-let kick_mv = 2e12*sqrt(kick_i^2+kick_q^2)
-let signal_mv = 2e12*sqrt((signal_i-kick_i)^2+(signal_q-kick_q)^2)
-let noise_mv = 2e12*sqrt((noisy_i-kick_i)^2+(noisy_q-kick_q)^2)
+* amplitude = 2/T times the phasor magnitude over the T = 1 ns record; the
+* phasors are kept in control variables, because each tran starts a new plot
+let kick_mv = 2e12*sqrt($kick_i^2 + $kick_q^2)
+let signal_mv = 2e12*sqrt(($signal_i - $kick_i)^2+($signal_q - $kick_q)^2)
+let noise_mv = 2e12*sqrt(($noisy_i - $kick_i)^2+($noisy_q - $kick_q)^2)
 let margin_db = 20*log10(signal_mv/kick_mv)
 let noise_margin_db = 20*log10(noise_mv/kick_mv)
 echo "kick_mv = $&kick_mv"

@@ -8,15 +8,9 @@ T {Cw1 to Cw6 are estimated wire loads} -600 -340 0 0 0.25 0.25 {}
 T {about 0.4 mA each at the crossing,
 gm/2 above G0} -440 -40 0 0 0.2 0.2 {}
 T {matches XM1} 210 -10 0 0 0.2 0.2 {}
-T {steering switch, 30 mV at 1.3 mA} 10 192 0 0 0.2 0.2 {}
+T {steering switch, 40 mV at 1.3 mA, so the legs keep their headroom at ss_hot} -430 195 0 0 0.2 0.2 {}
 T {dump side, sized like the pair
 so dac barely moves} 240 170 0 0 0.2 0.2 {}
-T {cascode holds the leg drains still,
-so the gate line is not kicked} 10 325 0 0 0.2 0.2 {}
-T {about 5 uA into
-the diode stack} -330 55 0 0 0.2 0.2 {}
-T {two diodes put
-vcas near 0.78 V} -210 250 0 0 0.2 0.2 {}
 T {ramp diode} -680 925 0 0 0.2 0.2 {}
 T {ramp leg, 14 times
 the ramp current, so the crossing sits mid-slot} -470 925 0 0 0.2 0.2 {}
@@ -104,25 +98,8 @@ N 200 180 200 220 {}
 N 0 220 100 220 {}
 N 100 220 200 220 {}
 N 200 220 280 220 {}
-N 0 220 0 250 {}
+N 0 220 0 610 {}
 N 280 280 280 300 {}
-N 0 280 80 280 {}
-N 0 310 0 610 {}
-N -100 280 -40 280 {}
-N -100 200 -100 280 {}
-N -220 200 -100 200 {}
-N -260 120 -260 100 {}
-N -260 180 -260 200 {}
-N -260 200 -260 210 {}
-N -220 240 -220 200 {}
-N -220 200 -260 200 {}
-N -260 240 -300 240 {}
-N -260 270 -260 280 {}
-N -260 280 -260 290 {}
-N -220 320 -220 280 {}
-N -220 280 -260 280 {}
-N -260 320 -260 350 {}
-N -260 350 -260 370 {}
 N -580 870 -550 870 {}
 N -550 870 -520 870 {}
 N -620 840 -620 810 {}
@@ -538,10 +515,6 @@ C {lab_pin.sym} 80 150 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 160 150 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 200 100 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 280 300 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 80 280 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} -260 100 0 0 {name=l16 lab=vdd}
-C {lab_pin.sym} -300 240 0 0 {name=l17 lab=vss}
-C {lab_pin.sym} -260 370 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} -620 915 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} -480 915 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} -280 915 0 0 {name=l21 lab=vss}
@@ -635,12 +608,8 @@ C {lab_pin.sym} 1660 150 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} 1660 370 0 0 {name=l109 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 0 0 1 {name=M1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 150 0 0 {name=M3 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 150 0 0 {name=M3 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 150 0 1 {name=M4 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 280 0 0 {name=M5 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} -260 150 0 1 {name=R1 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -240 240 0 1 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -240 320 0 1 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 870 0 1 {name=M8 l=0.5u w=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 870 0 0 {name=M9 l=0.5u w=1u ng=1 m=150 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 870 0 1 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
