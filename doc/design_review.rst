@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers with no part in it, who worked concrete cases by hand. A second reading added cases 10 to 15. Each row gives the failing case as found, its severity, what we changed, and the test or run that covers it now. A case marked open is also listed in signoff/pending.
+The plan was read against the specification by reviewers with no part in it, who worked concrete cases by hand. A second reading after the first landing added cases 10 to 15, and the plan was revised for them (windows that span their slot, a tail DAC mirrored from iref, an offset DAC, a 9-bit gain code). A reading of the revised plan added cases R1 to R6. Each row gives the failing case as found, its severity, what we changed, and the test or run that covers it now. A case marked open is also listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -60,23 +60,23 @@ The plan was read against the specification by reviewers with no part in it, who
    * - 10
      - A pulse far from the sensitivity peak of its slot is never acquired, and the rx benches avoid such phases.
      - serious
-     - Open. A window that holds near critical conductance across its slot needs a new quench shape.
-     - Listed in signoff/pending.
+     - Each window is a slow tail ramp from the start of its slot to the middle of the next (37.5 ns), with the crossing of the critical conductance near mid-slot, so every phase of the slot sits within a few dB of the peak.
+     - window bench (edge_loss_db, project row coverage, every corner); rx_55 at 1.5 ns into the slot at every corner.
    * - 11
      - The summed detector, OTA and slicer offset can exceed the slicer threshold referred to the detector (about 10 mV), so an empty window reads one, the calibration ends at the lowest code and zeros read as ones.
      - serious
-     - Open. A threshold DAC calibrated with the quench idle is not built.
-     - Listed in signoff/pending.
+     - The slicer has an 8-bit offset DAC of 1.5 mV steps at its input (0.15 mV at the detector). wink_sync searches it with the quench idle before the gain search and adds a threshold of ten steps.
+     - offset_cal bench (rows offset_cal and offset_range, 30 samples); sync_tb offset cases; the offset code that every rx run prints.
    * - 12
      - A kick that passes its row by a few dB still stands well above the noise at quench end and pulls the calibrated onset down.
      - serious
-     - Open. A row holding the kick below the noise at quench end is not written yet.
-     - Listed in signoff/pending.
+     - The tail is steered, not switched, so the DAC's legs never collapse, and its steering gates have edges of about 1.1 ns. A project row holds the kick below the noise at quench end.
+     - kick bench (noise_margin_db, row kick_noise, 30 samples at tt).
    * - 13
      - A receiver that searches for a long time never recalibrates, so a duty or gm drift after enable leaves it deaf.
      - serious
-     - While searching, wink_sync runs a single-bit trial (four windows) at least every eight bits and tracks the onset one code at a time. A trial never interrupts a confirmation.
-     - sync_tb case (g). A transistor bench that changes the duty after calibration has not been run.
+     - Trials of 32 windows track the 20% code: while locked in free slots at most once every 64 bits, while searching at most once a millisecond and never while a detection is pending.
+     - sync_tb tracking cases. A transistor run that changes the duty after calibration is not run yet (duty_runs in signoff/pending).
    * - 14
      - Recalibration after lock falls takes about four bits and swallows the next preamble.
      - serious
@@ -85,5 +85,35 @@ The plan was read against the specification by reviewers with no part in it, who
    * - 15
      - The tail DAC may not reach the noise onset at 45% duty at a slow corner, so the calibration ends at the top code and the back-off leaves too little regeneration.
      - serious
-     - Open. The DAC range against both duty limits has not been simulated.
-     - Listed in signoff/pending.
+     - The tail DAC and the ramp are mirrored from iref, with 9 bits of 1.92 uA over a base of 0.29 mA. The window bench's tail code shows the margin at each corner at 50% duty.
+     - window bench (window_code, every corner); rx_55 at every corner. The 45% and 55% duty runs are not run yet (duty_runs in signoff/pending).
+   * - R1
+     - Four windows a code cannot place the threshold, because the vote moves from 7% to 93% over about five codes.
+     - serious
+     - The first six steps of the gain search use four windows and a three-of-four vote, the last three steps 32 windows against 7 ones (about 20%), then a back-off of nine codes.
+     - sync_tb vote cases (two and three ones of four, 6 and 7 of 32); the firing rate that every rx run prints. The many-seed study needs the model.
+   * - R2
+     - A 10 mV detector step drives -50 dBm out of the linear range.
+     - serious
+     - The threshold is ten offset steps, 1.5 mV at the detector, about 28 mV of tank amplitude.
+     - window bench (compression_db, row transfer). Open: 3.9 dB at tt, because the pair's gm falls by a few percent at 100 mV while the slow ramp leaves only about 7% of net growth at quench end.
+   * - R3
+     - With lock on a second detection, the worst alignment leaves no preamble margin.
+     - serious
+     - Lock rises on the first detection, with the false-one rate held by the calibration, and search trials wait while a detection is pending.
+     - sync_tb worst-alignment and trial-before-preamble cases; rx_55 and rx_60 (pulse in slot 0, first tested in the third preamble bit).
+   * - R4
+     - The search can lock on the slot before the pulse, through the window's reach into the next slot.
+     - serious
+     - After a detection at slot k the next bit tests slot k+1 at three codes below the locked code, and the held slot moves there if it reads one.
+     - sync_tb neighbour case. The transistor phase sweep is not run yet (phase_sweep in signoff/pending).
+   * - R5
+     - -60 dBm holds only near the sensitivity peak.
+     - serious, physical
+     - None within the slot grid. rx_60 stays at the sensitivity peak (12.5 ns) and says so.
+     - rx_60; the phase sweep and the datasheet's capture plot are not built yet.
+   * - R6
+     - A window's start edge can win the lock for a pulse within about 1 ns of a slot boundary.
+     - serious
+     - Steering gate edges of about 1.1 ns (quench_timing bench, tt), search windows two codes and the neighbour check three codes below the locked code.
+     - sync_tb search and neighbour cases; rx_55 at 1.5 ns, just outside the band. The transistor phase sweep is not run yet.

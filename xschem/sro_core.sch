@@ -16,7 +16,7 @@ T {ramp leg, 14 times
 the ramp current, so the crossing sits mid-slot} -470 925 0 0 0.2 0.2 {}
 T {reference diode,
 20 units} -330 960 0 0 0.2 0.2 {}
-T {base, 0.29 mA, below
+T {base, 0.35 mA, below
 the ff_cold crossing} -110 960 0 0 0.2 0.2 {}
 T {bit buffers, two
 minimum inverters} -30 875 0 0 0.2 0.2 {}
@@ -611,7 +611,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 150 0 0 {name=M3 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 150 0 1 {name=M4 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 870 0 1 {name=M8 l=0.5u w=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -140 870 0 0 {name=M9 l=0.5u w=1u ng=1 m=150 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 870 0 0 {name=M9 l=0.5u w=1u ng=1 m=180 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 870 0 1 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 870 0 0 {name=M11 l=0.5u w=1u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 870 0 0 {name=M12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

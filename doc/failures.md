@@ -62,7 +62,37 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Cause: a quench held high lets the ramp reach its top, so the lowest code passed the critical current in some samples.
 - Fix: the bench runs ordinary windows and reads env against env_ref 3 to 6 ns after quench rises, while the tail carries almost no current.
 
-## No noise onset at the slow corners (open)
+## No noise onset at the slow corners
 - Symptom: rx_55 at ss_hot and ss_cold calibrated to code 23 (31 minus the back-off) and a -55 dBm one left 3.8 and 0.9 mV at quench end, so nothing was received.
 - Cause: the ramp current comes from the constant-gm reference, which falls by about 38% at ss_cold, and the ramp top falls with vdd at 1.08 V. The crossing of the critical current moves out of the window. Core-only runs with 1.5 and 2.5 times the ramp current moved tt to code 0 while ss stayed short, so the spread is wider than the 5-bit range.
-- Fix: not made yet. The ramp needs a current that holds at the slow corners and the DAC a wider range (signoff/pending).
+- Fix: the tail is now a 9-bit DAC and a ramp both mirrored from iref, and the constant-gm reference is gone (see the entries below for the window bench figures).
+
+## Window crossing 6 ns late
+- Symptom: in the window bench at tt, with the ramp leg at 25 units, the tail code searched for 50 mV at quench end from a -60 dBm burst at 12.5 ns put the sensitivity peak near 20 ns, and a burst 1 ns into the slot lost 10.5 dB against it.
+- Cause: the tank takes in more of the burst than the plan's budget, so about 11 dB of regeneration is enough where the plan has 20 dB. With the planned ramp slope the crossing then moves late, and the sensitivity, whose width is set by the slope, no longer covers the slot's start.
+- Fix: the ramp leg is 14 units. The same bench then put the peak at 12.5 ns with a worst loss of 2.5 dB (1 ns into the slot).
+
+## Tail DAC short of current at ss_hot
+- Symptom: the window bench at ss_hot ended its search at code 511 and still fell 21 dB short of its target.
+- Cause: at 1.08 V and 85 C the pair's gate-source voltage leaves the tail near 0.4 V. The steering switch dropped 83 mV and the cascode under it took the rest, so the DAC legs sat in triode.
+- Fix: the cascode and its bias are gone, because the dump side already holds the DAC's output node within tens of mV, and the steering switch is 100 um wide. A core run at ss_hot then found code 451 of 511.
+
+## Bias not settled 0.5 us after enable
+- Symptom: the startup bench read every bias current at 93% of its final value 0.5 us after en at tt, where the row needs 95%.
+- Cause: with the constant-gm reference gone, the PMOS gate line of 41 mirror units was pulled down from vdd by the 2.4 uA of its diode alone.
+- Fix: the diode and its NMOS feed are eight units (19.2 uA). The startup bench then read 100% at ss_cold for both supply ramps.
+
+## Quench-end amplitude compresses at -50 dBm (open)
+- Symptom: the window bench at tt read 28.5, 49.7, 77.8 and 102 mV at quench end for -65, -60, -55 and -50 dBm at the sensitivity peak, 3.9 dB short of linear at -50 dBm.
+- Cause: with about 11 dB of regeneration and the crossing at mid-slot, the net negative conductance at quench end is only about 7% of the tank's own. A differential pair loses a few percent of its transconductance at 100 mV, which takes away a large part of the remaining growth.
+- Fix: not made. A pair with a higher overdrive (narrower devices at a higher tail current) would hold its gm further, and the model can carry the amplitude dependence (signoff/pending, transfer).
+
+## Bench vectors lost between runs of a control loop
+- Symptom: the window and kick benches printed empty figures after a loop of transients, with 'vector is not available'.
+- Cause: every tran in an ngspice control block starts a new plot, and vectors made in the previous plot go out of scope.
+- Fix: results that must outlive a run are kept in control variables (set), as the trim search already did.
+
+## XSPICE devices force trtol to 1
+- Symptom: the rx decks printed 'Reducing trtol to 1 for xspice A devices' and ran at about twice the cost per window of the core benches.
+- Cause: ngspice lowers trtol whenever the circuit holds XSPICE code models, here the d_cosim model and its bridges.
+- Fix: none yet. The core benches, which carry no logic, use trtol=4, which a 5 ps reference run at tt placed within 0.3 dB (signoff/pending, cpu_budget).
