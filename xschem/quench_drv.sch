@@ -56,6 +56,7 @@ the second delay} 50 1505 0 0 0.2 0.2 {}
 T {NAND pull-up} 395 1025 0 0 0.2 0.2 {}
 T {NAND of the
 two delays} 390 1350 0 0 0.2 0.2 {}
+T {Cw1 to Cw5 are estimated wire loads} 1140 10 0 0 0.25 0.25 {}
 N -760 0 -660 0 {}
 N -620 -60 -620 -90 {}
 N -620 -90 -620 -110 {}
@@ -75,7 +76,9 @@ N -240 -60 -240 0 {}
 N -240 0 -240 60 {}
 N -200 -30 -200 0 {}
 N -200 0 -200 30 {}
-N -200 0 -100 0 {}
+N -200 0 -110 0 {}
+N -110 0 -100 0 {}
+N -110 0 -110 70 {}
 N -40 0 20 0 {}
 N -480 0 -480 150 {}
 N -480 150 -480 300 {}
@@ -98,7 +101,9 @@ N -240 240 -240 300 {}
 N -240 300 -240 360 {}
 N -200 270 -200 300 {}
 N -200 300 -200 330 {}
-N -200 300 -100 300 {}
+N -200 300 -110 300 {}
+N -110 300 -100 300 {}
+N -110 300 -110 440 {}
 N -40 300 20 300 {}
 N -480 150 120 150 {}
 N 120 150 680 150 {}
@@ -129,7 +134,9 @@ N 760 -210 760 -260 {}
 N 420 -150 420 -100 {}
 N 420 -100 420 350 {}
 N 420 -100 460 -100 {}
-N 460 -100 560 -100 {}
+N 460 -100 510 -100 {}
+N 510 -100 560 -100 {}
+N 510 -100 510 -70 {}
 N 560 -100 720 -100 {}
 N 460 -180 460 -100 {}
 N 560 -180 560 -100 {}
@@ -154,7 +161,9 @@ N 600 290 600 320 {}
 N 600 380 600 440 {}
 N 760 70 820 70 {}
 N 820 70 880 70 {}
-N 880 70 980 70 {}
+N 880 70 920 70 {}
+N 920 70 980 70 {}
+N 920 70 920 100 {}
 N 880 70 880 270 {}
 N 880 330 880 440 {}
 N 980 70 980 200 {}
@@ -170,7 +179,9 @@ N 1110 -180 1160 -180 {}
 N 1020 -150 1020 -100 {}
 N 1020 -100 1110 -100 {}
 N 1110 -100 1110 -180 {}
-N 1020 -100 1020 170 {}
+N 1020 -100 1020 0 {}
+N 1020 0 1020 170 {}
+N 1020 0 1070 0 {}
 N 1200 -150 1200 -80 {}
 N 1200 -80 1280 -80 {}
 N -300 300 -300 530 {}
@@ -406,3 +417,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 360 880 0 0 {name=M38 l=0.13u w=1.5u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 600 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=M40 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=M41 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {capa.sym} 920 130 0 0 {name=Cw1 value=5f m=1}
+C {capa.sym} 1070 30 0 0 {name=Cw2 value=5f m=1}
+C {capa.sym} 510 -40 0 0 {name=Cw3 value=5f m=1}
+C {capa.sym} -110 100 0 0 {name=Cw4 value=3f m=1}
+C {capa.sym} -110 470 0 1 {name=Cw5 value=3f m=1}
+C {lab_pin.sym} 920 160 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 1070 60 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 510 -10 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} -110 130 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} -110 500 0 0 {name=l46 lab=vss}
