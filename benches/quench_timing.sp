@@ -6,11 +6,11 @@ vslice slice_clk 0 pulse(0 {vdd} 60n 100p 100p 12.4n 100n)
 xdut quench slice_clk iramp ramp qs qsb track vdd 0 quench_drv
 
 * LOADS
-* the steering gates of sro_core and its ramp diode
+* the steering gates of sro_core and its DAC reference diode
 cqs qs 0 70f
 cqsb qsb 0 80f
 vramp ramp ramp_diode 0
-xdiode ramp_diode ramp_diode 0 0 sg13_lv_nmos w=1u l=0.5u
+xdiode ramp_diode ramp_diode 0 0 sg13_lv_nmos w=1u l=0.5u m=20
 
 .option method=gear reltol=1e-4
 .control

@@ -23,10 +23,10 @@ vclk clk 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 * leave an operating point solved with en low (doc/failures.md)
 ven en_source 0 dc {vdd} pwl(0 {vdd} 20n {vdd} 20.1n 0 100n 0 100.1n {vdd})
 ren en_source en 1k
-.param trim_code=4
-vt0 t0_source 0 {vdd*(trim_code%2)}
-vt1 t1_source 0 {vdd*(floor(trim_code/2)%2)}
-vt2 t2_source 0 {vdd*floor(trim_code/4)}
+.param tcode=4
+vt0 t0_source 0 {vdd*(tcode%2)}
+vt1 t1_source 0 {vdd*(floor(tcode/2)%2)}
+vt2 t2_source 0 {vdd*floor(tcode/4)}
 rt0 t0_source t0 1k
 rt1 t1_source t1 1k
 rt2 t2_source t2 1k
@@ -84,33 +84,9 @@ ridle_o7 mid o7 1
 set num_threads=1
 
 * TRIM SEARCH
-* Tank resonance seen from the input with the tail on at the lowest code, which
-* is close to the bias during regeneration.
-alterparam quench_on = 1
-set best_code = 4
-set best_error = 1e12
-let code = 0
-while code < 8
-  alterparam trim_code = $&code
-  reset
-  ac lin 201 3.5e9 5.5e9
-  let tank = mag(v(xrx.tp)-v(xrx.tn))
-  let tank_peak = vecmax(tank)
-  let f_low = 0
-  let f_high = 0
-  meas ac f_low when tank=0.9*tank_peak rise=1
-  meas ac f_high when tank=0.9*tank_peak fall=1
-  let error_mhz = abs((f_low+f_high)/2-4.5e9)/1e6
-  let best = $best_error
-  if error_mhz < best
-    set best_error = "$&error_mhz"
-    set best_code = "$&code"
-  end
-  let code = code + 1
-end
-echo "trim_code = $best_code"
-echo "trim_error_mhz = $best_error"
-alterparam trim_code = $best_code
+set tank_p = xrx.tp
+set tank_n = xrx.tn
+.include $ROOT/benches/trim_search.inc
 
 * NOISE ESTIMATE FROM 4.4 TO 4.6 GHZ
 reset

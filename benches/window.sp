@@ -1,6 +1,6 @@
 window: quench-end amplitude against burst phase across the slot and against level at the peak
-.param code=0 tcode=4 level=-60 burst_on=1 phase=12.5n tburst={20n+phase}
-vquench quench 0 pulse(0 {vdd} 20n 100p 100p 37.4n 100n)
+.param code=0 tcode=4 level=-60 burst_on=1 phase=12.5n tburst={20n+phase} quench_on=0
+vquench quench 0 pulse({vdd*quench_on} {vdd} 20n 100p 100p 37.4n 100n)
 vslice slice_clk 0 0
 .include $ROOT/benches/core.inc
 
@@ -9,6 +9,13 @@ vslice slice_clk 0 0
 .control
 set num_threads=1
 save v(tp) v(tn)
+
+* TRIM
+set tank_p = tp
+set tank_n = tn
+.include $ROOT/benches/trim_search.inc
+alterparam quench_on = 0
+
 .include $ROOT/benches/window_search.inc
 
 * PHASE SWEEP

@@ -11,7 +11,7 @@ let code_last = 256
 let db_last = 0
 let slope = 0.5
 let iteration = 0
-while iteration < 5
+while iteration < 7
   alterparam code = $&code_last
   reset
   tran 20p 58n 50n 50p
@@ -24,16 +24,16 @@ while iteration < 5
     if abs(code_last-code_before) > 0
       let slope = (db_now-db_before)/(code_last-code_before)
     end
-    if slope < 0.1
-      let slope = 0.1
+    if slope < 0.2
+      let slope = 0.2
     end
   end
   let step = -db_now/slope
-  if step > 96
-    let step = 96
+  if step > 128
+    let step = 128
   end
-  if step < -96
-    let step = -96
+  if step < -128
+    let step = -128
   end
   let code_before = code_last
   let db_before = db_now

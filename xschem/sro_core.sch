@@ -11,11 +11,9 @@ T {matches XM1} 210 -10 0 0 0.2 0.2 {}
 T {steering switch, 40 mV at 1.3 mA, so the legs keep their headroom at ss_hot} -430 195 0 0 0.2 0.2 {}
 T {dump side, sized like the pair
 so dac barely moves} 240 170 0 0 0.2 0.2 {}
-T {ramp diode} -680 925 0 0 0.2 0.2 {}
-T {ramp leg, 14 times
-the ramp current, so the crossing sits mid-slot} -470 925 0 0 0.2 0.2 {}
-T {reference diode,
-20 units} -330 960 0 0 0.2 0.2 {}
+T {reference diode, 20 units; itail carries
+38.4 uA plus the ramp, so every leg
+follows the ramp in proportion} -380 960 0 0 0.2 0.2 {}
 T {base, 0.35 mA, below
 the ff_cold crossing} -110 960 0 0 0.2 0.2 {}
 T {bit buffers, two
@@ -100,17 +98,6 @@ N 100 220 200 220 {}
 N 200 220 280 220 {}
 N 0 220 0 610 {}
 N 280 280 280 300 {}
-N -580 870 -550 870 {}
-N -550 870 -520 870 {}
-N -620 840 -620 810 {}
-N -620 810 -550 810 {}
-N -550 810 -550 870 {}
-N -700 810 -620 810 {}
-N -620 870 -620 900 {}
-N -620 900 -620 915 {}
-N -480 870 -480 900 {}
-N -480 900 -480 915 {}
-N -480 840 -480 610 {}
 N -240 870 -200 870 {}
 N -200 870 -160 870 {}
 N -280 840 -280 810 {}
@@ -123,7 +110,6 @@ N -280 900 -280 915 {}
 N -120 870 -120 900 {}
 N -120 900 -120 915 {}
 N -120 840 -120 610 {}
-N -480 610 -120 610 {}
 N -120 610 0 610 {}
 N 0 610 300 610 {}
 N 300 610 800 610 {}
@@ -485,7 +471,6 @@ C {iopin.sym} 240 -190 0 0 {name=p2 lab=tn}
 C {iopin.sym} -100 150 0 1 {name=p3 lab=qs}
 C {iopin.sym} 320 150 0 0 {name=p4 lab=qsb}
 C {iopin.sym} -360 810 0 1 {name=p5 lab=itail}
-C {iopin.sym} -700 810 0 1 {name=p6 lab=ramp}
 C {iopin.sym} -760 1000 0 1 {name=p7 lab=g0}
 C {iopin.sym} -760 1040 0 1 {name=p8 lab=g1}
 C {iopin.sym} -760 1080 0 1 {name=p9 lab=g2}
@@ -515,8 +500,6 @@ C {lab_pin.sym} 80 150 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 160 150 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 200 100 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 280 300 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} -620 915 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} -480 915 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} -280 915 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} -120 915 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 4400 690 0 0 {name=l23 lab=vss}
@@ -612,8 +595,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -20 150 0 0 {name=M3 l=0.13u w=100u ng=20 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 150 0 1 {name=M4 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 870 0 1 {name=M8 l=0.5u w=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 870 0 0 {name=M9 l=0.5u w=1u ng=1 m=180 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 870 0 1 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 870 0 0 {name=M11 l=0.5u w=1u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 870 0 0 {name=M12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 870 0 0 {name=M13 l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 870 0 0 {name=M14 l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
