@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl pytest signoff test rx clean
+.PHONY: all netlists rtl pytest signoff test rx phase-sweep duty-runs crossings clean
 
 all: netlists rtl
 
@@ -39,6 +39,27 @@ test: all pytest signoff
 # MAIN JOB: the receiver at the typical corner
 rx: all
 	signoff sim signoff/wink.toml rx_60 --corner tt
+
+# RUNS OUTSIDE CI
+# Each takes hours of CPU; their results are recorded in doc/runs.md.
+RUNS := $(BUILD)/runs
+SHORT_BENCHES := startup ota_loop slicer offset quench_timing hangover s11 window
+
+phase-sweep: all
+	signoff sim signoff/wink.toml rx_60 rx_55 --corner tt \
+	  --at phase=0.5n,2.5n,4n,7n,12.5n,23n --out $(RUNS)/phase_sweep
+
+duty-runs: all
+	signoff sim signoff/wink.toml rx_55 --corner ss_hot,ff_cold --at duty=0.45,0.55 \
+	  --out $(RUNS)/duty_limits
+	signoff sim signoff/wink.toml rx_55 --corner ss_hot --at n_switch=340 --at duty_late=0.45 \
+	  --out $(RUNS)/duty_change
+
+crossings: all
+	signoff sim signoff/wink.toml $(SHORT_BENCHES) --corner ss_cold --samples 0 \
+	  --out $(RUNS)/crossing_ss_cold
+	signoff sim signoff/wink.toml $(SHORT_BENCHES) --corner ff_cold --at temp=85 --at vdd=1.08 \
+	  --samples 0 --out $(RUNS)/crossing_ff_hot_low
 
 clean:
 	rm -rf $(BUILD)

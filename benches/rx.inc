@@ -18,7 +18,11 @@
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
 iref bench iref 10u
-vclk clk 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
+* The clock's high time is duty x 25 ns. From clock n_switch on it becomes
+* duty_late x 25 ns, which the duty runs use to change it after calibration.
+.param duty=0.5 duty_late={duty} n_switch=1e6
+vclk clk_early 0 pulse(0 {vdd} 0 100p 100p {duty*25n-100p} 25n {n_switch})
+vclk_late clk clk_early pulse(0 {vdd} {n_switch*25n} 100p 100p {duty_late*25n-100p} 25n)
 * en starts high and drops before the packet run, because the transient could not
 * leave an operating point solved with en low (doc/failures.md)
 ven en_source 0 dc {vdd} pwl(0 {vdd} 20n {vdd} 20.1n 0 100n 0 100.1n {vdd})

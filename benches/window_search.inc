@@ -7,46 +7,49 @@
 * drives the tank to full swing.
 alterparam level = -60
 alterparam phase = 12.5n
-let code_last = 256
-let db_last = 0
-let slope = 0.5
-let iteration = 0
-while iteration < 7
-  alterparam code = $&code_last
+set code_now = 256
+set code_before = 256
+set db_before = 0
+set slope = 0.5
+set iteration = 0
+while $iteration < 7
+  alterparam code = $code_now
   reset
   tran 20p 58n 50n 50p
   let vtank = v(tp)-v(tn)
   meas tran window_high max vtank from=56n to=57.5n
   meas tran window_low min vtank from=56n to=57.5n
-  let window_peak = (window_high-window_low)/2
-  let db_now = 20*log10(window_peak/50m)
-  if iteration > 0
-    if abs(code_last-code_before) > 0
-      let slope = (db_now-db_before)/(code_last-code_before)
-    end
-    if slope < 0.2
-      let slope = 0.2
+  let db_now = 20*log10((window_high-window_low)/2/50m)
+  let slope_now = $slope
+  if $iteration > 0
+    if $code_now != $code_before
+      let slope_now = (db_now - $db_before)/($code_now - $code_before)
     end
   end
-  let step = -db_now/slope
+  if slope_now < 0.2
+    let slope_now = 0.2
+  end
+  let step = -db_now/slope_now
   if step > 128
     let step = 128
   end
   if step < -128
     let step = -128
   end
-  let code_before = code_last
-  let db_before = db_now
-  let code_last = floor(code_last+step+0.5)
-  if code_last > 511
-    let code_last = 511
+  let code_next = floor($code_now + step + 0.5)
+  if code_next > 511
+    let code_next = 511
   end
-  if code_last < 0
-    let code_last = 0
+  if code_next < 0
+    let code_next = 0
   end
-  let iteration = iteration + 1
+  set slope = "$&slope_now"
+  set code_before = $code_now
+  set db_before = "$&db_now"
+  set code_now = "$&code_next"
+  let iteration_next = $iteration + 1
+  set iteration = "$&iteration_next"
 end
-let code_found = code_before
-alterparam code = $&code_found
-echo "window_code = $&code_found"
-echo "window_db = $&db_before"
+alterparam code = $code_before
+echo "window_code = $code_before"
+echo "window_db = $db_before"
