@@ -11,6 +11,7 @@
 * bit. With the 22-slot search pattern that slot is first tested in the third
 * preamble bit, so the bench sees the worst alignment of the search.
 .param sigma=0.966n tbit=250n
+.csparam burst_phase={phase}
 .param t_pre={8550n+phase} t_pay={9550n+phase}
 .param amp={2*sqrt(2*50*1e-3*pow(10,level/10))}
 
@@ -117,7 +118,7 @@ let offset_value = (128*v(o7) + 64*v(o6) + 32*v(o5) + 16*v(o4) + 8*v(o3) + 4*v(o
 meas tran offset_code find offset_value at=8.2u
 meas tran search_code find gain_code at=8.4u
 meas tran locked_code find gain_code at=11.5u
-let phase_ns = phase*1e9
+let phase_ns = burst_phase*1e9
 echo "burst_phase_ns = $&phase_ns"
 
 * FIRING RATE
