@@ -1,16 +1,22 @@
 # WINK
 
-WINK is a 4.5 GHz super-regenerative receiver macro for on-off-keyed impulse-radio UWB pulses at 4 Mb/s, built from the 1.2 V sg13_lv MOS devices of IHP SG13G2. A cascode LNA injects the antenna current into a differential LC tank. A cross-coupled NMOS pair with a ramped tail makes the tank regenerate for half a 25 ns slot, a subthreshold detector holds the amplitude at quench end against a gate-tied replica, and a Miller OTA and a StrongARM slicer decide the bit. The synchroniser (wink_sync, SystemVerilog) calibrates the regeneration against the noise, searches the ten slots of a bit for the pulse, locks on it and retimes the data. Its main figure is energy per received bit.
+WINK is a 4.5 GHz super-regenerative receiver macro for on-off-keyed impulse-radio UWB pulses at 4 Mb/s, built from the 1.2 V sg13_lv MOS devices of IHP SG13G2. A cascode LNA injects the antenna current into a differential LC tank. A cross-coupled NMOS pair with a ramped tail makes the tank regenerate in windows of 1.5 slots (37.5 ns), so a pulse anywhere in its 25 ns slot is captured. A subthreshold detector holds the amplitude at quench end against a gate-tied replica, and a Miller OTA and a StrongARM slicer with an offset DAC decide the bit. The synchroniser (wink_sync, SystemVerilog) trims the slicer offset and calibrates the tail current against the noise at enable, searches the ten slots of a bit for the pulse, locks on it and retimes the data. Its main figure is energy per received bit.
 
 ```
  rf_in - Lg - pad -+- lna --> tp +------- coil (2 nH, Q 10, tap on vdd) -------+ tn <-- dummy cascode
                    Ls            |                                              |
                                  +- trim_bank (trim[2:0]) ----------------------+
-                                 +- sro_core: pair + tail DAC <- quench_drv <- quench, gain[4:0]
+                                 +- sro_core: pair, steered tail DAC <- quench_drv (qs, qsb, ramp) <- quench, gain[8:0]
                                  +- sro_core: detector / replica -> env, env_ref
- env, env_ref -> bb_ota (x10) -> slicer <- slice_clk       iref -> bias -> every block
- slicer q -> wink_sync (40 MHz) -> quench, gain[4:0], slice_clk, data, lock, strobe
+ env, env_ref -> bb_ota (x10) -> slicer (offset[7:0]) <- slice_clk       iref -> bias -> every block
+ slicer q -> wink_sync (40 MHz) -> quench, gain[8:0], offset[7:0], slice_clk, data, lock, strobe
 ```
+
+## The tail and the window
+
+The tail current comes from a 9-bit DAC mirrored from iref: 180 units of 1.92 uA as a base (0.35 mA) and 511 more under gain[8:0], coarse (gain[8:5], 32 units a bit) and fine (gain[4:0]) legs of one unit device, so the code is monotonic by construction. The DAC always conducts. quench_drv's steering gates (qs, qsb, edges of about 1.1 ns) send its current either to the pair or to a dump device sized like the pair, so the legs' drains barely move and the tail reaches its current within about a nanosecond of quench rising. The ramp is a current added to the DAC reference, so every leg rises by the same fraction (about 14%) over the window. It comes from a capacitor charged from iref and a degenerated converter whose starting point is set by a replica, so the threshold voltage drops out.
+
+The synchroniser sets the code. At enable it waits 0.5 us, searches offset[7:0] with the quench idle for the code at which half of the decisions read one and adds ten steps (1.5 mV at the detector), then searches gain[8:0] toward a firing rate of about 20% on noise alone and backs off nine codes. The search runs windows in every second slot with an extra idle slot after every fifth, at two codes below the locked code, locks on the first detection, and tests the following slot at three codes below in the next bit.
 
 ## Results
 
@@ -65,8 +71,9 @@ Each figure names the run that made it. Schematic means the leaf cells as drawn 
 
 The project needs the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), xschem, ngspice 45 with the kit's OSDI models, Icarus Verilog, Verilator, Yosys, Python 3.11 with numpy, scipy, scikit-rf and pytest, and the sign-off command `signoff`.
 
-- `make rx` builds the netlists and the synchroniser model, then runs the receiver at the typical corner and prints the lock bit, the payload errors and the power.
+- `make rx` builds the netlists and the synchroniser model, then runs the receiver at the typical corner and prints the lock bit, the payload errors, the codes and the power.
 - `make test` builds everything, runs the Python tests, runs `signoff run signoff/wink.toml` whole and prints signoff/pending. `.ci/run` calls it.
+- `make phase-sweep`, `make duty-runs` and `make crossings` are the long runs outside CI, recorded in doc/runs.md.
 
 `signoff` judges every row of the specification at its corners. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, so the project is not signed off.
 
@@ -77,10 +84,10 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), xschem, 
 | xschem/ | leaf cells: lna, sro_core, trim_bank, quench_drv, bias, bb_ota, slicer |
 | spice/ | levels above: wink_rx (the macro), the coil and the package |
 | rtl/ | wink_sync and its d_cosim wrapper |
-| benches/ | one ngspice deck per row, and the synchroniser benches |
+| benches/ | one ngspice deck per bench, their shared includes, and the synchroniser benches |
 | python/wink/ | measurements: envelope, bit decode, S11 |
 | tests/ | pytest tests, the synchroniser benches and their test inputs |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
-| doc/ | design review table, design failures |
+| doc/ | design review table, design failures, runs outside CI |
 
-The synchroniser bench (sync_tb) drives wink_sync from a stub source that reads one for a pulse in a window or for a gain code at or above a set onset. It does not run the real-number model yet, because that model is not built.
+The synchroniser bench (sync_tb) drives wink_sync from a stub source with a seeded firing probability (tests/sync/README.md). It does not run the real-number model yet, because that model is not built.

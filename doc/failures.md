@@ -96,3 +96,23 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: the rx decks printed 'Reducing trtol to 1 for xspice A devices' and ran at about twice the cost per window of the core benches.
 - Cause: ngspice lowers trtol whenever the circuit holds XSPICE code models, here the d_cosim model and its bridges.
 - Fix: none yet. The core benches, which carry no logic, use trtol=4, which a 5 ps reference run at tt placed within 0.3 dB (signoff/pending, cpu_budget).
+
+## Offset DAC 49 mV off at mid-scale
+- Symptom: the slicer bench read vth 49 mV from ref at code 128, with the range running from -177 to +272 mV.
+- Cause: the half-scale sinks mirrored ith directly while the PMOS units came through a second mirror, and at 50 nA a unit the short NMOS devices mirrored badly at unequal drain voltages.
+- Fix: the half-scale current comes from 32 PMOS units through its own NMOS diode, with the NMOS at l = 8 um. The bench then read -4.5 mV at code 128 at tt (-1.8 mV at ss_cold, -5.3 mV at ff_cold), which the calibration absorbs.
+
+## Offset DAC settling after a full-scale step
+- Symptom: 23 ns after a step from code 0 to 255 the threshold was still 2% short.
+- Cause: about 6 ns of time constant from a 30 kohm threshold resistor with the sinks' parasitics.
+- Fix: 20 kohm with units of 75 nA, and fewer gate units on the bias lines. The bench now reads about one step (1.1 to 1.7 mV) left 23 ns after a full-scale step; the binary search never steps more than 64 codes.
+
+## Offset calibration bench read a 5.7-step residual
+- Symptom: the first offset_cal deck read 8.5 mV at the slicer input between the calibration level and the level after a quiet window.
+- Cause: its slicer clock was a repeated PWL that gave a single pulse, so the detector had been reset once and the amplifier was still recovering from the power-up state.
+- Fix: eight slicer clocks as in the synchroniser's offset search. The deck then read 0.36 steps at tt with nominal devices.
+
+## Synchroniser search stalled by a tracking trial
+- Symptom: in sync_tb the search idled for 5 slots around a tracking trial.
+- Cause: the last trial chunk holds two windows but still ran its full 8 slots.
+- Fix: the last chunk returns after slot 5, so the search never idles more than 3 slots.
