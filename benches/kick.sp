@@ -1,7 +1,9 @@
 kick: quench-edge kick through mismatch against a -65 dBm one and against the noise at quench end
 * Kick, burst and noise regenerate alike, so their ratios hold at any tail code
-* below compression; 300 is near the window code at tt.
-.param code=300 tcode=4 level=-65 burst_on=0 phase=12.5n tburst={20n+phase}
+* below compression; 200 is near the window code at tt, and leaves room for the
+* few dB that mismatch moves the critical current. Trim code 5 is the trim
+* search's choice at tt.
+.param code=200 tcode=5 level=-65 burst_on=0 phase=12.5n tburst={20n+phase}
 vquench quench 0 pulse(0 {vdd} 20n 100p 100p 37.4n 100n)
 vslice slice_clk 0 0
 .include $ROOT/benches/core.inc
@@ -56,9 +58,15 @@ set noisy_q = "$&noisy_q"
 * FIGURES
 * amplitude = 2/T times the phasor magnitude over the T = 1 ns record; the
 * phasors are kept in control variables, because each tran starts a new plot
-let kick_mv = 2e12*sqrt($kick_i^2 + $kick_q^2)
-let signal_mv = 2e12*sqrt(($signal_i - $kick_i)^2+($signal_q - $kick_q)^2)
-let noise_mv = 2e12*sqrt(($noisy_i - $kick_i)^2+($noisy_q - $kick_q)^2)
+let kick_i = $kick_i
+let kick_q = $kick_q
+let signal_i = $signal_i - kick_i
+let signal_q = $signal_q - kick_q
+let noise_i = $noisy_i - kick_i
+let noise_q = $noisy_q - kick_q
+let kick_mv = 2e12*sqrt(kick_i*kick_i + kick_q*kick_q)
+let signal_mv = 2e12*sqrt(signal_i*signal_i + signal_q*signal_q)
+let noise_mv = 2e12*sqrt(noise_i*noise_i + noise_q*noise_q)
 let margin_db = 20*log10(signal_mv/kick_mv)
 let noise_margin_db = 20*log10(noise_mv/kick_mv)
 echo "kick_mv = $&kick_mv"
