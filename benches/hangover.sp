@@ -1,7 +1,8 @@
 hangover: tank residue at the nearest next window after a -50 dBm one
-.param code=290 tcode=4 level=-50 burst_on=1 tburst=112.5n
+.param code=511 tcode=4 level=-50 burst_on=1 tburst=112.5n
 
-* two windows two slots apart, the closest the search places them
+* two windows two slots apart, the closest the search places them, at the top
+* tail code, so the one reaches full swing at every corner before it must decay
 vquench quench 0 pulse(0 {vdd} 100n 100p 100p 37.4n 50n 2)
 vslice slice_clk 0 0
 .include $ROOT/benches/core.inc

@@ -116,3 +116,13 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: in sync_tb the search idled for 5 slots around a tracking trial.
 - Cause: the last trial chunk holds two windows but still ran its full 8 slots.
 - Fix: the last chunk returns after slot 5, so the search never idles more than 3 slots.
+
+## Hangover read 1.4% at ss_hot
+- Symptom: in the clean-clone run of commit 1877381 the hangover bench read 1.40% at ss_hot and under 0.05% at the other corners.
+- Cause: the bench ran a fixed tail code of 290, which at ss_hot sits about 50 codes below the window code (341), so the -50 dBm one reached only a few mV and the figure was the next window's own start against that small peak.
+- Fix: the bench runs at the top code, so the one reaches full swing at every corner before it must decay. It then read 0.003 to 0.028% over the four corners (worst ff_cold).
+
+## Kick bench saturated under mismatch
+- Symptom: in the same run the kick bench read kicks of 200 to 370 mV and printed zero for some, with margins from -18 to +9 dB.
+- Cause: its tail code of 300 had been taken from the design before the ramp was made proportional, and now sat about 90 codes above the window code at tt, so every run reached full swing. A negative phasor component squared in a control expression also lost its sign to the unary minus.
+- Fix: code 200 and trim code 5 (the trim search's choice at tt), and the squares are taken on vectors. The 30-sample run then gave a worst quench_kick margin of 10.0 dB and a worst kick_noise margin of -1.8 dB (one sample of 30 below zero).
