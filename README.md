@@ -20,38 +20,46 @@ The synchroniser sets the code. At enable it waits 0.5 us, searches offset[7:0] 
 
 ## Results
 
-Figures from one run of `.ci/run` (which runs `signoff run signoff/wink.toml` whole) in a clean clone of commit c1afa5b, which took 42 minutes on 8 cores. Every figure is from the schematic, with estimated wire loads and no layout. The worst value over the corners (or samples) is given.
+Figures from one run of `.ci/run` in a clean clone of commit 1877381, with every figure from the schematic (estimated wire loads, no layout). That run allowed the rx benches 180 minutes; CI now stops them at 90 (signoff/pending, cpu_budget). Two benches were changed after it and rerun on their own with `signoff sim` at the same design: the kick bench (tail code 200, 30 samples at tt) and the hangover bench (top tail code, four corners). The worst value over the corners or samples is given.
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
-| rx_typ_lock | rx_60.lock_bit | at most 4 | 2 | tt |
-| rx_typ_errors | rx_60.errors | 0 | 0 | tt |
-| power | rx_60.power_mw | at most 7.5 mW | 3.84 mW (0.96 nJ/bit), transistor blocks only | tt |
-| rx_corner_lock | rx_55.lock_bit | at most 4 | 2 at tt and ff_cold, never at ss_hot and ss_cold (unmet) | all four |
-| rx_corner_errors | rx_55.errors | 0 | 0 at tt and ff_cold, 8 at ss_hot and ss_cold (unmet) | all four |
-| s11 | s11.s11_max_db | at most -8 dB | -15.0 dB | tt |
-| free_running_frequency | trim.f_error_mhz | at most 50 MHz | 32.4 MHz (schematic, not extracted) | tt |
-| detector_offset | offset.offset_mv | sigma at most 3 mV | 2.21 mV over 30 samples (schematic, not extracted) | tt |
-| hangover | hangover.residue_pct | at most 1% | 0.001% | ss_cold |
-| quench_kick | kick.margin_db | at least 0 dB | 31.3 dB over 30 samples | tt |
-| baseband_phase_margin | ota_loop.phase_margin_deg | at least 60 deg | 81.5 deg | ff_cold |
+| rx_typ_lock, rx_typ_errors, power | rx_60 | 4 bit, 0, 7.5 mW | not measured within CI's time | tt |
+| rx_corner_lock, rx_corner_errors | rx_55 | 4 bit, 0 | missed at ff_cold (no lock, 4 errors); tt, ss_hot, ss_cold not measured within CI's time | all four |
+| s11 | s11.s11_max_db | at most -8 dB | -11.6 dB | ss_cold |
+| free_running_frequency | trim.f_error_mhz | at most 50 MHz | 40.3 MHz (schematic, not extracted) | ss_cold |
+| detector_offset | offset.offset_mv | sigma at most 3 mV | 2.25 mV over 30 samples (schematic, not extracted) | tt |
+| hangover | hangover.residue_pct | at most 1% | 0.028% (rerun, top tail code) | ff_cold |
+| quench_kick | kick.margin_db | at least 0 dB | 10.0 dB over 30 samples (rerun) | tt |
+| baseband_phase_margin | ota_loop.phase_margin_deg | at least 60 deg | 81.4 deg | ff_cold |
 | bias_startup | startup.started | 1 | 1 for 0.1 and 100 us ramps | all four |
 | sync_bench | sync_tb.failures | 0 | 0 | RTL |
 | sync_reset | sync_reset.unknown_outputs | 0 | 0 | RTL |
 
-The model rows, the flow rows and the stretch row have no bench yet and stand in signoff/pending. The rx benches also print the calibration and the signal at quench end:
+Project rows (limits from the plan):
 
-| bench, corner | trim code | input noise (nV/rtHz) | calibrated code | one at quench end (mV) | lock bit | errors |
-|---|---|---|---|---|---|---|
-| rx_60, tt | 4 | 1.31 | 19 | 374 | 2 | 0 |
-| rx_55, tt | 4 | 1.31 | 19 | 515 | 2 | 0 |
-| rx_55, ss_hot | 2 | 1.25 | 23 | 3.8 | never | 8 |
-| rx_55, ss_cold | 2 | 1.14 | 23 | 0.9 | never | 8 |
-| rx_55, ff_cold | 5 | 1.16 | 0 | 220 | 2 | 0 |
+| row | figure | limit | result | where |
+|---|---|---|---|---|
+| coverage | window.edge_loss_db | at most 6 dB | 2.5 (tt), 5.3 (ss_hot), 3.3 (ss_cold), 8.4 dB (ff_cold, unmet) | all four |
+| transfer | window.compression_db | at most 1 dB | 3.4 (tt), 2.8 (ss_hot), 4.8 (ss_cold), 2.8 dB (ff_cold), unmet | all four |
+| kick_noise | kick.noise_margin_db | at least 0 dB | -1.8 dB in one sample of 30, unmet (rerun) | tt |
+| offset_cal | offset_cal.residual_steps | at most 1 step | 0.39 steps over 30 samples | tt |
+| offset_range | offset_cal.in_range | 1 | 1 in all 30 samples | tt |
 
-The burst sits 9 ns after quench rises, near the sensitivity peak that a core-only run found at code 20 and tt (0.2 dB above 8 ns, 2.5 dB above 11 ns). At the slow corners no code up to 31 reaches the noise onset, so the calibration stops at 31 minus the back-off of 8 and almost nothing regenerates. At ff_cold the calibration ends at code 0, with no room below.
+The window bench searches the tail code at which a -60 dBm burst at 12.5 ns reaches 50 mV at quench end, then sweeps the burst phase and level at that code. Quench-end amplitude in mV (same run):
 
-Each figure names the run that made it. Schematic means the leaf cells as drawn in xschem, with estimated wire loads and without layout. The receiver figures come from the whole macro in ngspice with wink_sync co-simulated in Icarus through d_cosim. ngspice devices are silent in a transient, so the rx benches add a seeded input noise source sized from .noise of the front end at the start of the same run. That noise is an estimate.
+| corner | trim code | tail code | peak phase | -65 dBm | -60 dBm | -55 dBm | -50 dBm |
+|---|---|---|---|---|---|---|---|
+| tt | 5 | 210 | 9 ns | 29.0 | 51.2 | 81.5 | 109.8 |
+| ss_hot | 3 | 341 | 5 ns | 27.5 | 48.9 | 79.6 | 111.9 |
+| ss_cold | 2 | 209 | 5 ns | 29.6 | 50.2 | 75.7 | 96.0 |
+| ff_cold | 7 | 88 | 20 ns | 21.1 | 37.1 | 60.4 | 85.6 |
+
+The tail codes leave 88 codes (0.17 mA) below ff_cold and 170 codes (0.33 mA) above ss_hot. The sensitivity peak moves from 5 ns at the slow corners to 20 ns at ff_cold, so the crossing is not yet held within 3 ns of mid-slot.
+
+Design benches of the same design (`signoff sim`, schematic): the steering gates rise in 1.13 ns at tt (0.97 ff_cold, 1.27 ss_cold), the tail is off 1.26 ns after quench falls (1.09 to 1.44), the ramp adds 1.8 to 8.1 uA to the 38.4 uA reference at tt over a window, the detector holds 1.0 ns after quench falls, and det_rst starts 1.3 ns after slice_clk for 3.9 ns. The slicer decides in 0.62 ns at tt and 1.37 ns at ss_cold with 2 mV of overdrive, and its offset DAC steps 1.53 mV (1.44 to 1.60 over the corners), monotonic over the codes measured.
+
+Each figure names the run that made it. Schematic means the leaf cells as drawn in xschem, with estimated wire loads and without layout. ngspice devices are silent in a transient, so the rx and kick benches add a seeded input noise sized from .noise of the front end. That noise is an estimate.
 
 ## Pins
 
