@@ -27,7 +27,7 @@ Figures from one run of `.ci/run` in a clean clone of commit 1877381, with every
 | rx_typ_lock, rx_typ_errors, power | rx_60 | 4 bit, 0, 7.5 mW | not measured within CI's time | tt |
 | rx_corner_lock, rx_corner_errors | rx_55 | 4 bit, 0 | missed at ff_cold (no lock, 4 errors); tt, ss_hot, ss_cold not measured within CI's time | all four |
 | s11 | s11.s11_max_db | at most -8 dB | -11.6 dB | ss_cold |
-| free_running_frequency | trim.f_error_mhz | at most 50 MHz | 40.3 MHz (schematic, not extracted) | ss_cold |
+| free_running_frequency | trim.f_error_mhz | at most 50 MHz | 40.3 MHz (schematic, not extracted) | ff_cold |
 | detector_offset | offset.offset_mv | sigma at most 3 mV | 2.25 mV over 30 samples (schematic, not extracted) | tt |
 | hangover | hangover.residue_pct | at most 1% | 0.028% (rerun, top tail code) | ff_cold |
 | quench_kick | kick.margin_db | at least 0 dB | 10.0 dB over 30 samples (rerun) | tt |
