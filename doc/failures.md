@@ -126,3 +126,8 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: in the same run the kick bench read kicks of 200 to 370 mV and printed zero for some, with margins from -18 to +9 dB.
 - Cause: its tail code of 300 had been taken from the design before the ramp was made proportional, and now sat about 90 codes above the window code at tt, so every run reached full swing. A negative phasor component squared in a control expression also lost its sign to the unary minus.
 - Fix: code 200 and trim code 5 (the trim search's choice at tt), and the squares are taken on vectors. The 30-sample run then gave a worst quench_kick margin of 10.0 dB and a worst kick_noise margin of -1.8 dB (one sample of 30 below zero).
+
+## No lock at ff_cold (open)
+- Symptom: in the clean-clone run of commit 1877381, rx_55 at ff_cold printed an input noise of 1.9e-11 nV/rtHz, a firing rate of 100% in the last calibration step, a locked tail code of 0, no lock and 4 payload errors.
+- Cause: not found. The trim search and the noise estimate run with the quench held high, where the ramp's integrator sits at its top and adds about 60% to the DAC reference; at ff_cold that may put even code 0 past the critical current, which would make the operating point of the .noise analysis meaningless. That does not explain why every window fired with no noise in the transient.
+- Fix: not made (signoff/pending, rx_corner_lock and rx_corner_errors).
