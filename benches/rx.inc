@@ -80,9 +80,8 @@ ridle_o7 mid o7 1
 .endif
 
 * gear damps the tank numerically, so RF runs use trapezoidal integration.
-* In a core-only run at tt (code 290, -60 dBm at 12.5 ns), trtol=4 with a 50 ps
-* ceiling kept the quench-end amplitude within 0.1 dB of a 5 ps run, in half
-* the time of trtol=1.
+* ngspice lowers trtol to 1 whenever XSPICE models are present, so the logic's
+* d_cosim model runs this deck at trtol=1 whatever is set here.
 .option method=trap reltol=1e-4 trtol=4
 
 .control

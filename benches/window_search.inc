@@ -3,8 +3,9 @@
 * 12.5 ns reaches about 50 mV at quench end, which is where the calibration puts
 * a -60 dBm one at the sensitivity peak (8 sigma of a noise whose 5 sigma is the
 * 30 mV threshold). The quench-end amplitude in dB is close to linear in the
-* code below compression, so a secant search converges in a few runs and never
-* drives the tank to full swing.
+* code below compression, so a secant search converges in a few runs. Its
+* first run, at code 256, reaches near full swing at ff_cold, where the search
+* needs all seven runs.
 alterparam level = -60
 alterparam phase = 12.5n
 set code_now = 256
