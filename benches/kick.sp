@@ -14,8 +14,11 @@ vslice slice_clk 0 0
 set num_threads=1
 
 * INPUT NOISE DENSITY
+* rms of the input-referred spectrum; ngspice's integrated inoise_total
+* came out near zero at ff_cold (doc/failures.md)
 noise v(tp,tn) vac lin 5 4.4e9 4.6e9
-let density = inoise_total/sqrt(0.2e9)
+setplot previous
+let density = sqrt(mean(inoise_spectrum*inoise_spectrum))
 set noise_density = "$&density"
 
 * QUENCH-END PHASORS

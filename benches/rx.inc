@@ -94,8 +94,11 @@ set tank_n = xrx.tn
 
 * NOISE ESTIMATE FROM 4.4 TO 4.6 GHZ
 reset
+* rms of the input-referred spectrum; ngspice's integrated inoise_total
+* came out near zero at ff_cold (doc/failures.md)
 noise v(xrx.tp,xrx.tn) vac lin 5 4.4e9 4.6e9
-let density = inoise_total/sqrt(0.2e9)
+setplot previous
+let density = sqrt(mean(inoise_spectrum*inoise_spectrum))
 let density_nv = 1e9*density
 echo "input_noise_nv = $&density_nv"
 set noise_density = "$&density"

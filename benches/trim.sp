@@ -19,9 +19,10 @@ while code < 8
   reset
   tran 5p 36n 0 5p
   let vtank = v(tp)-v(tn)
+  * 30 periods fit the 10 ns after 26 ns down to 3.1 GHz; 40 did not at ss_hot
   meas tran first when vtank=0 rise=1 from=26n
-  meas tran last when vtank=0 rise=41 from=26n
-  let frequency = 40/(last-first)
+  meas tran last when vtank=0 rise=31 from=26n
+  let frequency = 30/(last-first)
   let error_mhz = abs(frequency-4.5e9)/1e6
   let f_mhz = frequency/1e6
   echo "code$&code = $&f_mhz"

@@ -23,7 +23,7 @@ while $iteration < 7
   let db_now = 20*log10((window_high-window_low)/2/50m)
   let slope_now = $slope
   if $iteration > 0
-    if $code_now != $code_before
+    if $code_now ne $code_before
       let slope_now = (db_now - $db_before)/($code_now - $code_before)
     end
   end

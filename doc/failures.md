@@ -131,3 +131,13 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: in the clean-clone run of commit 1877381, rx_55 at ff_cold printed an input noise of 1.9e-11 nV/rtHz, a firing rate of 100% in the last calibration step, a locked tail code of 0, no lock and 4 payload errors.
 - Cause: not found. The trim search and the noise estimate run with the quench held high, where the ramp's integrator sits at its top and adds about 60% to the DAC reference; at ff_cold that may put even code 0 past the critical current, which would make the operating point of the .noise analysis meaningless. That does not explain why every window fired with no noise in the transient.
 - Fix: not made (signoff/pending, rx_corner_lock and rx_corner_errors).
+
+## Trim bench gave no figure at ss_hot
+- Symptom: in the CI run of commit b52cf0c, free_running_frequency at ss_hot had no value: the measure of the 41st zero crossing found nothing at trim code 7.
+- Cause: the bench counts periods from 26 ns to its 36 ns stop; 40 periods at the 4.1 GHz of code 7 at ss_hot need more than those 10 ns.
+- Fix: 30 periods, which fit down to 3.1 GHz. A rerun at ss_hot with signoff sim is recorded in the README.
+
+## Window search stopped on its own comparison
+- Symptom: in the same CI run the window bench printed "vector ! is not available" at every corner, and the coverage and transfer rows had no value.
+- Cause: ngspice's control language has no `!=`; the search's secant step compared its codes with it.
+- Fix: `ne`. The window bench then ran through at tt (window code 210).
