@@ -19,12 +19,19 @@ while code < 8
   reset
   tran 5p 36n 0 5p
   let vtank = v(tp)-v(tn)
-  * 30 periods fit the 10 ns after 26 ns down to 3.1 GHz; 40 did not at ss_hot
+  * 30 periods fit the 10 ns after 26 ns down to 3.1 GHz. A code whose tank
+  * has not started by 26 ns (code 7 at ss_hot) prints 0 and is not a candidate.
+  let first = 0
+  let last = 0
   meas tran first when vtank=0 rise=1 from=26n
   meas tran last when vtank=0 rise=31 from=26n
-  let frequency = 30/(last-first)
-  let error_mhz = abs(frequency-4.5e9)/1e6
-  let f_mhz = frequency/1e6
+  let error_mhz = 1e12
+  let f_mhz = 0
+  if last > first
+    let frequency = 30/(last-first)
+    let error_mhz = abs(frequency-4.5e9)/1e6
+    let f_mhz = frequency/1e6
+  end
   echo "code$&code = $&f_mhz"
   if error_mhz < best_error
     let best_error = error_mhz

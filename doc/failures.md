@@ -133,9 +133,9 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Fix: not made (signoff/pending, rx_corner_lock and rx_corner_errors).
 
 ## Trim bench gave no figure at ss_hot
-- Symptom: in the CI run of commit b52cf0c, free_running_frequency at ss_hot had no value: the measure of the 41st zero crossing found nothing at trim code 7.
-- Cause: the bench counts periods from 26 ns to its 36 ns stop; 40 periods at the 4.1 GHz of code 7 at ss_hot need more than those 10 ns.
-- Fix: 30 periods, which fit down to 3.1 GHz. A rerun at ss_hot with signoff sim is recorded in the README.
+- Symptom: in the CI run of commit b52cf0c, free_running_frequency at ss_hot had no value: the zero-crossing measures found nothing at trim code 7.
+- Cause: at ss_hot the tank with all trim capacitors switched in had not started by 26 ns (no zero crossing there at all, also when counting 30 periods), and the bench then computed with measures that had failed.
+- Fix: a code with no crossings prints 0 and is not a candidate for the best code; the bench counts 30 periods, which fit the 10 ns down to 3.1 GHz. That code 7 does not start in 25 ns at ss_hot is a property of the design; the trim search chooses code 2 or 3 there.
 
 ## Window search stopped on its own comparison
 - Symptom: in the same CI run the window bench printed "vector ! is not available" at every corner, and the coverage and transfer rows had no value.
