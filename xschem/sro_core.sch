@@ -16,8 +16,8 @@ T {reference diode, 20 units; itail carries
 follows the ramp in proportion} -380 960 0 0 0.2 0.2 {}
 T {base, 0.35 mA, below
 the ff_cold crossing} -110 960 0 0 0.2 0.2 {}
-T {bit buffers, two
-minimum inverters} -30 875 0 0 0.2 0.2 {}
+T {switch gates driven by the logic's cells:
+static within a window, 20 fF at most} 20 875 0 0 0.2 0.2 {}
 T {bit switches,
 width with the leg} 310 795 0 0 0.2 0.2 {}
 T {fine LSB, 1.92 uA, about 0.4 dB} 310 920 0 0 0.2 0.2 {}
@@ -133,24 +133,6 @@ N 3260 950 3760 950 {}
 N 3760 950 4260 950 {}
 N 4260 950 4400 950 {}
 N 4400 1010 4400 1030 {}
-N 20 690 20 660 {}
-N 20 660 20 645 {}
-N 20 810 20 840 {}
-N 20 840 20 855 {}
-N -20 690 -20 750 {}
-N -20 750 -20 810 {}
-N 20 720 20 750 {}
-N 20 750 20 780 {}
-N -60 750 -20 750 {}
-N 20 750 120 750 {}
-N 160 690 160 660 {}
-N 160 660 160 645 {}
-N 160 810 160 840 {}
-N 160 840 160 855 {}
-N 120 690 120 750 {}
-N 120 750 120 810 {}
-N 160 720 160 750 {}
-N 160 750 160 780 {}
 N 160 750 260 750 {}
 N 300 720 300 610 {}
 N 300 750 360 750 {}
@@ -158,24 +140,6 @@ N 300 780 300 840 {}
 N 300 870 300 900 {}
 N 300 900 300 915 {}
 N 260 870 260 950 {}
-N 520 690 520 660 {}
-N 520 660 520 645 {}
-N 520 810 520 840 {}
-N 520 840 520 855 {}
-N 480 690 480 750 {}
-N 480 750 480 810 {}
-N 520 720 520 750 {}
-N 520 750 520 780 {}
-N 440 750 480 750 {}
-N 520 750 620 750 {}
-N 660 690 660 660 {}
-N 660 660 660 645 {}
-N 660 810 660 840 {}
-N 660 840 660 855 {}
-N 620 690 620 750 {}
-N 620 750 620 810 {}
-N 660 720 660 750 {}
-N 660 750 660 780 {}
 N 660 750 760 750 {}
 N 800 720 800 610 {}
 N 800 750 860 750 {}
@@ -183,24 +147,6 @@ N 800 780 800 840 {}
 N 800 870 800 900 {}
 N 800 900 800 915 {}
 N 760 870 760 950 {}
-N 1020 690 1020 660 {}
-N 1020 660 1020 645 {}
-N 1020 810 1020 840 {}
-N 1020 840 1020 855 {}
-N 980 690 980 750 {}
-N 980 750 980 810 {}
-N 1020 720 1020 750 {}
-N 1020 750 1020 780 {}
-N 940 750 980 750 {}
-N 1020 750 1120 750 {}
-N 1160 690 1160 660 {}
-N 1160 660 1160 645 {}
-N 1160 810 1160 840 {}
-N 1160 840 1160 855 {}
-N 1120 690 1120 750 {}
-N 1120 750 1120 810 {}
-N 1160 720 1160 750 {}
-N 1160 750 1160 780 {}
 N 1160 750 1260 750 {}
 N 1300 720 1300 610 {}
 N 1300 750 1360 750 {}
@@ -208,24 +154,6 @@ N 1300 780 1300 840 {}
 N 1300 870 1300 900 {}
 N 1300 900 1300 915 {}
 N 1260 870 1260 950 {}
-N 1520 690 1520 660 {}
-N 1520 660 1520 645 {}
-N 1520 810 1520 840 {}
-N 1520 840 1520 855 {}
-N 1480 690 1480 750 {}
-N 1480 750 1480 810 {}
-N 1520 720 1520 750 {}
-N 1520 750 1520 780 {}
-N 1440 750 1480 750 {}
-N 1520 750 1620 750 {}
-N 1660 690 1660 660 {}
-N 1660 660 1660 645 {}
-N 1660 810 1660 840 {}
-N 1660 840 1660 855 {}
-N 1620 690 1620 750 {}
-N 1620 750 1620 810 {}
-N 1660 720 1660 750 {}
-N 1660 750 1660 780 {}
 N 1660 750 1760 750 {}
 N 1800 720 1800 610 {}
 N 1800 750 1860 750 {}
@@ -233,24 +161,6 @@ N 1800 780 1800 840 {}
 N 1800 870 1800 900 {}
 N 1800 900 1800 915 {}
 N 1760 870 1760 950 {}
-N 2020 690 2020 660 {}
-N 2020 660 2020 645 {}
-N 2020 810 2020 840 {}
-N 2020 840 2020 855 {}
-N 1980 690 1980 750 {}
-N 1980 750 1980 810 {}
-N 2020 720 2020 750 {}
-N 2020 750 2020 780 {}
-N 1940 750 1980 750 {}
-N 2020 750 2120 750 {}
-N 2160 690 2160 660 {}
-N 2160 660 2160 645 {}
-N 2160 810 2160 840 {}
-N 2160 840 2160 855 {}
-N 2120 690 2120 750 {}
-N 2120 750 2120 810 {}
-N 2160 720 2160 750 {}
-N 2160 750 2160 780 {}
 N 2160 750 2260 750 {}
 N 2300 720 2300 610 {}
 N 2300 750 2360 750 {}
@@ -258,24 +168,6 @@ N 2300 780 2300 840 {}
 N 2300 870 2300 900 {}
 N 2300 900 2300 915 {}
 N 2260 870 2260 950 {}
-N 2520 690 2520 660 {}
-N 2520 660 2520 645 {}
-N 2520 810 2520 840 {}
-N 2520 840 2520 855 {}
-N 2480 690 2480 750 {}
-N 2480 750 2480 810 {}
-N 2520 720 2520 750 {}
-N 2520 750 2520 780 {}
-N 2440 750 2480 750 {}
-N 2520 750 2620 750 {}
-N 2660 690 2660 660 {}
-N 2660 660 2660 645 {}
-N 2660 810 2660 840 {}
-N 2660 840 2660 855 {}
-N 2620 690 2620 750 {}
-N 2620 750 2620 810 {}
-N 2660 720 2660 750 {}
-N 2660 750 2660 780 {}
 N 2660 750 2760 750 {}
 N 2800 720 2800 610 {}
 N 2800 750 2860 750 {}
@@ -283,24 +175,6 @@ N 2800 780 2800 840 {}
 N 2800 870 2800 900 {}
 N 2800 900 2800 915 {}
 N 2760 870 2760 950 {}
-N 3020 690 3020 660 {}
-N 3020 660 3020 645 {}
-N 3020 810 3020 840 {}
-N 3020 840 3020 855 {}
-N 2980 690 2980 750 {}
-N 2980 750 2980 810 {}
-N 3020 720 3020 750 {}
-N 3020 750 3020 780 {}
-N 2940 750 2980 750 {}
-N 3020 750 3120 750 {}
-N 3160 690 3160 660 {}
-N 3160 660 3160 645 {}
-N 3160 810 3160 840 {}
-N 3160 840 3160 855 {}
-N 3120 690 3120 750 {}
-N 3120 750 3120 810 {}
-N 3160 720 3160 750 {}
-N 3160 750 3160 780 {}
 N 3160 750 3260 750 {}
 N 3300 720 3300 610 {}
 N 3300 750 3360 750 {}
@@ -308,24 +182,6 @@ N 3300 780 3300 840 {}
 N 3300 870 3300 900 {}
 N 3300 900 3300 915 {}
 N 3260 870 3260 950 {}
-N 3520 690 3520 660 {}
-N 3520 660 3520 645 {}
-N 3520 810 3520 840 {}
-N 3520 840 3520 855 {}
-N 3480 690 3480 750 {}
-N 3480 750 3480 810 {}
-N 3520 720 3520 750 {}
-N 3520 750 3520 780 {}
-N 3440 750 3480 750 {}
-N 3520 750 3620 750 {}
-N 3660 690 3660 660 {}
-N 3660 660 3660 645 {}
-N 3660 810 3660 840 {}
-N 3660 840 3660 855 {}
-N 3620 690 3620 750 {}
-N 3620 750 3620 810 {}
-N 3660 720 3660 750 {}
-N 3660 750 3660 780 {}
 N 3660 750 3760 750 {}
 N 3800 720 3800 610 {}
 N 3800 750 3860 750 {}
@@ -333,24 +189,6 @@ N 3800 780 3800 840 {}
 N 3800 870 3800 900 {}
 N 3800 900 3800 915 {}
 N 3760 870 3760 950 {}
-N 4020 690 4020 660 {}
-N 4020 660 4020 645 {}
-N 4020 810 4020 840 {}
-N 4020 840 4020 855 {}
-N 3980 690 3980 750 {}
-N 3980 750 3980 810 {}
-N 4020 720 4020 750 {}
-N 4020 750 4020 780 {}
-N 3940 750 3980 750 {}
-N 4020 750 4120 750 {}
-N 4160 690 4160 660 {}
-N 4160 660 4160 645 {}
-N 4160 810 4160 840 {}
-N 4160 840 4160 855 {}
-N 4120 690 4120 750 {}
-N 4120 750 4120 810 {}
-N 4160 720 4160 750 {}
-N 4160 750 4160 780 {}
 N 4160 750 4260 750 {}
 N 4300 720 4300 610 {}
 N 4300 750 4360 750 {}
@@ -504,67 +342,31 @@ C {lab_pin.sym} -280 915 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} -120 915 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 4400 690 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 4400 1030 0 0 {name=l24 lab=vss}
-C {lab_pin.sym} 20 645 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 20 855 0 0 {name=l26 lab=vss}
-C {lab_pin.sym} -60 750 0 0 {name=l27 lab=g0}
-C {lab_pin.sym} 160 645 0 0 {name=l28 lab=vdd}
-C {lab_pin.sym} 160 855 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 160 750 0 0 {name=l27 lab=g0}
 C {lab_pin.sym} 360 750 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 300 915 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 520 645 0 0 {name=l32 lab=vdd}
-C {lab_pin.sym} 520 855 0 0 {name=l33 lab=vss}
-C {lab_pin.sym} 440 750 0 0 {name=l34 lab=g1}
-C {lab_pin.sym} 660 645 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 660 855 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 660 750 0 0 {name=l34 lab=g1}
 C {lab_pin.sym} 860 750 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 800 915 0 0 {name=l38 lab=vss}
-C {lab_pin.sym} 1020 645 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 1020 855 0 0 {name=l40 lab=vss}
-C {lab_pin.sym} 940 750 0 0 {name=l41 lab=g2}
-C {lab_pin.sym} 1160 645 0 0 {name=l42 lab=vdd}
-C {lab_pin.sym} 1160 855 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1160 750 0 0 {name=l41 lab=g2}
 C {lab_pin.sym} 1360 750 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1300 915 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 1520 645 0 0 {name=l46 lab=vdd}
-C {lab_pin.sym} 1520 855 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 1440 750 0 0 {name=l48 lab=g3}
-C {lab_pin.sym} 1660 645 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 1660 855 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 1660 750 0 0 {name=l48 lab=g3}
 C {lab_pin.sym} 1860 750 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1800 915 0 0 {name=l52 lab=vss}
-C {lab_pin.sym} 2020 645 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 2020 855 0 0 {name=l54 lab=vss}
-C {lab_pin.sym} 1940 750 0 0 {name=l55 lab=g4}
-C {lab_pin.sym} 2160 645 0 0 {name=l56 lab=vdd}
-C {lab_pin.sym} 2160 855 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 2160 750 0 0 {name=l55 lab=g4}
 C {lab_pin.sym} 2360 750 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 2300 915 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 2520 645 0 0 {name=l60 lab=vdd}
-C {lab_pin.sym} 2520 855 0 0 {name=l61 lab=vss}
-C {lab_pin.sym} 2440 750 0 0 {name=l62 lab=g5}
-C {lab_pin.sym} 2660 645 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 2660 855 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 2660 750 0 0 {name=l62 lab=g5}
 C {lab_pin.sym} 2860 750 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 2800 915 0 0 {name=l66 lab=vss}
-C {lab_pin.sym} 3020 645 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 3020 855 0 0 {name=l68 lab=vss}
-C {lab_pin.sym} 2940 750 0 0 {name=l69 lab=g6}
-C {lab_pin.sym} 3160 645 0 0 {name=l70 lab=vdd}
-C {lab_pin.sym} 3160 855 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 3160 750 0 0 {name=l69 lab=g6}
 C {lab_pin.sym} 3360 750 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 3300 915 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 3520 645 0 0 {name=l74 lab=vdd}
-C {lab_pin.sym} 3520 855 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 3440 750 0 0 {name=l76 lab=g7}
-C {lab_pin.sym} 3660 645 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 3660 855 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 3660 750 0 0 {name=l76 lab=g7}
 C {lab_pin.sym} 3860 750 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 3800 915 0 0 {name=l80 lab=vss}
-C {lab_pin.sym} 4020 645 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 4020 855 0 0 {name=l82 lab=vss}
-C {lab_pin.sym} 3940 750 0 0 {name=l83 lab=g8}
-C {lab_pin.sym} 4160 645 0 0 {name=l84 lab=vdd}
-C {lab_pin.sym} 4160 855 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 4160 750 0 0 {name=l83 lab=g8}
 C {lab_pin.sym} 4360 750 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 4300 915 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 660 -10 0 0 {name=l88 lab=vdd}
@@ -613,42 +415,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2780 750 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=8 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 750 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3780 750 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4280 750 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 810 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 690 0 0 {name=M31 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 810 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 690 0 0 {name=M33 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 810 0 0 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 690 0 0 {name=M35 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 810 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 690 0 0 {name=M37 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 810 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 690 0 0 {name=M39 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 810 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 690 0 0 {name=M41 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 810 0 0 {name=M42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 690 0 0 {name=M43 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 810 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 690 0 0 {name=M45 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 810 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 690 0 0 {name=M47 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 810 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2140 690 0 0 {name=M49 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 810 0 0 {name=M50 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 690 0 0 {name=M51 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 810 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 690 0 0 {name=M53 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 810 0 0 {name=M54 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 690 0 0 {name=M55 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3140 810 0 0 {name=M56 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3140 690 0 0 {name=M57 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 810 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 690 0 0 {name=M59 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3640 810 0 0 {name=M60 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3640 690 0 0 {name=M61 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 810 0 0 {name=M62 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 690 0 0 {name=M63 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4140 810 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4140 690 0 0 {name=M65 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1300 -110 0 0 {name=C1 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 700 -110 0 0 {name=C2 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1190 -40 1 1 {name=R2 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
