@@ -80,12 +80,16 @@ ridle_o7 mid o7 1
 .endif
 
 * gear damps the tank numerically, so RF runs use trapezoidal integration.
-* ngspice lowers trtol to 1 whenever XSPICE models are present, so the logic's
-* d_cosim model runs this deck at trtol=1 whatever is set here.
-.option method=trap reltol=1e-4 trtol=4
+* ngspice lowers trtol to 1 whenever XSPICE models are present unless xtrtol
+* is set. trtol=7 ran 2.5 us of this deck 1.8 times faster than trtol=1; in the
+* window bench at tt it moved the window code by 1 (0.5 dB) against trtol=4 and
+* by 3 against a reltol=1e-5 run (doc/failures.md). reltol=1e-3 moved it by 16
+* codes, so reltol stays 1e-4.
+.option method=trap reltol=1e-4 trtol=7
 
 .control
 set num_threads=1
+set xtrtol=7
 
 * TRIM SEARCH
 set tank_p = xrx.tp

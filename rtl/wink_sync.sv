@@ -20,7 +20,7 @@ module wink_sync #(
   output logic       strobe
 );
 
-  localparam int HOLD_SLOTS          = 19;   // first slicer clock 0.5 us or more after en
+  localparam int HOLD_SLOTS          = 19;   // first offset decision 0.5 us or more after en
   localparam int LOCKED_TRIAL_PERIOD = 640;  // 64 bits
   localparam int TRIAL_WINDOWS       = 32;
   localparam int TIMER_LIMIT         = (TRIAL_PERIOD > LOCKED_TRIAL_PERIOD) ? TRIAL_PERIOD : LOCKED_TRIAL_PERIOD;
@@ -142,7 +142,7 @@ module wink_sync #(
 
     at_nine      = (johnson == SLOT9);
     window_slot  = stall ? retreat(johnson) : retreat(retreat(johnson));
-    counted      = (mode == OFFSET_CAL) ? (count != 7'd0) : (tag_slice == MEASURE);
+    counted      = (mode == OFFSET_CAL) ? (count != 7'd0) : (mode != HOLD && tag_slice == MEASURE);
     ones_plus    = ones + 6'(slice && counted && q_sampled);
     fine         = |mask[2:0];
     last_index   = fine ? 7'd65 : 7'd9;
@@ -330,7 +330,9 @@ module wink_sync #(
 
     // A search window whose code is not in place yet is skipped
     window_next = planned && !(tag_next == PROBE && gain != code_next);
-    slice_next  = window_previous || mode_next == OFFSET_CAL;
+    // The slicer is clocked through the hold-off too, so det_rst clears the
+    // detector's power-up hold and the OTA settles before the first counted decision.
+    slice_next  = window_previous || mode_next == OFFSET_CAL || mode_next == HOLD;
   end
 
   // REGISTERS

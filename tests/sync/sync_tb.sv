@@ -10,6 +10,7 @@ module sync_tb;
   localparam int TRIAL_PERIOD    = 40000;
   localparam int MAX_SLOTS       = 44000;
   localparam int CAL_WINDOWS     = 6 * 4 + 3 * 32;
+  localparam int OFFSET_START    = 20;  // slot of the first offset decision after en's slot
   localparam logic [7:0] PAYLOAD = 8'b10110010;
 
   logic       clk = 1'b0;
@@ -80,6 +81,7 @@ module sync_tb;
   // REFERENCE CALIBRATION
   int  windows;                              // windows since en
   int  offset_slices;
+  int  hold_slices;
   int  offset_code, offset_mask, offset_ones;
   int  operating_offset;
   int  gain_onset, gain_mask, gain_count, gain_ones;
@@ -113,6 +115,7 @@ module sync_tb;
     forced_slot.delete();
     windows          = 0;
     offset_slices    = 0;
+    hold_slices      = 0;
     offset_code      = 128;
     offset_mask      = 128;
     offset_ones      = 0;
@@ -222,38 +225,45 @@ module sync_tb;
     automatic bit  answer;
     // Read the DUT after its own updates at this edge
     #1;
-    check($realtime - en_rise >= 500.0 || first_slice >= 0, "slice_clk inside the hold-off");
-    if (first_slice < 0) begin
-      first_slice = s;
-      first_slice_time = $realtime;
-    end
-    if (s >= 0 && s < MAX_SLOTS) slice_at[s] = 1;
-    if (s >= 2 && window_at[s - 2]) begin
-      answer = outcome_at[s - 2];
+    // In the hold-off the slicer is clocked so the detector and the OTA settle;
+    // its decisions are not used and the offset stays at mid-scale.
+    if (first_slice < 0 && s < OFFSET_START) begin
+      check(first_window < 0 && int'(offset) == 128, $sformatf("hold-off slice in slot %0d at offset %0d", s, offset));
+      hold_slices++;
+      #1 q = rng[0];
     end else begin
-      // The slot after a code change reads the wrong way, as an unsettled DAC may
-      automatic bit truth = int'(offset) < stub_offset;
-      automatic int index = offset_slices % 5;
-      answer = (index == 0) ? !truth : truth;
-      check(first_window < 0 && offset_slices < 40, $sformatf("slice_clk without a window in slot %0d", s));
-      check(int'(offset) == offset_code, $sformatf("offset slice %0d at code %0d, expected %0d", offset_slices, offset, offset_code));
-      check(offset_slices == 0 || $realtime - previous_slice == 25.0, "offset decisions not in every slot");
-      if (index != 0) offset_ones += answer;
-      if (index == 4) begin
-        if (offset_ones < 2) offset_code &= ~offset_mask;
-        offset_mask >>= 1;
-        offset_ones = 0;
-        if (offset_mask == 0) begin
-          operating_offset = offset_code + THRESHOLD_CODES > 255 ? 255 : offset_code + THRESHOLD_CODES;
-          offset_code = -1;
-        end else begin
-          offset_code |= offset_mask;
-        end
+      if (first_slice < 0) begin
+        first_slice = s;
+        first_slice_time = $realtime;
       end
-      offset_slices++;
-      previous_slice = $realtime;
+      if (s >= 0 && s < MAX_SLOTS) slice_at[s] = 1;
+      if (s >= 2 && window_at[s - 2]) begin
+        answer = outcome_at[s - 2];
+      end else begin
+        // The slot after a code change reads the wrong way, as an unsettled DAC may
+        automatic bit truth = int'(offset) < stub_offset;
+        automatic int index = offset_slices % 5;
+        answer = (index == 0) ? !truth : truth;
+        check(first_window < 0 && offset_slices < 40, $sformatf("slice_clk without a window in slot %0d", s));
+        check(int'(offset) == offset_code, $sformatf("offset slice %0d at code %0d, expected %0d", offset_slices, offset, offset_code));
+        check(offset_slices == 0 || $realtime - previous_slice == 25.0, "offset decisions not in every slot");
+        if (index != 0) offset_ones += answer;
+        if (index == 4) begin
+          if (offset_ones < 2) offset_code &= ~offset_mask;
+          offset_mask >>= 1;
+          offset_ones = 0;
+          if (offset_mask == 0) begin
+            operating_offset = offset_code + THRESHOLD_CODES > 255 ? 255 : offset_code + THRESHOLD_CODES;
+            offset_code = -1;
+          end else begin
+            offset_code |= offset_mask;
+          end
+        end
+        offset_slices++;
+        previous_slice = $realtime;
+      end
+      #1 q = answer;
     end
-    #1 q = answer;
   end
 
   // CLOCKED MONITOR
@@ -313,7 +323,8 @@ module sync_tb;
   task automatic wait_calibration(string label);
     while (last_cal_window < 0) @(posedge clk);
     #2;
-    check(first_slice_time - en_rise >= 500.0, $sformatf("%s: first slice_clk %0.1f ns after en", label, first_slice_time - en_rise));
+    check(first_slice_time - en_rise >= 500.0, $sformatf("%s: first offset decision %0.1f ns after en", label, first_slice_time - en_rise));
+    check(hold_slices >= 16, $sformatf("%s: %0d slicer clocks in the hold-off", label, hold_slices));
     check(first_window == first_slice + 40 + 1, $sformatf("%s: first window in slot %0d, offset calibration began in %0d", label, first_window, first_slice));
   endtask
 

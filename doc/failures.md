@@ -127,10 +127,15 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Cause: its tail code of 300 had been taken from the design before the ramp was made proportional, and now sat about 90 codes above the window code at tt, so every run reached full swing. A negative phasor component squared in a control expression also lost its sign to the unary minus.
 - Fix: code 200 and trim code 5 (the trim search's choice at tt), and the squares are taken on vectors. The 30-sample run then gave a worst quench_kick margin of 10.0 dB and a worst kick_noise margin of -1.8 dB (one sample of 30 below zero).
 
-## No lock at ff_cold (open)
+## No lock at ff_cold
 - Symptom: in the clean-clone run of commit 1877381, rx_55 at ff_cold printed an input noise of 1.9e-11 nV/rtHz, a firing rate of 100% in the last calibration step, a locked tail code of 0, no lock and 4 payload errors.
-- Cause: not found. The trim search and the noise estimate run with the quench held high, where the ramp's integrator sits at its top and adds about 60% to the DAC reference; at ff_cold that may put even code 0 past the critical current, which would make the operating point of the .noise analysis meaningless. That does not explain why every window fired with no noise in the transient.
-- Fix: not made (signoff/pending, rx_corner_lock and rx_corner_errors).
+- Cause: two faults. (1) The noise estimate took ngspice's integrated inoise_total, which came out near zero at ff_cold although the input-referred spectrum there is 1.08 nV/rtHz at every point; the integration of a spectrum with a resonance between five points fails. (2) The operating point leaves the detector's hold at 0.68 V (320 mV above the replica), and nothing cleared it before the first slicer clock, 0.6 us after en. The OTA was still saturated at the first offset decision and the output then drifted by 20 mV over 0.5 us, so the offset search cleared its top bit on decisions taken while the OTA settled, ended 26 mV below the OTA's resting output and set a threshold that every window then crossed with the tank quiet. A 2.6 us run of rx_55 at ff_cold, saving the detector, OTA and threshold nodes, showed both.
+- Fix: the density is the rms of the input-referred spectrum (rx and kick benches), and wink_sync clocks the slicer through the hold-off without counting those decisions, so det_rst clears the hold and the OTA settles before the first counted decision. sync_tb checks that the hold-off slices open no window and leave the offset at mid-scale.
+
+## Receiver runs too slow for CI
+- Symptom: rx runs needed over two CPU-hours, and CI stopped them at 90 minutes.
+- Cause: perf showed three quarters of the time in the PSP model's evaluation, so time points times devices set the cost. ngspice drops trtol to 1 when XSPICE models are present, and the 36 bit-buffer inverters of the tail DAC were evaluated at every point although their inputs only change between windows.
+- Fix: `set xtrtol=7` in the rx deck and the buffers removed (the logic drives the switch gates). The first 2.5 us of rx_55 at tt took 2278 s at trtol=1, 1546 s at 4, 1296 s at 7, and 1150 s at 7 without the buffers (estimated from the ratio of two reltol=1e-3 runs with and without them). The window bench at tt gave window codes 208 (reltol=1e-5, trtol=4), 210 (1e-4, 4), 211 (1e-4, 7) and 226 (1e-3, 4), so reltol stays 1e-4. A whole rx run still takes over an hour, against the 30 CPU-minutes of the plan (signoff/pending, cpu_budget).
 
 ## Trim bench gave no figure at ss_hot
 - Symptom: in the CI run of commit b52cf0c, free_running_frequency at ss_hot had no value: the zero-crossing measures found nothing at trim code 7.

@@ -4,7 +4,7 @@ The synchroniser (rtl/wink_sync.sv) is checked by a self-checking testbench in V
 
 ## Operation
 
-After en rises the logic waits 19 slots, so the first slicer clock comes at least 0.5 us later. It then runs the offset search, the gain search, one idle bit and the slot search.
+After en rises the logic holds off for 19 slots. It clocks the slicer in every slot of the hold-off, so det_rst clears whatever the detector held at power-up and the OTA settles, but it counts none of those decisions; its first counted offset decision comes at least 0.5 us after en. It then runs the offset search, the gain search, one idle bit and the slot search.
 
 | phase | windows | decisions | length |
 |---|---|---|---|
@@ -34,6 +34,7 @@ The gain code changes only at a clock edge where neither the slot before nor the
 - A window reads one when a pulse is placed in its slot, or in the first 5 ns of the next slot.
 - Otherwise noise fires it with probability exp(-ln5 x 1.434^(onset - code)), which is 20% at the stub's onset code and moves from 7% to 93% over 10 codes. The tail below the onset is that of a Rayleigh envelope, so search and held windows almost never fire on noise.
 - The draws come from a xorshift generator seeded per case, and a case can force the outcome of a given window.
+- In the hold-off the stub answers at random, and the testbench checks that no window opens and the offset stays at mid-scale.
 - In the offset calibration the stub answers one when offset is below its 50% code, and answers the wrong way in the first slot after each code change.
 - q changes 2 ns after slice_clk rises.
 
