@@ -46,17 +46,30 @@ meas tran signal_q integ quadrature from=56.5n to=57.5n
 set signal_i = "$&signal_i"
 set signal_q = "$&signal_q"
 
+* Four noise records with other tone phases give the rms noise at quench end;
+* one record alone is Rayleigh distributed and reads low in a few percent of runs.
 alterparam burst_on = 0
 alterparam noise_density = $noise_density
-reset
-tran 20p 58n 50n 50p
-let vtank = v(tp)-v(tn)
-let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
-let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
-meas tran noisy_i integ in_phase from=56.5n to=57.5n
-meas tran noisy_q integ quadrature from=56.5n to=57.5n
-set noisy_i = "$&noisy_i"
-set noisy_q = "$&noisy_q"
+set noise_power = 0
+set draw = 0
+while $draw < 4
+  alterparam noise_draw = $draw
+  reset
+  tran 20p 58n 50n 50p
+  let vtank = v(tp)-v(tn)
+  let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
+  let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
+  meas tran noisy_i integ in_phase from=56.5n to=57.5n
+  meas tran noisy_q integ quadrature from=56.5n to=57.5n
+  let kick_iv = $kick_i
+  let kick_qv = $kick_q
+  let noise_i = noisy_i - kick_iv
+  let noise_q = noisy_q - kick_qv
+  let noise_power = $noise_power + noise_i*noise_i + noise_q*noise_q
+  set noise_power = "$&noise_power"
+  let draw_next = $draw + 1
+  set draw = "$&draw_next"
+end
 
 * FIGURES
 * amplitude = 2/T times the phasor magnitude over the T = 1 ns record; the
@@ -65,11 +78,9 @@ let kick_i = $kick_i
 let kick_q = $kick_q
 let signal_i = $signal_i - kick_i
 let signal_q = $signal_q - kick_q
-let noise_i = $noisy_i - kick_i
-let noise_q = $noisy_q - kick_q
 let kick_mv = 2e12*sqrt(kick_i*kick_i + kick_q*kick_q)
 let signal_mv = 2e12*sqrt(signal_i*signal_i + signal_q*signal_q)
-let noise_mv = 2e12*sqrt(noise_i*noise_i + noise_q*noise_q)
+let noise_mv = 2e12*sqrt($noise_power/4)
 let margin_db = 20*log10(signal_mv/kick_mv)
 let noise_margin_db = 20*log10(noise_mv/kick_mv)
 echo "kick_mv = $&kick_mv"

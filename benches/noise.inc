@@ -1,13 +1,15 @@
 * INPUT NOISE
 * Devices are silent in a transient, so the input-referred density from .noise
 * (source included, tail on at the lowest code) drives 32 tones at seeded
-* random frequencies and phases across 4.1 to 4.9 GHz. A stepped random source
+* random frequencies and phases across 4.1 to 4.9 GHz. noise_draw turns each
+* phase by a different irrational fraction of a turn, so a deck that keeps its
+* random draws across reset still gets other noise records. A stepped random source
 * forced a breakpoint every step and ran four times slower. The figure is an
 * estimate.
-.param noise_density=0 noise_band=0.8e9 noise_tones=32
+.param noise_density=0 noise_band=0.8e9 noise_tones=32 noise_draw=0
 .param tone_amp={noise_density*sqrt(2*noise_band/noise_tones)}
 .subckt noise_tone a b k=0
-.param frequency={4.1e9+noise_band*(k+aunif(0.5,0.5))/noise_tones} tone_phase={6.2831853*aunif(0.5,0.5)}
+.param frequency={4.1e9+noise_band*(k+aunif(0.5,0.5))/noise_tones} tone_phase={6.2831853*(aunif(0.5,0.5) + 0.618034*noise_draw*(k+1))}
 btone a b v={tone_amp*sin(6.2831853*frequency*time+tone_phase)}
 .ends noise_tone
 

@@ -146,3 +146,8 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: in the same CI run the window bench printed "vector ! is not available" at every corner, and the coverage and transfer rows had no value.
 - Cause: ngspice's control language has no `!=`; the search's secant step compared its codes with it.
 - Fix: `ne`. The window bench then ran through at tt (window code 210).
+
+## Kick against one noise record
+- Symptom: with the noise density taken from the spectrum, the kick bench read kick_noise -5.6 dB in one sample of 30 at tt, where that sample's noise at quench end came out at 0.48 mV.
+- Cause: the bench compared the kick with a single noise record, whose amplitude is Rayleigh distributed, not with the rms noise that the row names.
+- Fix: four records whose tone phases are turned by different irrational fractions of a turn (noise_draw in the shared noise source; record 0 is the old one), and the rms of the four. The 30-sample run with signoff sim then gave a worst margin of 6.8 dB (the same sample), and quench_kick 13.7 dB.
