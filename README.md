@@ -20,44 +20,49 @@ The synchroniser sets the code. At enable it holds off for 0.5 us while clocking
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone of commit 1877381, with every figure from the schematic (estimated wire loads, no layout). That run allowed the rx benches 180 minutes; CI now stops them at 90 (signoff/pending, cpu_budget). Two benches were changed after it and rerun on their own with `signoff sim` at the same design: the kick bench (tail code 200, 30 samples at tt) and the hangover bench (top tail code, four corners). The worst value over the corners or samples is given.
+Figures from one run of `.ci/run` in a clean clone of commit e1bf28e with an empty HOME, every figure from the schematic (estimated wire loads, no layout). The kick bench was changed after that run to take the rms of four noise records, and was rerun alone with `signoff sim` (30 samples at tt) at the same design. The worst value over the corners or samples is given.
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
-| rx_typ_lock, rx_typ_errors, power | rx_60 | 4 bit, 0, 7.5 mW | not measured within CI's time | tt |
-| rx_corner_lock, rx_corner_errors | rx_55 | 4 bit, 0 | missed at ff_cold (no lock, 4 errors); tt, ss_hot, ss_cold not measured within CI's time | all four |
+| rx_typ_lock, rx_typ_errors | rx_60 | 4 bit, 0 | 13 (no lock), 4 errors: unmet | tt |
+| power | rx_60.power_mw | at most 7.5 mW | 4.31 mW (energy 1.08 nJ a bit), taken while the receiver fired in every window | tt |
+| rx_corner_lock, rx_corner_errors | rx_55 | 4 bit, 0 | 13 (no lock), 4 errors at every corner: unmet | all four |
 | s11 | s11.s11_max_db | at most -8 dB | -11.6 dB | ss_cold |
-| free_running_frequency | trim.f_error_mhz | at most 50 MHz | 40.3 MHz (schematic, not extracted) | ff_cold |
-| detector_offset | offset.offset_mv | sigma at most 3 mV | 2.25 mV over 30 samples (schematic, not extracted) | tt |
-| hangover | hangover.residue_pct | at most 1% | 0.028% (rerun, top tail code) | ff_cold |
-| quench_kick | kick.margin_db | at least 0 dB | 10.0 dB over 30 samples (rerun) | tt |
+| free_running_frequency | trim.f_error_mhz | at most 50 MHz | 40.9 MHz (schematic, not extracted) | ff_cold |
+| detector_offset | offset.offset_mv | sigma at most 3 mV | 1.96 mV over 30 samples (schematic, not extracted) | tt |
+| hangover | hangover.residue_pct | at most 1% | 0.028% | ff_cold |
+| quench_kick | kick.margin_db | at least 0 dB | 13.7 dB over 30 samples (rerun) | tt |
 | baseband_phase_margin | ota_loop.phase_margin_deg | at least 60 deg | 81.4 deg | ff_cold |
 | bias_startup | startup.started | 1 | 1 for 0.1 and 100 us ramps | all four |
 | sync_bench | sync_tb.failures | 0 | 0 | RTL |
 | sync_reset | sync_reset.unknown_outputs | 0 | 0 | RTL |
 
+The receiver does not work yet. In every rx run the offset search ended at code 137 (127 plus the ten threshold codes), a threshold below the OTA's resting output, so every calibration window read one, the gain search ended at code 0 and every window fired (doc/failures.md). The power row is met, but on a receiver that regenerates to full swing in every window.
+
 Project rows (limits from the plan):
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
-| coverage | window.edge_loss_db | at most 6 dB | 2.5 (tt), 5.3 (ss_hot), 3.3 (ss_cold), 8.4 dB (ff_cold, unmet) | all four |
-| transfer | window.compression_db | at most 1 dB | 3.4 (tt), 2.8 (ss_hot), 4.8 (ss_cold), 2.8 dB (ff_cold), unmet | all four |
-| kick_noise | kick.noise_margin_db | at least 0 dB | -1.8 dB in one sample of 30, unmet (rerun) | tt |
-| offset_cal | offset_cal.residual_steps | at most 1 step | 0.39 steps over 30 samples | tt |
+| coverage | window.edge_loss_db | at most 6 dB | 2.5 (tt), 5.5 (ss_hot), 3.4 (ss_cold), 7.1 dB (ff_cold, unmet) | all four |
+| transfer | window.compression_db | at most 1 dB | 3.4 (tt), 3.0 (ss_hot), 4.7 (ss_cold), 3.5 dB (ff_cold), unmet | all four |
+| kick_noise | kick.noise_margin_db | at least 0 dB | 6.8 dB over 30 samples (rerun, rms of four noise records) | tt |
+| offset_cal | offset_cal.residual_steps | at most 1 step | 0.38 steps over 30 samples | tt |
 | offset_range | offset_cal.in_range | 1 | 1 in all 30 samples | tt |
 
-The window bench searches the tail code at which a -60 dBm burst at 12.5 ns reaches 50 mV at quench end, then sweeps the burst phase and level at that code. Quench-end amplitude in mV (same run):
+The window bench searches the tail code at which a -60 dBm burst at 12.5 ns reaches 50 mV at quench end, then sweeps the burst phase and level at that code. Window codes and sensitivity peaks (same run):
 
-| corner | trim code | tail code | peak phase | -65 dBm | -60 dBm | -55 dBm | -50 dBm |
-|---|---|---|---|---|---|---|---|
-| tt | 5 | 210 | 9 ns | 29.0 | 51.2 | 81.5 | 109.8 |
-| ss_hot | 3 | 341 | 5 ns | 27.5 | 48.9 | 79.6 | 111.9 |
-| ss_cold | 2 | 209 | 5 ns | 29.6 | 50.2 | 75.7 | 96.0 |
-| ff_cold | 7 | 88 | 20 ns | 21.1 | 37.1 | 60.4 | 85.6 |
+| corner | trim code | tail code | peak phase |
+|---|---|---|---|
+| tt | 5 | 210 | 9 ns |
+| ss_hot | 3 | 342 | 5 ns |
+| ss_cold | 2 | 209 | 5 ns |
+| ff_cold | 7 | 90 | 20 ns |
 
-The tail codes leave 88 codes (0.17 mA) below ff_cold and 170 codes (0.33 mA) above ss_hot. The sensitivity peak moves from 5 ns at the slow corners to 20 ns at ff_cold, so the crossing is not yet held within 3 ns of mid-slot.
+The sensitivity peak moves from 5 ns at the slow corners to 20 ns at ff_cold, so the crossing is not yet held within 3 ns of mid-slot. The quench-end amplitudes against level at these codes were given in the earlier run of commit 1877381 (29, 51, 81 and 110 mV at tt for -65, -60, -55 and -50 dBm) and were not tabulated from this run.
 
-Design benches of the same design (`signoff sim`, schematic): the steering gates rise in 1.13 ns at tt (0.97 ff_cold, 1.27 ss_cold), the tail is off 1.26 ns after quench falls (1.09 to 1.44), the ramp adds 1.8 to 8.1 uA to the 38.4 uA reference at tt over a window, the detector holds 1.0 ns after quench falls, and det_rst starts 1.3 ns after slice_clk for 3.9 ns. The slicer decides in 0.62 ns at tt and 1.37 ns at ss_cold with 2 mV of overdrive, and its offset DAC steps 1.53 mV (1.44 to 1.60 over the corners), monotonic over the codes measured.
+CPU: in this run each rx run took about 95 minutes on one core (trtol=7, doc/failures.md), and the whole signoff run about 580 CPU-minutes against the plan's 200 (signoff/pending, cpu_budget).
+
+Design benches run with `signoff sim` on the design of commit 1877381 (schematic; quench_drv, the slicer and the steering devices have not changed since): the steering gates rise in 1.13 ns at tt (0.97 ff_cold, 1.27 ss_cold), the tail is off 1.26 ns after quench falls (1.09 to 1.44), the ramp adds 1.8 to 8.1 uA to the 38.4 uA reference at tt over a window, the detector holds 1.0 ns after quench falls, and det_rst starts 1.3 ns after slice_clk for 3.9 ns. The slicer decides in 0.62 ns at tt and 1.37 ns at ss_cold with 2 mV of overdrive, and its offset DAC steps 1.53 mV (1.44 to 1.60 over the corners), monotonic over the codes measured.
 
 Each figure names the run that made it. Schematic means the leaf cells as drawn in xschem, with estimated wire loads and without layout. ngspice devices are silent in a transient, so the rx and kick benches add a seeded input noise sized from .noise of the front end. That noise is an estimate.
 
