@@ -127,10 +127,12 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Cause: its tail code of 300 had been taken from the design before the ramp was made proportional, and now sat about 90 codes above the window code at tt, so every run reached full swing. A negative phasor component squared in a control expression also lost its sign to the unary minus.
 - Fix: code 200 and trim code 5 (the trim search's choice at tt), and the squares are taken on vectors. The 30-sample run then gave a worst quench_kick margin of 10.0 dB and a worst kick_noise margin of -1.8 dB (one sample of 30 below zero).
 
-## No lock at ff_cold
-- Symptom: in the clean-clone run of commit 1877381, rx_55 at ff_cold printed an input noise of 1.9e-11 nV/rtHz, a firing rate of 100% in the last calibration step, a locked tail code of 0, no lock and 4 payload errors.
-- Cause: two faults. (1) The noise estimate took ngspice's integrated inoise_total, which came out near zero at ff_cold although the input-referred spectrum there is 1.08 nV/rtHz at every point; the integration of a spectrum with a resonance between five points fails. (2) The operating point leaves the detector's hold at 0.68 V (320 mV above the replica), and nothing cleared it before the first slicer clock, 0.6 us after en. The OTA was still saturated at the first offset decision and the output then drifted by 20 mV over 0.5 us, so the offset search cleared its top bit on decisions taken while the OTA settled, ended 26 mV below the OTA's resting output and set a threshold that every window then crossed with the tank quiet. A 2.6 us run of rx_55 at ff_cold, saving the detector, OTA and threshold nodes, showed both.
-- Fix: the density is the rms of the input-referred spectrum (rx and kick benches), and wink_sync clocks the slicer through the hold-off without counting those decisions, so det_rst clears the hold and the OTA settles before the first counted decision. sync_tb checks that the hold-off slices open no window and leave the offset at mid-scale.
+## No lock at ff_cold, then at every corner (open)
+- Symptom: in the clean-clone run of commit 1877381, rx_55 at ff_cold printed an input noise of 1.9e-11 nV/rtHz, a firing rate of 100% in the last calibration step, a locked tail code of 0, no lock and 4 payload errors. In the clean-clone CI run of commit e1bf28e, after the two fixes below, rx_60 and rx_55 at all four corners printed the same offset code 137 (127 plus the ten threshold codes), gain code 0, 100% firing, no lock and 4 errors.
+- Cause, first part: the noise estimate took ngspice's integrated inoise_total, which came out near zero at ff_cold although the input-referred spectrum there is 1.08 nV/rtHz at every point. Fixed: the density is the rms of the spectrum (rx and kick benches).
+- Cause, second part: the operating point leaves the detector's hold at 0.68 V, 320 mV above the replica, and nothing cleared it before the first slicer clock. Fixed: wink_sync clocks the slicer through the hold-off without counting those decisions, so det_rst clears the hold.
+- Cause, third part (open): two nodes still settle for about a microsecond after en, with time constants near 300 ns. A 1.8 us run of rx_55 at tt on commit e1bf28e's design, saving the bias, detector, OTA and slicer nodes, showed every bias current settled by 0.3 us, but env_ref falling by 4 mV from 0.5 to 1.5 us (40 mV at the OTA output, as the OTA amplifies env minus env_ref ten times) and the bias of the slicer's offset DAC (the gates of its long sinks) moving by 22 mV over the same time, which moved the threshold at a fixed code by 8 mV. At the top-bit decision (0.73 us) the OTA output stood 2 mV above env_ref and the threshold at code 128 6.5 mV above it, so the search cleared the top bit; the output then settled 23 mV above env_ref, out of reach of codes 0 to 127, and every later decision read one.
+- Fix: not made. The candidates are a faster env_ref (the replica follower that charges its 0.94 pF hold), a faster bias for the offset DAC's sinks, or a hold-off long enough for both; the plan's 0.5 us hold-off assumed only the bias.
 
 ## Receiver runs too slow for CI
 - Symptom: rx runs needed over two CPU-hours, and CI stopped them at 90 minutes.
