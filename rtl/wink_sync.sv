@@ -331,7 +331,7 @@ module wink_sync #(
     // A search window whose code is not in place yet is skipped
     window_next = planned && !(tag_next == PROBE && gain != code_next);
     // The slicer is clocked through the hold-off too, so det_rst clears the
-    // detector's power-up hold and the OTA settles before the first counted decision.
+    // detector's power-up hold before the first counted decision.
     slice_next  = window_previous || mode_next == OFFSET_CAL || mode_next == HOLD;
   end
 
