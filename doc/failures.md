@@ -143,12 +143,12 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 ## Trim bench gave no figure at ss_hot
 - Symptom: in the CI run of commit b52cf0c, free_running_frequency at ss_hot had no value: the zero-crossing measures found nothing at trim code 7.
 - Cause: at ss_hot the tank with all trim capacitors switched in had not started by 26 ns (no zero crossing there at all, also when counting 30 periods), and the bench then computed with measures that had failed.
-- Fix: a code with no crossings prints 0 and is not a candidate for the best code; the bench counts 30 periods, which fit the 10 ns down to 3.1 GHz. That code 7 does not start in 25 ns at ss_hot is a property of the design; the trim search chooses code 2 or 3 there.
+- Fix: a code with no crossings prints 0 and is not a candidate for the best code; the bench counts 30 periods, which fit the 10 ns down to 3.1 GHz. That code 7 does not start in 25 ns at ss_hot is a property of the design; the trim search chooses code 2 or 3 there. In the clean-clone CI run of commit e1bf28e (schematic) the bench chose code 2 at ss_hot with an error of 40.3 MHz, and the worst corner was ff_cold at 40.9 MHz.
 
 ## Window search stopped on its own comparison
 - Symptom: in the same CI run the window bench printed "vector ! is not available" at every corner, and the coverage and transfer rows had no value.
 - Cause: ngspice's control language has no `!=`; the search's secant step compared its codes with it.
-- Fix: `ne`. The window bench then ran through at tt (window code 210).
+- Fix: `ne`. The window bench then ran through at tt with signoff sim (window code 210), and at all four corners in the CI run of commit e1bf28e (schematic; figures in the README).
 
 ## Kick against one noise record
 - Symptom: with the noise density taken from the spectrum, the kick bench read kick_noise -5.6 dB in one sample of 30 at tt, where that sample's noise at quench end came out at 0.48 mV.
