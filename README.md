@@ -60,7 +60,7 @@ The window bench searches the tail code at which a -60 dBm burst at 12.5 ns reac
 
 The sensitivity peak moves from 5 ns at the slow corners to 20 ns at ff_cold, so the crossing is not yet held within 3 ns of mid-slot. The quench-end amplitudes against level at these codes were given in the earlier run of commit 1877381 (29, 51, 81 and 110 mV at tt for -65, -60, -55 and -50 dBm) and were not tabulated from this run.
 
-CPU: in this run each rx run took about 95 minutes on one core (trtol=7, doc/failures.md), and the whole signoff run about 580 CPU-minutes against the plan's 200 (signoff/pending, cpu_budget).
+CPU: in this run each rx run took about 95 minutes on one core (trtol=7, doc/failures.md), and the whole signoff run about 580 CPU-minutes against the plan's 200 (signoff/pending, cpu_budget). The kick bench's four noise records, added after that run, took 59 CPU-minutes for 30 samples in its rerun (19 before), so the whole run is now about 620.
 
 Design benches run with `signoff sim` on the design of commit 1877381 (schematic; quench_drv, the slicer and the steering devices have not changed since): the steering gates rise in 1.13 ns at tt (0.97 ff_cold, 1.27 ss_cold), the tail is off 1.26 ns after quench falls (1.09 to 1.44), the ramp adds 1.8 to 8.1 uA to the 38.4 uA reference at tt over a window, the detector holds 1.0 ns after quench falls, and det_rst starts 1.3 ns after slice_clk for 3.9 ns. The slicer decides in 0.62 ns at tt and 1.37 ns at ss_cold with 2 mV of overdrive, and its offset DAC steps 1.53 mV (1.44 to 1.60 over the corners), monotonic over the codes measured.
 
