@@ -52,7 +52,7 @@ phase-sweep: all
 duty-runs: all
 	signoff sim signoff/wink.toml rx_55 --corner ss_hot,ff_cold --at duty=0.45,0.55 \
 	  --out $(RUNS)/duty_limits
-	signoff sim signoff/wink.toml rx_55 --corner ss_hot --at n_switch=340 --at duty_late=0.45 \
+	signoff sim signoff/wink.toml rx_55 --corner ss_hot --at n_switch=380 --at duty_late=0.45 \
 	  --out $(RUNS)/duty_change
 
 crossings: all
@@ -60,6 +60,8 @@ crossings: all
 	  --out $(RUNS)/crossing_ss_cold
 	signoff sim signoff/wink.toml $(SHORT_BENCHES) --corner ff_cold --at temp=85 --at vdd=1.08 \
 	  --samples 0 --out $(RUNS)/crossing_ff_hot_low
+	signoff sim signoff/crossings.toml $(SHORT_BENCHES) --corner ss_hot_bcs,ff_cold_wcs \
+	  --samples 0 --out $(RUNS)/crossing_passives
 
 clean:
 	rm -rf $(BUILD)

@@ -86,6 +86,9 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: the window bench at tt read 28.5, 49.7, 77.8 and 102 mV at quench end for -65, -60, -55 and -50 dBm at the sensitivity peak, 3.9 dB short of linear at -50 dBm.
 - Cause: with about 11 dB of regeneration and the crossing at mid-slot, the net negative conductance at quench end is only about 7% of the tank's own. A differential pair loses a few percent of its transconductance at 100 mV, which takes away a large part of the remaining growth.
 - Fix: not made. A pair with a higher overdrive (narrower devices at a higher tail current) would hold its gm further, and the model can carry the amplitude dependence (signoff/pending, transfer).
+- Analysis: a DC sweep of the pair alone (ngspice, PSP at tt) gives the fundamental transconductance at 160 mV of differential swing as 0.906 of its small-signal value for the 24 um pair at 0.8 mA, 0.978 for an 8 um pair at 1.6 mA and 0.953 for 12 um at 1.2 mA; at ss, 85 C and 1.07 V on the tank the 24 um pair at 1.0 mA gives 0.922 with its sources at 0.40 V, and a 12 um pair at the same small-signal value needs 1.6 mA and leaves its sources at 0.25 V. The narrower pair needs a larger gate-source voltage, and at ss_hot the tank sits at 1.08 V, so the overdrive that linearity asks for takes the headroom of the steering switch and the DAC legs below it.
+- Attempt 1: pair 8 um (was 24), every DAC leg at twice its current (reference diode halved), window bench with signoff sim on a copy of commit 052f3bb. tt: compression 0.54 dB (met), sensitivity peak at 12.5 ns, coverage 4.8 dB; ff_cold: 1.39 dB, peak at 16 ns, coverage 6.9 dB, trim error 115 MHz (the smaller pair lowers the tank capacitance); ss_hot: no regeneration even at code 511 (-32 dB against 50 mV), because the pair's sources sat at 0.20 V and the DAC legs at 0.18 V, in triode.
+- Attempt 2: pair 12 um, DAC legs 1.6 um wide (1.6 times the current at the same density), steering switch 160 um and dump 72 um, same bench and copy. Compression 2.03 dB (tt), 1.06 dB (ss_hot), 2.02 dB (ff_cold); coverage worse at every corner (6.5, 9.1 and 8.8 dB), as the burst at 1 ns lost more. Neither attempt went into the design.
 
 ## Bench vectors lost between runs of a control loop
 - Symptom: the window and kick benches printed empty figures after a loop of transients, with 'vector is not available'.

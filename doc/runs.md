@@ -5,7 +5,32 @@ These runs are too long for CI. Each is a make target, and its results are recor
 | target | what it runs | status |
 |---|---|---|
 | `make phase-sweep` | rx_60 and rx_55 at tt with the burst at 0.5 ns (inside the boundary band), 2.5 ns and 23 ns (2 ns either side of it), 4 and 7 ns, and 12.5 ns (the sensitivity peak) | not run |
-| `make duty-runs` | rx_55 at ss_hot and ff_cold with a 45% and a 55% clock, and rx_55 at ss_hot with the clock going from 50% to 45% at 8.5 us, after calibration | not run |
-| `make crossings` | the short benches (startup, ota_loop, slicer, offset, quench_timing, hangover, s11, window) at ss_cold, and at ff with 85 C and 1.08 V | not run |
+| `make duty-runs` | rx_55 at ss_hot and ff_cold with a 45% and a 55% clock, and rx_55 at ss_hot with the clock going from 50% to 45% at 9.5 us, after calibration | not run |
+| `make crossings` | the short benches (startup, ota_loop, slicer, offset, quench_timing, hangover, s11, window) at ss_cold, and at ff with 85 C and 1.08 V | run on commit 052f3bb; below |
 
 Each rx run with noise took about 95 CPU-minutes in the clean-clone CI run of commit e1bf28e (see the README), so the phase sweep is about 19 CPU-hours and the duty runs about 8. None is worth making before the receiver locks (doc/failures.md). The crossings of passives against transistors (ss devices with bcs passives, ff devices with wcs passives) need corners that the configuration does not define, and signoff sim can set only vdd, temperature and deck parameters, so they are not run either.
+
+## Crossings, commit 052f3bb
+
+The two `signoff sim` commands of `make crossings`, run with `-j 3` in a clone of commit 052f3bb (schematic, estimated wire loads, nominal devices). The s11 and hangover posts first stopped on missing Python packages (scipy and scikit-rf, which .ci/run installs); those two benches were run again with the same commands after installing them. The crossing of ss devices with -40 C is the configuration's ss_cold corner.
+
+| figure | ss_cold | ff, 85 C, 1.08 V | limit |
+|---|---|---|---|
+| startup.started (0.1 and 100 us ramps) | 1 | 1 | 1 |
+| ota_loop.phase_margin_deg | 84.3 | 81.6 | at least 60 |
+| ota_loop.settle_ns, closed-loop gain | 9.51, 9.51 | 6.83, 9.15 | |
+| slicer.decision_ns (2 mV overdrive) | 1.37 | 0.60 | target 2 ns at ss_cold |
+| slicer.dac_step_mv, dac_monotonic | 1.60, 1 | 1.37, 1 | |
+| slicer.dac_zero_mv (offset at mid-scale) | -1.78 | -7.04 | |
+| offset.offset_mv (nominal devices) | -8.88 | 2.72 | |
+| quench_timing.qs_edge_ns, tail_off_ns | 1.27, 1.44 | 1.04, 1.19 | |
+| quench_timing.ramp_start_ua, ramp_end_ua | 1.48, 6.22 | 1.94, 9.09 | |
+| hangover.residue_pct | 0.0025 | 0.025 | at most 1 |
+| s11.s11_max_db | -11.57 | -11.59 | at most -8 |
+| window: trim code, error (MHz) | 2, 37.5 | 7, 43.0 | at most 50 |
+| window: tail code, peak phase | 209, 5 ns | 254, 16 ns | |
+| window.edge_loss_db (coverage) | 3.36 | 4.16 | at most 6 |
+| window.compression_db (transfer) | 4.75 (unmet) | 2.98 (unmet) | at most 1 |
+
+Every block bench holds at both crossings except transfer, which is unmet at every corner (signoff/pending). The crossings of passives against transistors (ss devices with bcs passives, ff devices with wcs passives) were not run, for the reason above.
+
