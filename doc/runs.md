@@ -6,9 +6,9 @@ These runs are too long for CI. Each is a make target, and its results are recor
 |---|---|---|
 | `make phase-sweep` | rx_60 and rx_55 at tt with the burst at 0.5 ns (inside the boundary band), 2.5 ns and 23 ns (2 ns either side of it), 4 and 7 ns, and 12.5 ns (the sensitivity peak) | not run |
 | `make duty-runs` | rx_55 at ss_hot and ff_cold with a 45% and a 55% clock, and rx_55 at ss_hot with the clock going from 50% to 45% at 9.5 us, after calibration | not run |
-| `make crossings` | the short benches (startup, ota_loop, slicer, offset, quench_timing, hangover, s11, window) at ss_cold, and at ff with 85 C and 1.08 V | run on commit 052f3bb; below |
+| `make crossings` | the short benches (startup, ota_loop, slicer, offset, quench_timing, hangover, s11, window) at ss_cold, at ff with 85 C and 1.08 V, and at ss devices with bcs passives and ff devices with wcs passives | run on commits 052f3bb and 728ea5c; below |
 
-Each rx run with noise took about 95 CPU-minutes in the clean-clone CI run of commit e1bf28e (see the README), so the phase sweep is about 19 CPU-hours and the duty runs about 8. None is worth making before the receiver locks (doc/failures.md). The crossings of passives against transistors (ss devices with bcs passives, ff devices with wcs passives) need corners that the configuration does not define, and signoff sim can set only vdd, temperature and deck parameters, so they are not run either.
+Each rx run with noise took about 95 CPU-minutes in the clean-clone CI run of commit e1bf28e (see the README), so the phase sweep is about 19 CPU-hours and the duty runs about 8. None is worth making before the receiver locks (doc/failures.md). The crossings of passives against transistors use the two corners of signoff/crossings.toml, which adds them to the receiver's configuration outside CI.
 
 ## Crossings, commit 052f3bb
 
@@ -32,5 +32,29 @@ The two `signoff sim` commands of `make crossings`, run with `-j 3` in a clone o
 | window.edge_loss_db (coverage) | 3.36 | 4.16 | at most 6 |
 | window.compression_db (transfer) | 4.75 (unmet) | 2.98 (unmet) | at most 1 |
 
-Every block bench holds at both crossings except transfer, which is unmet at every corner (signoff/pending). The crossings of passives against transistors (ss devices with bcs passives, ff devices with wcs passives) were not run, for the reason above.
+Every block bench holds at both crossings except transfer, which is unmet at every corner (signoff/pending).
+
+## Crossings of passives against transistors, commit 728ea5c
+
+The third command of `make crossings`, with `-j 3` in a clone of commit 728ea5c (the blocks are those of commit 052f3bb). signoff/crossings.toml adds two corners to the receiver's configuration: ss_hot_bcs (ss devices, 1.08 V, 85 C, bcs passives) and ff_cold_wcs (ff devices, 1.32 V, -40 C, wcs passives).
+
+| figure | ss_hot_bcs | ff_cold_wcs | limit |
+|---|---|---|---|
+| startup.started (0.1 and 100 us ramps) | 1 | 1 | 1 |
+| ota_loop.phase_margin_deg | 82.6 | 83.0 | at least 60 |
+| ota_loop.settle_ns, closed-loop gain | 7.63, 9.25 | 8.07, 9.40 | |
+| slicer.decision_ns (2 mV overdrive) | 1.08 | 0.39 | |
+| slicer.dac_step_mv, dac_monotonic | 1.33, 1 | 1.77, 1 | |
+| slicer.dac_zero_mv | -2.90 | -7.02 | |
+| offset.offset_mv (nominal devices) | 7.50 | 4.45 | |
+| quench_timing.qs_edge_ns, tail_off_ns | 1.13, 1.29 | 1.16, 1.28 | |
+| quench_timing.ramp_start_ua, ramp_end_ua | 1.61, 7.61 | 2.14, 8.79 | |
+| hangover.residue_pct | 0.013 | 0.027 | at most 1 |
+| s11.s11_max_db | -11.86 | -12.56 | at most -8 |
+| window: trim code, error (MHz) | 7, 53.6 (over) | 2, 22.5 | at most 50 |
+| window: tail code, peak phase | 356, 9 ns | 77, 16 ns | |
+| window.edge_loss_db (coverage) | 4.61 | 3.60 | at most 6 |
+| window.compression_db (transfer) | 3.11 (unmet) | 3.94 (unmet) | at most 1 |
+
+Found here: at ss_hot_bcs the window bench's trim search ends at the top code 7 with the tank still 53.6 MHz above 4.5 GHz (4.554 GHz with every trim capacitor in), so the trim range does not reach down to 4.5 GHz when slow devices meet low passive capacitance at 85 C (the trim bench itself, which the free_running_frequency row reads, is not among the short benches and was not run there). It is listed in signoff/pending (crossings).
 
