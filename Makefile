@@ -52,7 +52,7 @@ phase-sweep: all
 duty-runs: all
 	signoff sim signoff/wink.toml rx_55 --corner ss_hot,ff_cold --at duty=0.45,0.55 \
 	  --out $(RUNS)/duty_limits
-	signoff sim signoff/wink.toml rx_55 --corner ss_hot --at n_switch=380 --at duty_late=0.45 \
+	signoff sim signoff/wink.toml rx_55 --corner ss_hot --at n_switch=340 --at duty_late=0.45 \
 	  --out $(RUNS)/duty_change
 
 crossings: all

@@ -4,15 +4,15 @@
 .include $ROOT/spice/package.spice
 
 * PACKET TIMING
-* en rises at 100 ns. The logic holds off for 1.5 us, calibrates the slicer
+* en rises at 100 ns. The logic holds off for 0.5 us, calibrates the slicer
 * offset (1 us) and the tail code (6.45 us), leaves one bit idle and opens its
-* first search window at 9.3 us. The search runs for one bit with no input, then
+* first search window at 8.3 us. The search runs for one bit with no input, then
 * the preamble 1111 and the payload 10110010 follow, each pulse in slot 0 of its
 * bit. With the 22-slot search pattern that slot is first tested in the third
 * preamble bit, so the bench sees the worst alignment of the search.
 .param sigma=0.966n tbit=250n
 .csparam burst_phase={phase}
-.param t_pre={9550n+phase} t_pay={10550n+phase}
+.param t_pre={8550n+phase} t_pay={9550n+phase}
 .param amp={2*sqrt(2*50*1e-3*pow(10,level/10))}
 
 * SUPPLY, REFERENCE, CLOCK, ENABLE, TRIM
@@ -115,15 +115,15 @@ reset
 save v(vdd) v(data) v(strobe) v(lock) v(q) i(vdd) v(xrx.tp) v(xrx.tn)
 + v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8)
 + v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7)
-tran 10p 12.56u 0 50p
+tran 10p 11.56u 0 50p
 let vdd_level = v(vdd)[0]
 
 * CODES
 let gain_code = (256*v(g8) + 128*v(g7) + 64*v(g6) + 32*v(g5) + 16*v(g4) + 8*v(g3) + 4*v(g2) + 2*v(g1) + v(g0))/vdd_level
 let offset_value = (128*v(o7) + 64*v(o6) + 32*v(o5) + 16*v(o4) + 8*v(o3) + 4*v(o2) + 2*v(o1) + v(o0))/vdd_level
-meas tran offset_code find offset_value at=9.2u
-meas tran search_code find gain_code at=9.4u
-meas tran locked_code find gain_code at=12.5u
+meas tran offset_code find offset_value at=8.2u
+meas tran search_code find gain_code at=8.4u
+meas tran locked_code find gain_code at=11.5u
 let phase_ns = burst_phase*1e9
 echo "burst_phase_ns = $&phase_ns"
 
@@ -133,7 +133,7 @@ echo "burst_phase_ns = $&phase_ns"
 let ones = 0
 let window = 0
 while window < 32
-  let t_read = 7.4261u + 50n*window + 57n
+  let t_read = 6.4261u + 50n*window + 57n
   meas tran q_read find v(q) at=$&t_read
   if q_read > vdd_level/2
     let ones = ones + 1
@@ -146,15 +146,15 @@ echo "fire_rate_pct = $&fire_rate_pct"
 * ONE AT QUENCH END
 * first payload one, its window closes 37.5 ns after the bit starts
 let vtank = v(xrx.tp)-v(xrx.tn)
-meas tran one_high max vtank from=10585n to=10587.5n
-meas tran one_low min vtank from=10585n to=10587.5n
+meas tran one_high max vtank from=9585n to=9587.5n
+meas tran one_low min vtank from=9585n to=9587.5n
 let one_amp_mv = 1e3*(one_high-one_low)/2
 echo "one_amp_mv = $&one_amp_mv"
 
 * POWER WHILE LOCKED
 * The payload follows the preamble, so a receiver that meets the lock row is locked throughout
 let supply_power = -v(vdd)*i(vdd)
-meas tran mean_power avg supply_power from=10550n to=12.55u
+meas tran mean_power avg supply_power from=9550n to=11.55u
 let power_mw = 1e3*mean_power
 let energy_nj = power_mw/4
 echo "power_mw = $&power_mw"
@@ -164,6 +164,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata rx.dat v(data) v(strobe) v(lock)
 echo "vdd = $&vdd_level" > bits.txt
-echo "bit_starts = 9550e-9 9800e-9 10050e-9 10300e-9 10550e-9 10800e-9 11050e-9 11300e-9 11550e-9 11800e-9 12050e-9 12300e-9" >> bits.txt
+echo "bit_starts = 8550e-9 8800e-9 9050e-9 9300e-9 9550e-9 9800e-9 10050e-9 10300e-9 10550e-9 10800e-9 11050e-9 11300e-9" >> bits.txt
 echo "payload = 10110010" >> bits.txt
 .endc

@@ -20,7 +20,7 @@ module wink_sync #(
   output logic       strobe
 );
 
-  localparam int HOLD_SLOTS          = 59;   // first offset decision 1.5 us after en: env_ref and the slicer's DAC bias settle with tau near 300 ns
+  localparam int HOLD_SLOTS          = 19;   // first offset decision 0.5 us or more after en
   localparam int LOCKED_TRIAL_PERIOD = 640;  // 64 bits
   localparam int TRIAL_WINDOWS       = 32;
   localparam int TIMER_LIMIT         = (TRIAL_PERIOD > LOCKED_TRIAL_PERIOD) ? TRIAL_PERIOD : LOCKED_TRIAL_PERIOD;

@@ -10,7 +10,7 @@ module sync_tb;
   localparam int TRIAL_PERIOD    = 40000;
   localparam int MAX_SLOTS       = 44000;
   localparam int CAL_WINDOWS     = 6 * 4 + 3 * 32;
-  localparam int OFFSET_START    = 60;  // slot of the first offset decision after en's slot
+  localparam int OFFSET_START    = 20;  // slot of the first offset decision after en's slot
   localparam logic [7:0] PAYLOAD = 8'b10110010;
 
   logic       clk = 1'b0;

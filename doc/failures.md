@@ -137,7 +137,8 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Cause, second part: the operating point leaves the detector's hold at 0.68 V, 320 mV above the replica, and nothing cleared it before the first slicer clock. Fixed: wink_sync clocks the slicer through the hold-off without counting those decisions, so det_rst clears the hold.
 - Cause, third part (open): two nodes still settle for about a microsecond after en, with time constants near 300 ns. A 1.8 us run of rx_55 at tt on commit e1bf28e's design, saving the bias, detector, OTA and slicer nodes, showed every bias current settled by 0.3 us, but env_ref falling by 4 mV from 0.5 to 1.5 us (40 mV at the OTA output, as the OTA amplifies env minus env_ref ten times) and the bias of the slicer's offset DAC (the gates of its long sinks) moving by 22 mV over the same time, which moved the threshold at a fixed code by 8 mV. At the top-bit decision (0.73 us) the OTA output stood 2 mV above env_ref and the threshold at code 128 6.5 mV above it, so the search cleared the top bit; the output then settled 23 mV above env_ref, out of reach of codes 0 to 127, and every later decision read one.
 - Fix: not made. The candidates are a faster env_ref (the replica follower that charges its 0.94 pF hold), a faster bias for the offset DAC's sinks, or a hold-off long enough for both; the plan's 0.5 us hold-off assumed only the bias.
-- Trial: 2.75 us runs of rx_55 at tt, ff_cold and ss_hot on a copy of commit ef06b84 with a hold-off of 59 slots (1.5 us) put the offset search's 50% point at codes 143, 143 and 147 (threshold codes 153, 152 and 157), with the OTA output settled 24, 20 and 32 mV above env_ref. Whole rx runs with that hold-off were not made, so the change is not in the design.
+- Trial: 2.75 us runs of rx_55 at tt, ff_cold and ss_hot on a copy of commit ef06b84 with a hold-off of 59 slots (1.5 us) put the offset search's 50% point at codes 143, 143 and 147 (threshold codes 153, 152 and 157), with the OTA output settled 24, 20 and 32 mV above env_ref.
+- Second trial, whole runs: commit 052f3bb held off for 59 slots and moved every time of the rx benches 1 us later. rx_55 at four corners and rx_60 at tt ran with signoff sim in one clone, sharing the eight cores with other runs. rx_55 at ss_cold finished: offset code 157 (the search now lands), search code 165, locked code 167, 72% firing in the last calibration step, lock in bit 1, and 4 payload errors, with every payload window reading zero (a one at quench end 0.37 mV): the receiver locks but then misses every pulse, a fault that the offset failure had hidden. The other four runs had used about 105 CPU-minutes when they reached the bench's 110 minutes and were stopped, so the extra microsecond puts the rx runs over their time. The hold-off went back to 19 slots (0.5 us) afterwards; the fix has to make the two nodes settle within the plan's 0.5 us (a follower that drives each long mirror's gate line, or less gate area), so that the rx runs keep their length.
 
 ## Receiver runs too slow for CI
 - Symptom: rx runs needed over two CPU-hours, and CI stopped them at 90 minutes.

@@ -4,7 +4,7 @@ The synchroniser (rtl/wink_sync.sv) is checked by a self-checking testbench in V
 
 ## Operation
 
-After en rises the logic holds off for 59 slots. It clocks the slicer in every slot of the hold-off, so det_rst clears whatever the detector held at power-up, but it counts none of those decisions; its first counted offset decision comes 1.5 us after en, when env_ref and the bias of the slicer's offset DAC, which settle with time constants near 300 ns, have settled. It then runs the offset search, the gain search, one idle bit and the slot search.
+After en rises the logic holds off for 19 slots. It clocks the slicer in every slot of the hold-off, so det_rst clears whatever the detector held at power-up, but it counts none of those decisions; its first counted offset decision comes at least 0.5 us after en. It then runs the offset search, the gain search, one idle bit and the slot search.
 
 | phase | windows | decisions | length |
 |---|---|---|---|
