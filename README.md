@@ -100,7 +100,7 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), xschem, 
 | benches/ | one ngspice deck per bench, their shared includes, and the synchroniser benches |
 | python/wink/ | measurements: envelope, bit decode, S11 |
 | tests/ | pytest tests, the synchroniser benches and their test inputs |
-| signoff/ | the configuration, the copy of the locked limits, the pending list |
+| signoff/ | the configuration, the copy of the locked limits, the pending list, and crossings.toml (the corners of passives against transistors, for make crossings) |
 | doc/ | design review table, design failures, runs outside CI |
 
 The synchroniser bench (sync_tb) drives wink_sync from a stub source with a seeded firing probability (tests/sync/README.md). It does not run the real-number model yet, because that model is not built.
