@@ -20,7 +20,7 @@ The synchroniser sets the code. At enable it holds off for 0.5 us while clocking
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone of commit e1bf28e with an empty HOME, every figure from the schematic (estimated wire loads, no layout). The kick bench was changed after that run to take the rms of four noise records, and was rerun alone with `signoff sim` (30 samples at tt) at the same design. The worst value over the corners or samples is given.
+Figures from one run of `.ci/run` in a clean clone of commit f3d053f with an empty HOME (SIGNOFF OPEN, 95 minutes on 8 cores), every figure from the schematic (estimated wire loads, no layout). Every figure equals that of the earlier clean-clone run of commit e1bf28e, except the kick rows, whose bench takes the rms of four noise records since. The worst value over the corners or samples is given.
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ Figures from one run of `.ci/run` in a clean clone of commit e1bf28e with an emp
 | free_running_frequency | trim.f_error_mhz | at most 50 MHz | 40.9 MHz (schematic, not extracted) | ff_cold |
 | detector_offset | offset.offset_mv | sigma at most 3 mV | 1.96 mV over 30 samples (schematic, not extracted) | tt |
 | hangover | hangover.residue_pct | at most 1% | 0.028% | ff_cold |
-| quench_kick | kick.margin_db | at least 0 dB | 13.7 dB over 30 samples (rerun) | tt |
+| quench_kick | kick.margin_db | at least 0 dB | 13.7 dB over 30 samples | tt |
 | baseband_phase_margin | ota_loop.phase_margin_deg | at least 60 deg | 81.4 deg | ff_cold |
 | bias_startup | startup.started | 1 | 1 for 0.1 and 100 us ramps | all four |
 | sync_bench | sync_tb.failures | 0 | 0 | RTL |
@@ -45,7 +45,7 @@ Project rows (limits from the plan):
 |---|---|---|---|---|
 | coverage | window.edge_loss_db | at most 6 dB | 2.5 (tt), 5.5 (ss_hot), 3.4 (ss_cold), 7.1 dB (ff_cold, unmet) | all four |
 | transfer | window.compression_db | at most 1 dB | 3.4 (tt), 3.0 (ss_hot), 4.7 (ss_cold), 3.5 dB (ff_cold), unmet | all four |
-| kick_noise | kick.noise_margin_db | at least 0 dB | 6.8 dB over 30 samples (rerun, rms of four noise records) | tt |
+| kick_noise | kick.noise_margin_db | at least 0 dB | 6.8 dB over 30 samples (rms of four noise records) | tt |
 | offset_cal | offset_cal.residual_steps | at most 1 step | 0.38 steps over 30 samples | tt |
 | offset_range | offset_cal.in_range | 1 | 1 in all 30 samples | tt |
 
@@ -60,7 +60,7 @@ The window bench searches the tail code at which a -60 dBm burst at 12.5 ns reac
 
 The sensitivity peak moves from 5 ns at the slow corners to 20 ns at ff_cold, so the crossing is not yet held within 3 ns of mid-slot. The quench-end amplitudes against level at these codes were given in the earlier run of commit 1877381 (29, 51, 81 and 110 mV at tt for -65, -60, -55 and -50 dBm) and were not tabulated from this run.
 
-CPU: in this run each rx run took about 95 minutes on one core (trtol=7, doc/failures.md), and the whole signoff run about 580 CPU-minutes against the plan's 200 (signoff/pending, cpu_budget). The kick bench's four noise records, added after that run, took 59 CPU-minutes for 30 samples in its rerun (19 before), so the whole run is now about 620.
+CPU: in the clean-clone CI run of commit f3d053f (95 minutes on 8 cores, SIGNOFF OPEN, the design unchanged since commit e1bf28e) each rx run took about 93 minutes on one core (trtol=7, doc/failures.md), the kick bench 53 for its 30 samples with four noise records, and the whole signoff run about 600 CPU-minutes against the plan's 200 (signoff/pending, cpu_budget).
 
 Design benches run with `signoff sim` on the design of commit 1877381 (schematic; quench_drv, the slicer and the steering devices have not changed since): the steering gates rise in 1.13 ns at tt (0.97 ff_cold, 1.27 ss_cold), the tail is off 1.26 ns after quench falls (1.09 to 1.44), the ramp adds 1.8 to 8.1 uA to the 38.4 uA reference at tt over a window, the detector holds 1.0 ns after quench falls, and det_rst starts 1.3 ns after slice_clk for 3.9 ns. The slicer decides in 0.62 ns at tt and 1.37 ns at ss_cold with 2 mV of overdrive, and its offset DAC steps 1.53 mV (1.44 to 1.60 over the corners), monotonic over the codes measured.
 
