@@ -86,10 +86,10 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: the window bench at tt read 28.5, 49.7, 77.8 and 102 mV at quench end for -65, -60, -55 and -50 dBm at the sensitivity peak, 3.9 dB short of linear at -50 dBm.
 - Cause: with about 11 dB of regeneration and the crossing at mid-slot, the net negative conductance at quench end is only about 7% of the tank's own. A differential pair loses a few percent of its transconductance at 100 mV, which takes away a large part of the remaining growth.
 - Fix: not made. A pair with a higher overdrive (narrower devices at a higher tail current) would hold its gm further, and the model can carry the amplitude dependence (signoff/pending, transfer).
-- Analysis: a DC sweep of the pair alone (ngspice, PSP at tt) gives the fundamental transconductance at 160 mV of differential swing as 0.906 of its small-signal value for the 24 um pair at 0.8 mA, 0.978 for an 8 um pair at 1.6 mA and 0.953 for 12 um at 1.2 mA; at ss, 85 C and 1.07 V on the tank the 24 um pair at 1.0 mA gives 0.922 with its sources at 0.40 V, and a 12 um pair at the same small-signal value needs 1.6 mA and leaves its sources at 0.25 V. The narrower pair needs a larger gate-source voltage, and at ss_hot the tank sits at 1.08 V, so the overdrive that linearity asks for takes the headroom of the steering switch and the DAC legs below it.
-- Attempt 1: pair 8 um (was 24), every DAC leg at twice its current (reference diode halved), window bench with signoff sim on a copy of commit 052f3bb. tt: compression 0.54 dB (met), sensitivity peak at 12.5 ns, coverage 4.8 dB; ff_cold: 1.39 dB, peak at 16 ns, coverage 6.9 dB, trim error 115 MHz (the smaller pair lowers the tank capacitance); ss_hot: no regeneration even at code 511 (-32 dB against 50 mV), because the pair's sources sat at 0.20 V and the DAC legs at 0.18 V, in triode.
+- Analysis: a DC sweep of the pair alone (scratch ngspice deck, PSP at tt, not committed) gives the fundamental transconductance at 160 mV of differential swing as 0.906 of its small-signal value for the 24 um pair at 0.8 mA, 0.978 for an 8 um pair at 1.6 mA and 0.953 for 12 um at 1.2 mA; at ss, 85 C and 1.07 V on the tank the 24 um pair at 1.0 mA gives 0.922 with its sources at 0.40 V, and a 12 um pair at the same small-signal value needs 1.6 mA and leaves its sources at 0.25 V. The narrower pair needs a larger gate-source voltage, and at ss_hot the tank sits at 1.08 V, so the overdrive that linearity asks for takes the headroom of the steering switch and the DAC legs below it.
+- Attempt 1: pair 8 um (was 24), every DAC leg at twice its current (reference diode halved), window bench with signoff sim on a copy of commit 052f3bb (schematic netlists edited by hand, estimated wire loads). tt: compression 0.54 dB (met), sensitivity peak at 12.5 ns, coverage 4.8 dB; ff_cold: 1.39 dB, peak at 16 ns, coverage 6.9 dB, trim error 115 MHz (the smaller pair lowers the tank capacitance); ss_hot: no regeneration even at code 511 (-32 dB against 50 mV), because the pair's sources sat at 0.20 V and the DAC legs at 0.18 V, in triode.
 - Attempt 2: pair 12 um, DAC legs 1.6 um wide (1.6 times the current at the same density), steering switch 160 um and dump 72 um, same bench and copy. Compression 2.03 dB (tt), 1.06 dB (ss_hot), 2.02 dB (ff_cold); coverage worse at every corner (6.5, 9.1 and 8.8 dB), as the burst at 1 ns lost more. Neither attempt went into the design.
-- Attempt 3: a degenerated pair, which widens the linear range without a larger gate-source voltage. Analysis first: a DC sweep at tt of a 96 um pair whose sources each reach the common tail through 100 ohm, at 1.2 mA, gives a small-signal value of 4.29 mS (the 24 um pair at 0.8 mA: 4.19) and 0.978 of it at 160 mV. Built on a copy of commit 728ea5c by editing the generated netlists (not drawn): pair 96 um with an ideal 100 ohm from each source to the tail, DAC legs 1.5 um wide, steering switch 150 um, dump 72 um, and the trim bank's fixed capacitors 21.3 um square (were 23.8) for the larger pair's capacitance. Window bench with signoff sim: compression 0.26 (tt), 0.17 (ss_hot), 0.99 (ss_cold) and 0.22 dB (ff_cold), met at every corner; trim errors 7 to 15 MHz; the sensitivity peak at 5 ns at every corner; coverage 5.2, 6.9, 6.7 and 3.1 dB (ss_hot and ss_cold over the 6 dB of the coverage row, ff_cold now met). Twice and 1.5 times the ramp current (the output mirror of quench_drv) left the peak at 5 ns at ss_hot and gave coverage 6.7 and 6.5 dB there. The kick bench on the same copy (30 samples at tt, its fixed codes unchanged) read quench_kick -1.9 dB in the worst sample (3 of 30 below zero) and kick_noise 1.3 dB: the four times wider pair at the larger tail kicks harder, so the kick needs work before this pair can go into the design. Not in the design: the rx benches have not been run on it, and the resistors were ideal.
+- Attempt 3: a degenerated pair, which widens the linear range without a larger gate-source voltage. Analysis first: a DC sweep (scratch deck) at tt of a 96 um pair whose sources each reach the common tail through 100 ohm, at 1.2 mA, gives a small-signal value of 4.29 mS (the 24 um pair at 0.8 mA: 4.19) and 0.978 of it at 160 mV. Built on a copy of commit 728ea5c by editing the generated netlists (not drawn): pair 96 um with an ideal 100 ohm from each source to the tail, DAC legs 1.5 um wide, steering switch 150 um, dump 72 um, and the trim bank's fixed capacitors 21.3 um square (were 23.8) for the larger pair's capacitance. Window bench with signoff sim (schematic netlists edited by hand): compression 0.26 (tt), 0.17 (ss_hot), 0.99 (ss_cold) and 0.22 dB (ff_cold), met at every corner; trim errors 7 to 15 MHz; the sensitivity peak at 5 ns at every corner; coverage 5.2, 6.9, 6.7 and 3.1 dB (ss_hot and ss_cold over the 6 dB of the coverage row, ff_cold now met). Twice and 1.5 times the ramp current (the output mirror of quench_drv) left the peak at 5 ns at ss_hot and gave coverage 6.7 and 6.5 dB there. The kick bench on the same copy (30 samples at tt, its fixed codes unchanged) read quench_kick -1.9 dB in the worst sample (3 of 30 below zero) and kick_noise 1.3 dB: the four times wider pair at the larger tail kicks harder, so the kick needs work before this pair can go into the design. Not in the design: the rx benches have not been run on it, and the resistors were ideal.
 
 ## Bench vectors lost between runs of a control loop
 - Symptom: the window and kick benches printed empty figures after a loop of transients, with 'vector is not available'.
@@ -136,7 +136,7 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Cause, first part: the noise estimate took ngspice's integrated inoise_total, which came out near zero at ff_cold although the input-referred spectrum there is 1.08 nV/rtHz at every point. Fixed: the density is the rms of the spectrum (rx and kick benches).
 - Cause, second part: the operating point leaves the detector's hold at 0.68 V, 320 mV above the replica, and nothing cleared it before the first slicer clock. Fixed: wink_sync clocks the slicer through the hold-off without counting those decisions, so det_rst clears the hold.
 - Cause, third part (open): two nodes still settle for about a microsecond after en, with time constants near 300 ns. A 1.8 us run of rx_55 at tt on commit e1bf28e's design, saving the bias, detector, OTA and slicer nodes, showed every bias current settled by 0.3 us, but env_ref falling by 4 mV from 0.5 to 1.5 us (40 mV at the OTA output, as the OTA amplifies env minus env_ref ten times) and the bias of the slicer's offset DAC (the gates of its long sinks) moving by 22 mV over the same time, which moved the threshold at a fixed code by 8 mV. At the top-bit decision (0.73 us) the OTA output stood 2 mV above env_ref and the threshold at code 128 6.5 mV above it, so the search cleared the top bit; the output then settled 23 mV above env_ref, out of reach of codes 0 to 127, and every later decision read one.
-- Fix: not made. The candidates are a faster env_ref (the replica follower that charges its 0.94 pF hold), a faster bias for the offset DAC's sinks, or a hold-off long enough for both; the plan's 0.5 us hold-off assumed only the bias.
+- Fix: not made. The first candidates were a faster env_ref, a faster bias for the offset DAC's sinks, or a longer hold-off; the trials below rule out the longer hold-off and point to the slicer's mirrors.
 - Trial: 2.75 us runs of rx_55 at tt, ff_cold and ss_hot on a copy of commit ef06b84 with a hold-off of 59 slots (1.5 us) put the offset search's 50% point at codes 143, 143 and 147 (threshold codes 153, 152 and 157), with the OTA output settled 24, 20 and 32 mV above env_ref.
 - Second trial, whole runs: commit 052f3bb held off for 59 slots and moved every time of the rx benches 1 us later. rx_55 at four corners and rx_60 at tt ran with signoff sim in one clone, sharing the eight cores with other runs. rx_55 at ss_cold finished: offset code 157 (the search now lands), search code 165, locked code 167, 72% firing in the last calibration step, lock in bit 1, and 4 payload errors, with every payload window reading zero (a one at quench end 0.37 mV): the receiver locks but then misses every pulse, a fault that the offset failure had hidden. Reading that run: the lock came from the search window that opened at slot 0 of the first preamble bit (decision at 9601 ns, the pulse 1.5 ns into the window), the neighbour window in slot 1 read zero, and every held window at slot 0 read zero after it (strobes every 250 ns from 10101 ns), with the tank at 0.37 mV at quench end of the first payload one, 35 to 37.5 ns after the bit starts. The locked code 167 is nine codes below the 20% point (176), as BACKOFF fixes it, and the plan instead derives the back-off from the measured gain per code, so the held windows may regenerate far less than planned; but the search window at 165, lower still, did fire, so the back-off alone does not explain the run, and a held window that does not open where the bench measures it would. The run saved only data, strobe, lock, q and the codes, so which of the two it is was not determined. The other four runs had used about 105 CPU-minutes when they reached the bench's 110 minutes and were stopped, so the extra microsecond puts the rx runs over their time. The hold-off went back to 19 slots (0.5 us) afterwards; the fix has to make the two nodes settle within the plan's 0.5 us (a follower that drives each long mirror's gate line, or less gate area), so that the rx runs keep their length.
 - Both slow nodes have one source. A transient of the tank-side blocks alone at tt (the window bench's circuit without the slicer, quench idle, slice_clk running, en rising at 20 ns; scratch deck, not committed) settled env_ref to 349.4 mV by 0.3 us and held it to 0.1 mV up to 2.5 us. In the receiver the slicer's ref pin is env_ref, and the offset DAC's sinks and sources draw from and feed that node, so env_ref moves while the DAC's mirror lines settle (inferred from these two runs; the tank-side blocks were not run with the slicer attached). Those lines are slow: about 300 long devices each (8 um NMOS, 4 um PMOS) on diodes carrying 1.5 to 2.3 uA. A transient of the slicer alone at tt with ith switched on at 20 ns and the code at 128 put the threshold 102 mV off at 0.5 us, 11 mV off at 1.0 us and settled (-3.6 mV) by 1.5 us. With four times the unit current (XM8 116 units, R1 a quarter) it stood 25 mV off at 0.5 us and 0.7 mV at 1.0 us; with four times the current and mirror devices of half the length (4 um and 2 um) it had settled to within 0.01 mV of its final -1.86 mV by 0.5 us. That last variant is the candidate fix; it is not in the design, and its mismatch (about 1.4 times the old per unit) must be checked against offset_cal and the slicer bench. rx_55 run to 1.75 us with signoff sim on a copy of commit eb83b4c with that slicer netlist and the 0.5 us hold-off ended the offset search at codes 159 (tt), 163 (ff_cold) and 157 (ss_hot), threshold codes like those of the 1.5 us trial, so the plan's hold-off suffices with it. On the same copy with signoff sim, the slicer bench gave a DAC step of 1.76 mV at tt and 1.71 mV at ss_cold (monotonic, smallest step 1.51 and 1.24 mV), decisions in 0.62 and 1.37 ns, and 114 uA of supply at tt (33 uA before); offset_cal over 30 samples at tt gave a worst residual of 0.35 steps and offset_range 1 in all 30. The rx runs and the rest of the benches have not been run on it.
@@ -160,3 +160,9 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: with the noise density taken from the spectrum, the kick bench read kick_noise -5.6 dB in one sample of 30 at tt, where that sample's noise at quench end came out at 0.48 mV.
 - Cause: the bench compared the kick with a single noise record, whose amplitude is Rayleigh distributed, not with the rms noise that the row names.
 - Fix: four records whose tone phases are turned by different irrational fractions of a turn (noise_draw in the shared noise source; record 0 is the old one), and the rms of the four. The 30-sample run with signoff sim then gave a worst margin of 6.8 dB (the same sample), and quench_kick 13.7 dB.
+
+## Trim range short at ss devices with bcs passives
+- Symptom: in `make crossings` on commit 728ea5c (schematic), the window bench at ss devices with bcs passives, 1.08 V and 85 C ended its trim search at the top code 7 with the tank at 4.554 GHz, 53.6 MHz above the carrier (the free_running_frequency limit is 50 MHz).
+- Cause: the fixed tank capacitors and the trim steps are sized for the configuration's corners, where passives and devices move together; low passive capacitance with slow devices leaves the tank high with every trim capacitor in.
+- Fix: not made (signoff/pending, crossing_trim_range). The trim bench itself was not run at that corner.
+

@@ -8,7 +8,7 @@ These runs are too long for CI. Each is a make target, and its results are recor
 | `make duty-runs` | rx_55 at ss_hot and ff_cold with a 45% and a 55% clock, and rx_55 at ss_hot with the clock going from 50% to 45% at 8.5 us, after calibration | not run |
 | `make crossings` | the short benches (startup, ota_loop, slicer, offset, quench_timing, hangover, s11, window) at ss_cold, at ff with 85 C and 1.08 V, and at ss devices with bcs passives and ff devices with wcs passives | run on commits 052f3bb and 728ea5c; below |
 
-Each rx run with noise took about 95 CPU-minutes in the clean-clone CI run of commit e1bf28e (see the README), so the phase sweep is about 19 CPU-hours and the duty runs about 8. None is worth making before the receiver locks (doc/failures.md). The crossings of passives against transistors use the two corners of signoff/crossings.toml, which adds them to the receiver's configuration outside CI.
+Each rx run with noise took about 93 CPU-minutes in the clean-clone CI run of commit f3d053f (see the README), so the phase sweep is about 19 CPU-hours and the duty runs about 8. None is worth making before the receiver decodes (doc/failures.md). The crossings of passives against transistors use the two corners of signoff/crossings.toml, which adds them to the receiver's configuration outside CI.
 
 ## Crossings, commit 052f3bb
 
@@ -36,7 +36,7 @@ Every block bench holds at both crossings except transfer, which is unmet at eve
 
 ## Crossings of passives against transistors, commit 728ea5c
 
-The third command of `make crossings`, with `-j 3` in a clone of commit 728ea5c (the blocks are those of commit 052f3bb). signoff/crossings.toml adds two corners to the receiver's configuration: ss_hot_bcs (ss devices, 1.08 V, 85 C, bcs passives) and ff_cold_wcs (ff devices, 1.32 V, -40 C, wcs passives).
+The third command of `make crossings`, with `-j 3` in a clone of commit 728ea5c (the blocks are those of commit 052f3bb; schematic, estimated wire loads, nominal devices). signoff/crossings.toml adds two corners to the receiver's configuration: ss_hot_bcs (ss devices, 1.08 V, 85 C, bcs passives) and ff_cold_wcs (ff devices, 1.32 V, -40 C, wcs passives).
 
 | figure | ss_hot_bcs | ff_cold_wcs | limit |
 |---|---|---|---|
