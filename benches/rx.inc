@@ -112,7 +112,7 @@ alterparam cosim = 1
 reset
 
 * PACKET
-save v(vdd) v(data) v(strobe) v(lock) v(q) i(vdd) v(xrx.tp) v(xrx.tn)
+save v(vdd) v(data) v(strobe) v(lock) v(q) v(quench) i(vdd) v(xrx.tp) v(xrx.tn)
 + v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8)
 + v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7)
 tran 10p 11.56u 0 50p
@@ -150,6 +150,25 @@ meas tran one_high max vtank from=9585n to=9587.5n
 meas tran one_low min vtank from=9585n to=9587.5n
 let one_amp_mv = 1e3*(one_high-one_low)/2
 echo "one_amp_mv = $&one_amp_mv"
+
+* SLOT RECORD
+* For each 25 ns slot from the first search window to the end: the gain code at
+* its start, whether quench rose in it, the largest tank swing in it and q at
+* its end, written to slots.txt for reading a failed run
+echo "slot_start_ns gain_code quench_max tank_max_mv q_end" > slots.txt
+let slot = 0
+while slot < 129
+  let t_slot = 8300n + 25n*slot
+  let t_slot_end = t_slot + 25n
+  meas tran slot_code find gain_code at=$&t_slot
+  meas tran slot_quench max v(quench) from=$&t_slot to=$&t_slot_end
+  meas tran slot_tank max vtank from=$&t_slot to=$&t_slot_end
+  meas tran slot_q find v(q) at=$&t_slot_end
+  let slot_ns = t_slot*1e9
+  let slot_tank_mv = slot_tank*1e3
+  echo "$&slot_ns $&slot_code $&slot_quench $&slot_tank_mv $&slot_q" >> slots.txt
+  let slot = slot + 1
+end
 
 * POWER WHILE LOCKED
 * The payload follows the preamble, so a receiver that meets the lock row is locked throughout
