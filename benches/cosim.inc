@@ -1,5 +1,7 @@
 * wink_sync in Icarus through d_cosim, with 100 ps bridges
-.param vvp_file="$ROOT/build/rtl/wink_sync_cosim.vvp"
+* ngspice lowercases netlist text, so a path from $ROOT would lose its capitals;
+* the deck copies the compiled model into the run folder and names it from there.
+.param vvp_file="wink_sync_cosim.vvp"
 aadc [q en clk] [q_d en_d clk_d] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 async [q_d en_d clk_d]

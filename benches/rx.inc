@@ -109,6 +109,8 @@ set noise_density = "$&density"
 alterparam noise_density = $noise_density
 alterparam quench_on = 0
 alterparam cosim = 1
+* control lines keep their case, so the copy works in any checkout path
+shell cp $ROOT/build/rtl/wink_sync_cosim.vvp wink_sync_cosim.vvp
 reset
 
 * PACKET
