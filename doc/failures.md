@@ -167,3 +167,8 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Cause: the fixed tank capacitors and the trim steps are sized for the configuration's corners, where passives and devices move together; low passive capacitance with slow devices leaves the tank high with every trim capacitor in.
 - Fix: not made (signoff/pending, crossing_trim_range). The trim bench itself was not run at that corner.
 
+
+## Synchroniser not loaded in a checkout path with capitals
+- Symptom: five rx runs with signoff sim in a clone under a folder named with a capital letter ran their whole transient and printed "Unable to open input file" for the compiled synchroniser, whose path had come out in lower case; no row was measured.
+- Cause: ngspice lowercases netlist text, and cosim.inc named the compiled model by its absolute path from $ROOT.
+- Fix: the rx benches copy the compiled model into the run folder from the control section (whose lines keep their case), and cosim.inc names it relative to the run folder. rx_55 at tt, started with signoff sim in a clone under such a folder and stopped once its packet transient had begun, loaded the model with no warning.
