@@ -90,7 +90,7 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Attempt 1: pair 8 um (was 24), every DAC leg at twice its current (reference diode halved), window bench with signoff sim on a copy of commit 052f3bb (schematic netlists edited by hand, estimated wire loads). tt: compression 0.54 dB (met), sensitivity peak at 12.5 ns, coverage 4.8 dB; ff_cold: 1.39 dB, peak at 16 ns, coverage 6.9 dB, trim error 115 MHz (the smaller pair lowers the tank capacitance); ss_hot: no regeneration even at code 511 (-32 dB against 50 mV), because the pair's sources sat at 0.20 V and the DAC legs at 0.18 V, in triode.
 - Attempt 2: pair 12 um, DAC legs 1.6 um wide (1.6 times the current at the same density), steering switch 160 um and dump 72 um, same bench and copy. Compression 2.03 dB (tt), 1.06 dB (ss_hot), 2.02 dB (ff_cold); coverage worse at every corner (6.5, 9.1 and 8.8 dB), as the burst at 1 ns lost more. Neither attempt went into the design.
 - Attempt 3: a degenerated pair, which widens the linear range without a larger gate-source voltage. Analysis first: a DC sweep (scratch deck) at tt of a 96 um pair whose sources each reach the common tail through 100 ohm, at 1.2 mA, gives a small-signal value of 4.29 mS (the 24 um pair at 0.8 mA: 4.19) and 0.978 of it at 160 mV. Built on a copy of commit 728ea5c by editing the generated netlists (not drawn): pair 96 um with an ideal 100 ohm from each source to the tail, DAC legs 1.5 um wide, steering switch 150 um, dump 72 um, and the trim bank's fixed capacitors 21.3 um square (were 23.8) for the larger pair's capacitance. Window bench with signoff sim (schematic netlists edited by hand): compression 0.26 (tt), 0.17 (ss_hot), 0.99 (ss_cold) and 0.22 dB (ff_cold), met at every corner; trim errors 7 to 15 MHz; the sensitivity peak at 5 ns at every corner; coverage 5.2, 6.9, 6.7 and 3.1 dB (ss_hot and ss_cold over the 6 dB of the coverage row, ff_cold now met). Twice and 1.5 times the ramp current (the output mirror of quench_drv) left the peak at 5 ns at ss_hot and gave coverage 6.7 and 6.5 dB there. The kick bench on the same copy (30 samples at tt, its fixed codes unchanged) read quench_kick -1.9 dB in the worst sample (3 of 30 below zero) and kick_noise 1.3 dB: the four times wider pair at the larger tail kicks harder, so the kick needs work before this pair can go into the design. Not in the design: the rx benches have not been run on it, and the resistors were ideal.
-- Attempt 3, drawn: the same pair drawn in a copy of xschem/sro_core.sch with rsil resistors (4 um by 54 um, about 100 ohm at tt), on a copy of commit 7680638 (the faster slicer), with signoff sim. The kick bench over 30 samples at tt read quench_kick 9.4 dB and kick_noise 4.5 dB in the worst samples (both met; the -1.9 dB above came from the ideal resistors' copy). The window bench read compression 0.18 dB and coverage 5.2 dB at tt, but at ss_hot (wcs resistors, 85 C) the tail at code 511 no longer reached regeneration (0.2 to 4 mV at quench end), and at ff_cold (bcs resistors) the window code fell to 15 with compression 1.8 dB; ss_cold read 1.8 dB and coverage 6.2 dB. The rsil corners move the degeneration with the passives and not with the pair, so the tail range that the pair needs spreads past the DAC's. Not in the design; a degeneration that tracks the pair (a triode device biased from the tail reference) is the next candidate.
+- Attempt 3, drawn: the same pair drawn in a copy of xschem/sro_core.sch with rsil resistors (4 um by 54 um, about 100 ohm at tt), on a copy of commit 7680638 (the faster slicer), with signoff sim. The kick bench over 30 samples at tt read quench_kick 9.4 dB and kick_noise 4.5 dB in the worst samples (both met; the -1.9 dB above came from the ideal resistors' copy). The window bench read compression 0.18 dB and coverage 5.2 dB at tt, but at ss_hot (wcs resistors, 85 C) the tail at code 511 no longer reached regeneration (0.2 to 4 mV at quench end), and at ff_cold (bcs resistors) the window code fell to 15 with compression 1.8 dB; ss_cold read 1.8 dB and coverage 6.2 dB. The rsil corners move the degeneration with the passives and not with the pair, so the tail range that the pair needs spreads past the DAC's. Not in the design. A triode NMOS in place of each resistor was sized by a DC operating point (scratch deck, 8 um by 0.13 um, gate at the supply, source at 0.25 V, 70 mV across): 157 ohm at tt, 295 ohm at ss (85 C, 1.08 V) and 102 ohm at ff (-40 C, 1.32 V), a wider spread than rsil's in the direction that starves ss_hot, so it was not tried in the window bench.
 
 ## Bench vectors lost between runs of a control loop
 - Symptom: the window and kick benches printed empty figures after a loop of transients, with 'vector is not available'.
