@@ -172,3 +172,9 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: five rx runs with signoff sim in a clone under a folder named with a capital letter ran their whole transient and printed "Unable to open input file" for the compiled synchroniser, whose path had come out in lower case; no row was measured.
 - Cause: ngspice lowercases netlist text, and cosim.inc named the compiled model by its absolute path from $ROOT.
 - Fix: the rx benches copy the compiled model into the run folder from the control section (whose lines keep their case), and cosim.inc names it relative to the run folder. rx_55 at tt, started with signoff sim in a clone under such a folder and stopped once its packet transient had begun, loaded the model with no warning.
+
+## Sensitivity peak at 20 ns at ff_cold (open)
+- Symptom: the window bench at ff_cold puts the sensitivity peak at 20 ns and loses 7.1 dB 1 ns into the slot (coverage row, 6 dB), while tt, ss_cold and ss_hot peak at 5 to 9 ns and meet the row.
+- Cause: the ramp current comes from iref and does not change with the corner, but the regeneration it has to deliver does: at ff_cold the window code is low (90) and a fixed ramp is a steep one against it, so the crossing moves late; at ss_hot it is shallow against code 342, so the crossing is early and the late phases lose.
+- Analysis: the ramp mirror of quench_drv (XM19, 4 um) was scaled in hand-edited schematic netlists on a copy of commit 2197e68, window bench with signoff sim, the rest of the design unchanged. Coverage (and window code) against the ramp: ff_cold 7.1 dB at 1x (CI run of commit f3d053f), 4.0 dB at 0.75x (101), 2.2 dB at 0.5x (112); ss_cold 3.4 dB at 1x, 4.4 at 0.75x (218), 5.3 at 0.5x (227); ss_hot 5.5 dB at 1x, 6.3 at 0.75x (352), 7.1 at 0.5x (362), 4.7 at 1.19x (334), 4.5 at 1.25x (332), 3.8 at 1.5x (323). No single scale meets 6 dB with margin at both ff_cold and ss_hot, but a ramp proportional to absolute temperature (0.78x at -40 C, 1.19x at 85 C) would read about 4.0 (ff_cold), 4.3 (ss_cold), 2.5 (tt) and 4.7 dB (ss_hot) by these points. Compression moved little (2.7 to 5.2 dB). A resistor-set PTAT source also moves with the resistor corner (wcs lowers it at ss_hot, bcs raises it at ff_cold), which these points do not include.
+- Fix: not made; a PTAT ramp reference in the bias block is the candidate.
