@@ -62,7 +62,7 @@ The sensitivity peak moves from 5 ns at the slow corners to 20 ns at ff_cold, so
 
 CPU: in the clean-clone CI run of commit f3d053f (95 minutes on 8 cores, SIGNOFF OPEN, the design unchanged since commit e1bf28e) each rx run took about 93 minutes on one core (trtol=7, doc/failures.md), the kick bench 53 for its 30 samples with four noise records, and the whole signoff run about 600 CPU-minutes against the plan's 200 (signoff/pending, cpu_budget).
 
-Design benches run with `signoff sim` on the design of commit 1877381 (schematic; quench_drv, the slicer and the steering devices have not changed since): the steering gates rise in 1.13 ns at tt (0.97 ff_cold, 1.27 ss_cold), the tail is off 1.26 ns after quench falls (1.09 to 1.44), the ramp adds 1.8 to 8.1 uA to the 38.4 uA reference at tt over a window, the detector holds 1.0 ns after quench falls, and det_rst starts 1.3 ns after slice_clk for 3.9 ns. The slicer bench with signoff sim on commit 7680638 (the slicer with four times the DAC unit current and half-length mirror devices, schematic): decisions in 0.62 ns at tt, 1.08 ns at ss_hot, 1.37 ns at ss_cold and 0.39 ns at ff_cold with 2 mV of overdrive; offset DAC step 1.76 mV at tt (1.65 to 1.87 over the corners, smallest single step 1.24 mV at ss_cold), monotonic over the codes measured; supply 114 uA at tt (103 to 122 uA). offset_cal over 30 samples at tt on the same commit: worst residual 0.35 steps, offset_range 1 in all 30.
+Design benches run with `signoff sim` on the design of commit 1877381 (schematic; quench_drv, the slicer and the steering devices have not changed since): the steering gates rise in 1.13 ns at tt (0.97 ff_cold, 1.27 ss_cold), the tail is off 1.26 ns after quench falls (1.09 to 1.44), the ramp adds 1.8 to 8.1 uA to the 38.4 uA reference at tt over a window, the detector holds 1.0 ns after quench falls, and det_rst starts 1.3 ns after slice_clk for 3.9 ns. The slicer decides in 0.62 ns at tt and 1.37 ns at ss_cold with 2 mV of overdrive, and its offset DAC steps 1.53 mV (1.44 to 1.60 over the corners), monotonic over the codes measured.
 
 Each figure names the run that made it. Schematic means the leaf cells as drawn in xschem, with estimated wire loads and without layout. ngspice devices are silent in a transient, so the rx and kick benches add a seeded input noise sized from .noise of the front end. That noise is an estimate.
 
