@@ -148,7 +148,7 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: rx runs needed over two CPU-hours, and CI stopped them at 90 minutes.
 - Cause: perf showed three quarters of the time in the PSP model's evaluation, so time points times devices set the cost. ngspice drops trtol to 1 when XSPICE models are present, and the 36 bit-buffer inverters of the tail DAC were evaluated at every point although their inputs only change between windows.
 - Fix: `set xtrtol=7` in the rx deck and the buffers removed (the logic drives the switch gates). The first 2.5 us of rx_55 at tt took 2278 s at trtol=1, 1546 s at 4, 1296 s at 7, and 1150 s at 7 without the buffers (estimated from the ratio of two reltol=1e-3 runs with and without them). The window bench at tt gave window codes 208 (reltol=1e-5, trtol=4), 210 (1e-4, 4), 211 (1e-4, 7) and 226 (1e-3, 4), so reltol stays 1e-4. A whole rx run still takes over an hour, against the 30 CPU-minutes of the plan (signoff/pending, cpu_budget).
-- Analysis of the solver: the first 1.5 us of the rx_55 packet at tt (commit 7680638's deck cut short, run by hand with `rusage all`) took 667 s of analysis, of which 569 s were device loading, 28 s matrix factoring and 9 s solving, over 102617 time points with 35428 rejected. With `.option klu` the same run lost its noise estimate (the noise analysis gave no spectrum) and, with the density set by hand, took about as long, so the sparse solver cannot buy the factor of three: the cost is device evaluations times time points.
+- Analysis of the solver: the first 1.5 us of the rx_55 packet at tt (commit 7680638's deck cut short, run by hand with `rusage all`, in a folder whose capitals kept the synchroniser from loading, so the logic outputs stayed low and no window opened) took 667 s of analysis, of which 569 s were device loading, 28 s matrix factoring and 9 s solving, over 102617 time points with 35428 rejected. With `.option klu` the same deck lost its noise estimate (the noise analysis gave no spectrum) and ran without noise on 30757 time points; with the density set by hand it had used 7.4 CPU-minutes without finishing when it was stopped (the run without KLU took about 11 in all). Factoring and solving are under a tenth of the time, so the sparse solver cannot buy the factor of three: the cost is device evaluations times time points, and the seeded input noise alone triples the time points of an idle receiver.
 
 ## Trim bench gave no figure at ss_hot
 - Symptom: in the CI run of commit b52cf0c, free_running_frequency at ss_hot had no value: the zero-crossing measures found nothing at trim code 7.
