@@ -141,7 +141,7 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Trial: 2.75 us runs of rx_55 at tt, ff_cold and ss_hot on a copy of commit ef06b84 with a hold-off of 59 slots (1.5 us) put the offset search's 50% point at codes 143, 143 and 147 (threshold codes 153, 152 and 157), with the OTA output settled 24, 20 and 32 mV above env_ref.
 - Second trial, whole runs: commit 052f3bb held off for 59 slots and moved every time of the rx benches 1 us later. rx_55 at four corners and rx_60 at tt ran with signoff sim in one clone, sharing the eight cores with other runs. rx_55 at ss_cold finished: offset code 157 (the search now lands), search code 165, locked code 167, 72% firing in the last calibration step, lock in bit 1, and 4 payload errors, with every payload window reading zero (a one at quench end 0.37 mV): the receiver locks but then misses every pulse, a fault that the offset failure had hidden. Reading that run: the lock came from the search window that opened at slot 0 of the first preamble bit (decision at 9601 ns, the pulse 1.5 ns into the window), the neighbour window in slot 1 read zero, and every held window at slot 0 read zero after it (strobes every 250 ns from 10101 ns), with the tank at 0.37 mV at quench end of the first payload one, 35 to 37.5 ns after the bit starts. The locked code 167 is nine codes below the 20% point (176), as BACKOFF fixes it, and the plan instead derives the back-off from the measured gain per code, so the held windows may regenerate far less than planned; but the search window at 165, lower still, did fire, so the back-off alone does not explain the run, and a held window that does not open where the bench measures it would. The run saved only data, strobe, lock, q and the codes, so which of the two it is was not determined. The other four runs had used about 105 CPU-minutes when they reached the bench's 110 minutes and were stopped, so the extra microsecond puts the rx runs over their time. The hold-off went back to 19 slots (0.5 us) afterwards; the fix has to make the two nodes settle within the plan's 0.5 us (a follower that drives each long mirror's gate line, or less gate area), so that the rx runs keep their length.
 - Both slow nodes have one source. A transient of the tank-side blocks alone at tt (the window bench's circuit without the slicer, quench idle, slice_clk running, en rising at 20 ns; scratch deck, not committed) settled env_ref to 349.4 mV by 0.3 us and held it to 0.1 mV up to 2.5 us. In the receiver the slicer's ref pin is env_ref, and the offset DAC's sinks and sources draw from and feed that node, so env_ref moves while the DAC's mirror lines settle (inferred from these two runs; the tank-side blocks were not run with the slicer attached). Those lines are slow: about 300 long devices each (8 um NMOS, 4 um PMOS) on diodes carrying 1.5 to 2.3 uA. A transient of the slicer alone at tt with ith switched on at 20 ns and the code at 128 put the threshold 102 mV off at 0.5 us, 11 mV off at 1.0 us and settled (-3.6 mV) by 1.5 us. With four times the unit current (XM8 116 units, R1 a quarter) it stood 25 mV off at 0.5 us and 0.7 mV at 1.0 us; with four times the current and mirror devices of half the length (4 um and 2 um) it had settled to within 0.01 mV of its final -1.86 mV by 0.5 us. That last variant is the candidate fix; it is not in the design, and its mismatch (about 1.4 times the old per unit) must be checked against offset_cal and the slicer bench. rx_55 run to 1.75 us with signoff sim on a copy of commit eb83b4c with that slicer netlist and the 0.5 us hold-off ended the offset search at codes 159 (tt), 163 (ff_cold) and 157 (ss_hot), threshold codes like those of the 1.5 us trial, so the plan's hold-off suffices with it. On the same copy with signoff sim, the slicer bench gave a DAC step of 1.76 mV at tt and 1.71 mV at ss_cold (monotonic, smallest step 1.51 and 1.24 mV), decisions in 0.62 and 1.37 ns, and 114 uA of supply at tt (33 uA before); offset_cal over 30 samples at tt gave a worst residual of 0.35 steps and offset_range 1 in all 30. The rx runs and the rest of the benches have not been run on it.
-- Whole runs with that slicer (commit 7680638, drawn in xschem/slicer.sch), rx_55 at four corners and rx_60 at tt with signoff sim in one clone, sharing the eight cores with three window-bench runs: rx_55 at ss_cold finished, with the offset search landed (offset code 165), search code 157, locked code 159, 37.5% firing in the last calibration step, lock in bit 2 (within the 4 bits of the rx_corner_lock row) and 4 payload errors. The other four runs were stopped at the bench's 110 minutes after about 102 CPU-minutes each (the runs of commit f3d053f took about 93), so the slicer went back out of the design for this landing: with it the rx runs do not fit their time.
+- Whole runs with that slicer (commit 7680638, drawn in xschem/slicer.sch), rx_55 at four corners and rx_60 at tt with signoff sim in one clone, sharing the eight cores with three window-bench runs: rx_55 at ss_cold finished, with the offset search landed (offset code 165), search code 157, locked code 159, 37.5% firing in the last calibration step, lock in bit 2 (within the 4 bits of the rx_corner_lock row) and 4 payload errors. The other four runs were stopped at the bench's 110 minutes after about 102 CPU-minutes each (the runs of commit f3d053f took about 93), so the slicer went back out of the design for this landing: in that run, with the cores shared, the rx runs did not fit their time, and how much of the slowdown the slicer causes was not separated from the sharing.
 - Reading the ss_cold run's slot record (slots.txt, the largest tank swing in each slot; the tank sat about 5 mV off zero differentially between windows): the search window that opened in slot 9 of the first preamble bit caught the next bit's pulse 26.5 ns into the window, with about 70 mV at quench end; the neighbour window at slot 0 of the third bit, at the check code 156, had the pulse 1.5 ns in and reached about 8 mV; every held window after that opened in slot 9 again (pulse 26.5 ns in, code 159) and reached about 20 to 23 mV, below the threshold. So the lock-then-miss is not a held window at the wrong slot: at the locked code the sensitivity peaks late in the window and a pulse 1.5 ns into a window is not regenerated. The locked code 159 is 50 codes below the code at which the window bench puts a -60 dBm burst at 50 mV at ss_cold (209), so the noise calibration lands far lower than the window bench's code, and the crossing moves late; why the 20% point sits that low (the threshold, the noise estimate or the tank's 5 mV offset) was not determined.
 
 ## Receiver runs too slow for CI
