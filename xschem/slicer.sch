@@ -27,10 +27,11 @@ T {CLOCK} 3980 380 0 0 0.4 0.4 {}
 T {vth = ref + (offset - 128) x 1.5 mV. Every bit steers its current to vth or to ref,
 and the sinks take 128 units from vth and 127 from ref, so ref carries no code current.} 560 -660 0 0 0.25 0.25 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -520 -80 0 0 {name=M7 l=8u w=0.3u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -520 -80 0 0 {name=M7 l=4u w=0.3u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -500 -50 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} -500 -80 0 1 {name=l2 lab=vss}
-T {ith diode, 100 units} -640 -20 0 0 0.2 0.2 {}
+T {ith diode, 100 units; every mirror device
+is short enough to settle in the 0.5 us hold-off} -640 -20 0 0 0.2 0.2 {}
 N -500 -110 -500 -130 {lab=ith}
 N -540 -80 -540 -130 {lab=ith}
 N -540 -130 -500 -130 {lab=ith}
@@ -38,13 +39,13 @@ N -500 -130 -440 -130 {lab=ith}
 N -500 -130 -500 -180 {lab=ith}
 N -440 -130 -440 -80 {lab=ith}
 N -440 -80 -420 -80 {lab=ith}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -80 0 0 {name=M8 l=8u w=0.3u ng=1 m=29 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -80 0 0 {name=M8 l=4u w=0.3u ng=1 m=116 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -50 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -380 -80 0 1 {name=l4 lab=vss}
-T {29 units, sets the LSB} -420 -20 0 0 0.2 0.2 {}
+T {116 units, sets the LSB} -420 -20 0 0 0.2 0.2 {}
 N -380 -110 -380 -390 {lab=pth}
 N -380 -390 -380 -410 {lab=pth}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -440 0 0 {name=M9 l=4u w=0.5u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -440 0 0 {name=M9 l=2u w=0.5u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -470 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} -380 -440 0 1 {name=l6 lab=vdd}
 T {PMOS diode, 20 units} -420 -560 0 0 0.2 0.2 {}
@@ -55,13 +56,13 @@ N -440 -440 -440 -500 {lab=pth}
 N -440 -500 -220 -500 {lab=pth}
 N -220 -500 -220 -440 {lab=pth}
 N -220 -500 680 -500 {lab=pth}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -440 0 0 {name=M39 l=4u w=0.5u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -440 0 0 {name=M39 l=2u w=0.5u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -470 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} -180 -440 0 1 {name=l8 lab=vdd}
 T {32 units into the sink diode} -220 -560 0 0 0.2 0.2 {}
 N -180 -410 -180 -130 {lab=nh}
 N -180 -130 -180 -110 {lab=nh}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -80 0 0 {name=M40 l=8u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -80 0 0 {name=M40 l=4u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -50 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} -180 -80 0 1 {name=l10 lab=vss}
 T {sink diode, 32 units} -240 -20 0 0 0.2 0.2 {}
@@ -74,19 +75,19 @@ N -60 -80 -60 -20 {lab=nh}
 N -60 -20 140 -20 {lab=nh}
 N 140 -20 140 -80 {lab=nh}
 N 140 -80 160 -80 {lab=nh}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=M10 l=8u w=0.3u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=M10 l=4u w=0.3u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -80 0 1 {name=l12 lab=vss}
 T {128 units from vth} -20 20 0 0 0.2 0.2 {}
 N 20 -110 20 -200 {lab=vth}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -80 0 0 {name=M11 l=8u w=0.3u ng=1 m=127 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -80 0 0 {name=M11 l=4u w=0.3u ng=1 m=127 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 -50 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 200 -80 0 1 {name=l14 lab=vss}
 T {127 units from ref} 160 20 0 0 0.2 0.2 {}
 N 200 -110 200 -150 {lab=ref}
-C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=R1 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=R1 w=0.5e-6 l=9.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -120 0 1 {name=l15 lab=ref}
-T {20 kohm, 1.5 mV a unit} 260 -100 0 0 0.2 0.2 {}
+T {5 kohm, 1.5 mV a unit} 260 -100 0 0 0.2 0.2 {}
 N 300 -180 300 -200 {lab=vth}
 C {sg13g2_pr/cap_cmim.sym} 380 -150 0 0 {name=C1 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 -120 0 1 {name=l16 lab=ref}
@@ -101,7 +102,7 @@ N 300 -200 380 -200 {lab=vth}
 N 380 -200 460 -200 {lab=vth}
 N 460 -200 720 -200 {lab=vth}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -440 0 0 {name=M41 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -440 0 0 {name=M41 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -470 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 720 -440 0 1 {name=l19 lab=vdd}
 T {1 unit} 720 -560 0 0 0.2 0.2 {}
@@ -135,7 +136,7 @@ N 980 -320 960 -320 {lab=o0}
 N 680 -500 1120 -500 {lab=pth}
 N 720 -200 1160 -200 {lab=vth}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -440 0 0 {name=M46 l=4u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -440 0 0 {name=M46 l=2u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 -470 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1160 -440 0 1 {name=l28 lab=vdd}
 T {2 units} 1160 -560 0 0 0.2 0.2 {}
@@ -168,7 +169,7 @@ N 1420 -320 1400 -320 {lab=o1}
 N 1120 -500 1560 -500 {lab=pth}
 N 1160 -200 1600 -200 {lab=vth}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -440 0 0 {name=M51 l=4u w=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -440 0 0 {name=M51 l=2u w=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 -470 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 1600 -440 0 1 {name=l37 lab=vdd}
 T {4 units} 1600 -560 0 0 0.2 0.2 {}
@@ -201,7 +202,7 @@ N 1860 -320 1840 -320 {lab=o2}
 N 1560 -500 2000 -500 {lab=pth}
 N 1600 -200 2040 -200 {lab=vth}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -440 0 0 {name=M56 l=4u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -440 0 0 {name=M56 l=2u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2040 -470 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 2040 -440 0 1 {name=l46 lab=vdd}
 T {8 units} 2040 -560 0 0 0.2 0.2 {}
@@ -234,7 +235,7 @@ N 2300 -320 2280 -320 {lab=o3}
 N 2000 -500 2440 -500 {lab=pth}
 N 2040 -200 2480 -200 {lab=vth}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -440 0 0 {name=M61 l=4u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -440 0 0 {name=M61 l=2u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2480 -470 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 2480 -440 0 1 {name=l55 lab=vdd}
 T {16 units} 2480 -560 0 0 0.2 0.2 {}
@@ -267,7 +268,7 @@ N 2740 -320 2720 -320 {lab=o4}
 N 2440 -500 2880 -500 {lab=pth}
 N 2480 -200 2920 -200 {lab=vth}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -440 0 0 {name=M66 l=4u w=0.5u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -440 0 0 {name=M66 l=2u w=0.5u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -470 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 2920 -440 0 1 {name=l64 lab=vdd}
 T {32 units} 2920 -560 0 0 0.2 0.2 {}
@@ -300,7 +301,7 @@ N 3180 -320 3160 -320 {lab=o5}
 N 2880 -500 3320 -500 {lab=pth}
 N 2920 -200 3360 -200 {lab=vth}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -440 0 0 {name=M71 l=4u w=0.5u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -440 0 0 {name=M71 l=2u w=0.5u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3360 -470 0 1 {name=l72 lab=vdd}
 C {lab_pin.sym} 3360 -440 0 1 {name=l73 lab=vdd}
 T {64 units} 3360 -560 0 0 0.2 0.2 {}
@@ -333,7 +334,7 @@ N 3620 -320 3600 -320 {lab=o6}
 N 3320 -500 3760 -500 {lab=pth}
 N 3360 -200 3800 -200 {lab=vth}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 3780 -440 0 0 {name=M76 l=4u w=0.5u ng=1 m=128 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3780 -440 0 0 {name=M76 l=2u w=0.5u ng=1 m=128 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3800 -470 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 3800 -440 0 1 {name=l82 lab=vdd}
 T {128 units} 3800 -560 0 0 0.2 0.2 {}
