@@ -2,9 +2,9 @@
 `timescale 1ns / 1ps
 
 module wink_sync #(
-  parameter int BACKOFF         = 9,     // gain codes from the 20% point down to the locked code
-  parameter int SEARCH_DROP     = 2,
-  parameter int CHECK_DROP      = 3,
+  parameter int BACKOFF         = 24,    // 512ths of the tail current at the 20% code
+  parameter int SEARCH_DROP     = 5,     // 512ths, below the locked code
+  parameter int CHECK_DROP      = 8,     // 512ths, below the locked code
   parameter int THRESHOLD_CODES = 10,    // offset codes above the 50% point
   parameter int TRIAL_PERIOD    = 40000  // clocks between trials while searching
 ) (
@@ -25,6 +25,7 @@ module wink_sync #(
   localparam int TRIAL_WINDOWS       = 32;
   localparam int TIMER_LIMIT         = (TRIAL_PERIOD > LOCKED_TRIAL_PERIOD) ? TRIAL_PERIOD : LOCKED_TRIAL_PERIOD;
   localparam int TIMER_BITS          = $clog2(TIMER_LIMIT + 1);
+  localparam int TAIL_BASE           = 180;  // tail units below gain code 0
 
   typedef enum logic [2:0] {
     HOLD,
@@ -60,6 +61,24 @@ module wink_sync #(
     retreat = {~state[0], state[4:1]};
   endfunction
 
+  // Rounded share of the tail current in 512ths, built from shifted copies
+  function automatic logic [8:0] share(input logic [9:0] tail, input int unsigned fraction);
+    logic [17:0] sum;
+    sum = 18'd256;
+    for (int i = 0; i < 7; i++)
+      if (fraction[i]) sum = sum + (18'(tail) << i);
+    share = sum[17:9];
+  endfunction
+
+  // Windows in each tracking step of the gain search
+  function automatic logic [3:0] step_windows(input logic [1:0] step);
+    case (step)
+      2'd0:    step_windows = 4'd4;
+      2'd1:    step_windows = 4'd6;
+      default: step_windows = 4'd7;
+    endcase
+  endfunction
+
   // RESET RELEASE
   logic [1:0] release_sync;
   logic       reset_n;
@@ -81,6 +100,8 @@ module wink_sync #(
   logic [8:0]            mask, mask_next;              // bit under test
   logic [7:0]            offset_next;
   logic [8:0]            onset, onset_next;            // 20% code
+  logic [1:0]            step, step_next;              // tracking step of the gain search
+  logic signed [15:0]    tally, tally_next;            // tail units, 4 down a one, 1 up a zero
   logic [8:0]            gain_next, code_next;
   logic [4:0]            held, held_next;
   logic                  checking, checking_next;      // neighbour decision outstanding
@@ -108,14 +129,15 @@ module wink_sync #(
   end
 
   // NEXT STATE
-  logic       at_nine, hold_next, planned, safe, fine, vote, keep, counted;
-  logic       chunk_start, chunk_last, returning;
-  logic [4:0] window_slot;
-  logic [5:0] ones_plus;
-  logic [6:0] last_index;
-  logic [7:0] offset_result;
-  logic [8:0] offset_raised, drop;
-  logic [9:0] lowered;
+  logic              at_nine, hold_next, planned, safe, coarse, keep, counted, decided;
+  logic              chunk_start, chunk_last, returning;
+  logic [4:0]        window_slot;
+  logic [5:0]        ones_plus;
+  logic [6:0]        last_index;
+  logic [7:0]        offset_result;
+  logic [8:0]        offset_raised, drop;
+  logic [9:0]        lowered, tail, tail_next;
+  logic signed [15:0] tally_plus, moved;
 
   always_comb begin
     mode_next     = mode;
@@ -126,6 +148,8 @@ module wink_sync #(
     mask_next     = mask;
     offset_next   = offset;
     onset_next    = onset;
+    step_next     = step;
+    tally_next    = tally;
     held_next     = held;
     checking_next = checking;
     misses_next   = misses;
@@ -143,13 +167,19 @@ module wink_sync #(
     at_nine      = (johnson == SLOT9);
     window_slot  = stall ? retreat(johnson) : retreat(retreat(johnson));
     counted      = (mode == OFFSET_CAL) ? (count != 7'd0) : (mode != HOLD && tag_slice == MEASURE);
-    ones_plus    = ones + 6'(slice && counted && q_sampled);
-    fine         = |mask[2:0];
-    last_index   = fine ? 7'd65 : 7'd9;
-    vote         = fine ? (ones_plus >= 6'd7) : (ones_plus >= 6'd3);
-    keep         = ones_plus >= 6'd2;
+    decided      = slice && counted;
+    ones_plus    = ones + 6'(decided && q_sampled);
+    keep         = ones_plus != 6'd0;
     offset_result = keep ? offset : (offset & ~mask[7:0]);
     offset_raised = {1'b0, offset_result} + 9'(THRESHOLD_CODES);
+
+    coarse       = |mask;
+    last_index   = coarse ? 7'd3 : {2'b00, step_windows(step), 1'b1};
+    tail         = 10'(TAIL_BASE) + {1'b0, onset};
+    tally_plus   = tally;
+    if (decided) tally_plus = q_sampled ? tally - 16'(({6'd0, tail} << 2)) : tally + 16'(tail);
+    moved        = (step == 2'd0) ? ((tally_plus + 16'sd256) >>> 9) : ((tally_plus + 16'sd512) >>> 10);
+    moved        = moved + 16'(onset);
 
     ones_next    = ones_plus;
 
@@ -162,11 +192,12 @@ module wink_sync #(
         end
       end
 
-      // The slicer decides every slot. The first decision after a code change
-      // is dropped while the DAC settles, and the next four are counted.
+      // The slicer decides every slot and the first decision after a code
+      // change is dropped while the DAC settles. Bits 7 to 3 count one
+      // decision and bits 2 to 0 count two, a bit staying set on any one.
       OFFSET_CAL: begin
         count_next = count + 1'b1;
-        if (count == 7'd4) begin
+        if (count == (|mask[7:3] ? 7'd1 : 7'd2)) begin
           count_next = '0;
           ones_next  = '0;
           mask_next  = mask >> 1;
@@ -181,18 +212,33 @@ module wink_sync #(
       end
 
       // Each step opens its windows on odd slots and changes the code in slot 0.
+      // Bits 8 to 4 take one window each and clear on a one, which lands near
+      // the 50% point. Three tracking steps then start from the middle of the
+      // remaining 16 codes and move the code by the tally, which settles where
+      // one window in five fires.
       GAIN_CAL: begin
         count_next = count + 1'b1;
+        tally_next = tally_plus;
         if (count == last_index) begin
           count_next = '0;
           ones_next  = '0;
-          mask_next  = mask >> 1;
-          if (!vote) onset_next = onset | mask;
-          if (mask[0]) begin
-            mode_next    = IDLE;
-            johnson_next = SLOT0;
-            half_next    = 1'b0;
-            timer_next   = '0;
+          tally_next = '0;
+          if (coarse) begin
+            mask_next = mask >> 1;
+            if (ones_plus == 6'd0) onset_next = onset | mask;
+            if (mask[4]) begin
+              mask_next  = '0;
+              onset_next = onset_next | 9'h008;
+            end
+          end else begin
+            step_next  = step + 1'b1;
+            onset_next = moved[15] ? 9'd0 : (|moved[14:9] ? 9'd511 : moved[8:0]);
+            if (step == 2'd2) begin
+              mode_next    = IDLE;
+              johnson_next = SLOT0;
+              half_next    = 1'b0;
+              timer_next   = '0;
+            end
           end
         end
       end
@@ -283,7 +329,7 @@ module wink_sync #(
 
     // WINDOW PLAN
     case (mode_next)
-      GAIN_CAL: planned = count_next[0] && count_next < (|mask_next[2:0] ? 7'd64 : 7'd8);
+      GAIN_CAL: planned = count_next[0] && count_next < (|mask_next ? 7'd2 : {2'b00, step_windows(step_next), 1'b0});
       SEARCH: begin
         planned  = !hold_next && !(^johnson_next);
         tag_next = PROBE;
@@ -319,10 +365,11 @@ module wink_sync #(
         onset_next = onset + (adjust == STEP_DOWN ? 9'h1ff : 9'h001);
     end
 
+    tail_next = 10'(TAIL_BASE) + {1'b0, onset_next};
     if (chunk_on_next && !returning)         drop = '0;
-    else if (mode_next == LOCKED)            drop = 9'(BACKOFF);
-    else if (mode_next == CHECK)             drop = 9'(BACKOFF + CHECK_DROP);
-    else                                     drop = 9'(BACKOFF + SEARCH_DROP);
+    else if (mode_next == LOCKED)            drop = share(tail_next, BACKOFF);
+    else if (mode_next == CHECK)             drop = share(tail_next, BACKOFF + CHECK_DROP);
+    else                                     drop = share(tail_next, BACKOFF + SEARCH_DROP);
     lowered   = {1'b0, onset_next} - {1'b0, drop};
     code_next = (mode_next == GAIN_CAL) ? (onset_next | mask_next) : (lowered[9] ? 9'd0 : lowered[8:0]);
 
@@ -347,6 +394,8 @@ module wink_sync #(
       mask            <= 9'h080;
       offset          <= 8'h80;
       onset           <= '0;
+      step            <= '0;
+      tally           <= '0;
       gain            <= 9'h100;
       held            <= SLOT0;
       checking        <= 1'b0;
@@ -375,6 +424,8 @@ module wink_sync #(
       mask            <= mask_next;
       offset          <= offset_next;
       onset           <= onset_next;
+      step            <= step_next;
+      tally           <= tally_next;
       gain            <= gain_next;
       held            <= held_next;
       checking        <= checking_next;

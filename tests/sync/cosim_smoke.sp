@@ -38,6 +38,7 @@ tran 50p 9u
 * FIGURES
 * A failed measurement keeps its old value, so each starts at a failing one.
 let t_first_slice = 0
+let hold_area = 0
 let t_first_quench = 0
 let slice_area = 0
 let quench_area = 0
@@ -47,36 +48,45 @@ let lock_max = 1
 let strobe_max = 1
 let offset_code = (128*v(o7) + 64*v(o6) + 32*v(o5) + 16*v(o4) + 8*v(o3) + 4*v(o2) + 2*v(o1) + v(o0)) / 1.2
 let gain_code = (256*v(g8) + 128*v(g7) + 64*v(g6) + 32*v(g5) + 16*v(g4) + 8*v(g3) + 4*v(g2) + 2*v(g1) + v(g0)) / 1.2
-meas tran t_first_slice when v(slice_clk)=0.6 rise=1
+* The slicer is clocked in the 19 hold-off slots too, so the 20th clock is the
+* first offset decision.
+meas tran t_first_slice when v(slice_clk)=0.6 rise=20
 meas tran t_first_quench when v(quench)=0.6 rise=1
-meas tran slice_area integ v(slice_clk) from=0 to=1.6u
+let t_hold_end = t_first_slice - 1n
+let t_offset_end = t_first_slice + 474n
+meas tran hold_area integ v(slice_clk) from=0 to=$&t_hold_end
+meas tran slice_area integ v(slice_clk) from=$&t_hold_end to=$&t_offset_end
 meas tran quench_area integ v(quench) from=0 to=9u
 meas tran offset_final find offset_code at=8.9u
 meas tran gain_final find gain_code at=8.9u
 meas tran lock_max max v(lock)
 meas tran strobe_max max v(strobe)
+let hold_slices = hold_area / (1.2 * 12.5n)
 let offset_slices = slice_area / (1.2 * 12.5n)
 let windows = quench_area / (1.2 * 37.5n)
 
 * CHECKS
 * en rises at 100 ns. With q low the offset search clears every bit and ends
-* at 0 + 10, the gain search keeps every bit and ends at 511, and the search
-* runs at 511 - 9 - 2. The 120 calibration windows are followed by search
-* windows from about 8.3 us. Lock and strobe stay low.
+* at 0 + 10, the gain search climbs to 511, and the search runs 29/512 of the
+* tail current below it, at 472. The 22 calibration windows are followed by
+* search windows from about 2.8 us. Lock and strobe stay low.
 let failures = 0
 if t_first_slice < 600n
   let failures = failures + 1
 end
-if abs(offset_slices - 40) > 0.5
+if abs(hold_slices - 19) > 0.5
   let failures = failures + 1
 end
-if t_first_quench < t_first_slice + 1u
+if abs(offset_slices - 19) > 0.5
+  let failures = failures + 1
+end
+if t_first_quench < t_first_slice + 475n
   let failures = failures + 1
 end
 if abs(offset_final - 10) > 0.1
   let failures = failures + 1
 end
-if abs(gain_final - 500) > 0.1
+if abs(gain_final - 472) > 0.1
   let failures = failures + 1
 end
 if windows < 125
@@ -88,7 +98,7 @@ end
 if strobe_max > 0.6
   let failures = failures + 1
 end
-print t_first_slice*1e9 t_first_quench*1e9 offset_slices windows offset_final gain_final lock_max strobe_max
+print t_first_slice*1e9 t_first_quench*1e9 hold_slices offset_slices windows offset_final gain_final lock_max strobe_max
 echo "cosim_failures = $&failures"
 if failures > 0
   quit 1

@@ -3,14 +3,17 @@
 
 module sync_tb;
 
-  localparam int BACKOFF         = 9;
-  localparam int SEARCH_DROP     = 2;
-  localparam int CHECK_DROP      = 3;
+  localparam int BACKOFF         = 24;  // 512ths of the tail current
+  localparam int SEARCH_DROP     = 5;
+  localparam int CHECK_DROP      = 8;
   localparam int THRESHOLD_CODES = 10;
   localparam int TRIAL_PERIOD    = 40000;
   localparam int MAX_SLOTS       = 44000;
-  localparam int CAL_WINDOWS     = 6 * 4 + 3 * 32;
+  localparam int CAL_WINDOWS     = 5 + 4 + 6 + 7;
   localparam int OFFSET_START    = 20;  // slot of the first offset decision after en's slot
+  localparam int OFFSET_SLOTS    = 5 * 2 + 3 * 3;
+  localparam int CAL_SLOTS       = 80;  // hold-off end to the last gain decision
+  localparam int TAIL_BASE       = 180;
   localparam logic [7:0] PAYLOAD = 8'b10110010;
 
   logic       clk = 1'b0;
@@ -54,8 +57,9 @@ module sync_tb;
   endfunction
 
   // STUB SLICER
-  // Noise fires a window with probability exp(-ln5 * 1.434^(onset - code)):
-  // 20% at the onset code, 7% to 93% over 10 codes, and a Rayleigh tail below.
+  // Noise fires a window with probability exp(-ln5 * 1.434^-x), x in dB above
+  // the onset: 20% at the onset code, 7% to 93% over 10 dB, and a Rayleigh tail
+  // below. A dB is 0.5% of the tail current at the onset.
   int         stub_onset;
   int         stub_offset;                   // decisions read one while offset is below it
   bit [31:0]  rng;
@@ -69,8 +73,16 @@ module sync_tb;
     return real'(rng) / 4294967296.0;
   endfunction
 
+  function automatic real decibels(int code, int reference);
+    return real'(code - reference) / (0.005 * real'(TAIL_BASE + reference));
+  endfunction
+
+  function automatic real magnitude(real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
   function automatic real fire_probability(int code);
-    return $exp(-$ln(5.0) * $exp($ln(1.434) * real'(stub_onset - code)));
+    return $exp(-$ln(5.0) * $exp(-$ln(1.434) * decibels(code, stub_onset)));
   endfunction
 
   // A pulse is caught by its own window and, in its first 5 ns, by the window before
@@ -82,10 +94,10 @@ module sync_tb;
   int  windows;                              // windows since en
   int  offset_slices;
   int  hold_slices;
-  int  offset_code, offset_mask, offset_ones;
+  int  offset_code, offset_mask, offset_ones, offset_index;
   int  operating_offset;
-  int  gain_onset, gain_mask, gain_count, gain_ones;
-  int  step_code [9];
+  int  gain_onset, gain_mask, gain_count, gain_ones, gain_step, gain_tally;
+  int  step_code [8];                        // first window code of each gain step
   int  onset;                                // 20% code, follows the trials
   int  onset_previous;                       // the code moves at the next idle pair of slots
   int  first_slice, first_window, last_cal_window, first_search;
@@ -97,9 +109,24 @@ module sync_tb;
     return code < 0 ? 0 : code;
   endfunction
 
-  function automatic int locked_code();  return clamp(onset - BACKOFF);                endfunction
-  function automatic int search_code();  return clamp(onset - BACKOFF - SEARCH_DROP);  endfunction
-  function automatic int check_code();   return clamp(onset - BACKOFF - CHECK_DROP);   endfunction
+  // Share of the tail current at a code in 512ths, rounded
+  function automatic int share(int code, int fraction);
+    return ((TAIL_BASE + code) * fraction + 256) / 512;
+  endfunction
+
+  function automatic int lowered(int code, int fraction);  return clamp(code - share(code, fraction));  endfunction
+
+  function automatic int locked_code();  return lowered(onset, BACKOFF);                endfunction
+  function automatic int search_code();  return lowered(onset, BACKOFF + SEARCH_DROP);  endfunction
+  function automatic int check_code();   return lowered(onset, BACKOFF + CHECK_DROP);   endfunction
+
+  // Tracking steps of the gain search: windows and the tally's shift
+  function automatic int step_windows(int step);  return step == 0 ? 4 : (step == 1 ? 6 : 7);  endfunction
+  function automatic int step_shift(int step);    return step == 0 ? 9 : 10;                  endfunction
+
+  function automatic int floor_shift(int value, int shift);
+    return int'($floor(real'(value) / real'(1 << shift)));
+  endfunction
 
   task automatic clear_records();
     for (int s = 0; s < MAX_SLOTS; s++) begin
@@ -119,11 +146,14 @@ module sync_tb;
     offset_code      = 128;
     offset_mask      = 128;
     offset_ones      = 0;
+    offset_index     = 0;
     operating_offset = -1;
     gain_onset       = 0;
     gain_mask        = 256;
     gain_count       = 0;
     gain_ones        = 0;
+    gain_step        = 0;
+    gain_tally       = 0;
     onset            = -1;
     first_slice      = -1;
     first_window     = -1;
@@ -158,19 +188,31 @@ module sync_tb;
       outcome_at[s] = result;
 
       if (windows < CAL_WINDOWS) begin
-        automatic int size = gain_mask >= 8 ? 4 : 32;
+        automatic int size = gain_mask > 0 ? 1 : step_windows(gain_step);
         check(operating_offset >= 0 && int'(offset) == operating_offset,
               $sformatf("offset %0d during gain calibration, expected %0d", offset, operating_offset));
         check(code == (gain_onset | gain_mask),
               $sformatf("calibration window %0d at code %0d, expected %0d", windows, code, gain_onset | gain_mask));
-        if (gain_count == 0) step_code[$clog2(gain_mask)] = code;
+        if (gain_count == 0) step_code[gain_mask > 0 ? 8 - $clog2(gain_mask) : 5 + gain_step] = code;
         gain_count++;
         gain_ones += result;
+        gain_tally += result ? -4 * (TAIL_BASE + code) : TAIL_BASE + code;
         if (gain_count == size) begin
-          if (gain_ones < (size == 4 ? 3 : 7)) gain_onset |= gain_mask;
-          gain_mask >>= 1;
+          if (gain_mask > 0) begin
+            if (gain_ones == 0) gain_onset |= gain_mask;
+            gain_mask >>= 1;
+            if (gain_mask == 8) begin
+              gain_onset |= 8;
+              gain_mask = 0;
+            end
+          end else begin
+            gain_onset += floor_shift(gain_tally + (1 << (step_shift(gain_step) - 1)), step_shift(gain_step));
+            gain_onset = gain_onset < 0 ? 0 : (gain_onset > 511 ? 511 : gain_onset);
+            gain_step++;
+          end
           gain_count = 0;
           gain_ones  = 0;
+          gain_tally = 0;
         end
         if (windows == CAL_WINDOWS - 1) begin
           onset = gain_onset;
@@ -198,9 +240,9 @@ module sync_tb;
             trial_count++;
           end
         end else begin
-          automatic int drop = onset_previous - code;
           check(code == search_code() || code == check_code() || code == locked_code() ||
-                drop == BACKOFF || drop == BACKOFF + SEARCH_DROP || drop == BACKOFF + CHECK_DROP,
+                code == lowered(onset_previous, BACKOFF) || code == lowered(onset_previous, BACKOFF + SEARCH_DROP) ||
+                code == lowered(onset_previous, BACKOFF + CHECK_DROP),
                 $sformatf("window in slot %0d at code %0d, none of %0d %0d %0d %0d", s, code,
                           search_code(), check_code(), locked_code(), onset));
         end
@@ -242,16 +284,18 @@ module sync_tb;
       end else begin
         // The slot after a code change reads the wrong way, as an unsettled DAC may
         automatic bit truth = int'(offset) < stub_offset;
-        automatic int index = offset_slices % 5;
-        answer = (index == 0) ? !truth : truth;
-        check(first_window < 0 && offset_slices < 40, $sformatf("slice_clk without a window in slot %0d", s));
+        automatic int size  = offset_mask >= 8 ? 2 : 3;
+        answer = (offset_index == 0) ? !truth : truth;
+        check(first_window < 0 && offset_slices < OFFSET_SLOTS, $sformatf("slice_clk without a window in slot %0d", s));
         check(int'(offset) == offset_code, $sformatf("offset slice %0d at code %0d, expected %0d", offset_slices, offset, offset_code));
         check(offset_slices == 0 || $realtime - previous_slice == 25.0, "offset decisions not in every slot");
-        if (index != 0) offset_ones += answer;
-        if (index == 4) begin
-          if (offset_ones < 2) offset_code &= ~offset_mask;
+        if (offset_index != 0) offset_ones += answer;
+        offset_index++;
+        if (offset_index == size) begin
+          if (offset_ones == 0) offset_code &= ~offset_mask;
           offset_mask >>= 1;
-          offset_ones = 0;
+          offset_ones  = 0;
+          offset_index = 0;
           if (offset_mask == 0) begin
             operating_offset = offset_code + THRESHOLD_CODES > 255 ? 255 : offset_code + THRESHOLD_CODES;
             offset_code = -1;
@@ -325,7 +369,9 @@ module sync_tb;
     #2;
     check(first_slice_time - en_rise >= 500.0, $sformatf("%s: first offset decision %0.1f ns after en", label, first_slice_time - en_rise));
     check(hold_slices >= 16, $sformatf("%s: %0d slicer clocks in the hold-off", label, hold_slices));
-    check(first_window == first_slice + 40 + 1, $sformatf("%s: first window in slot %0d, offset calibration began in %0d", label, first_window, first_slice));
+    check(first_window == first_slice + OFFSET_SLOTS + 1, $sformatf("%s: first window in slot %0d, offset calibration began in %0d", label, first_window, first_slice));
+    check(last_cal_window + 3 - first_slice <= CAL_SLOTS,
+          $sformatf("%s: calibration took %0d slots after the hold-off", label, last_cal_window + 3 - first_slice));
   endtask
 
   function automatic int frame(int bit_number, int phase);
@@ -349,7 +395,7 @@ module sync_tb;
     for (int i = 0; i < 8; i++) begin
       automatic int s = frame(first + 4 + i, phase);
       if (!window_at[s] || decided_at[s] != int'(PAYLOAD[7 - i]) ||
-          (code_at[s] != locked_code() && code_at[s] != clamp(onset_previous - BACKOFF))) errors++;
+          (code_at[s] != locked_code() && code_at[s] != lowered(onset_previous, BACKOFF))) errors++;
     end
     check(errors == 0, $sformatf("%s: %0d payload bits missed or wrong", label, errors));
   endtask
@@ -368,24 +414,23 @@ module sync_tb;
   int worst_lock_bit = 0;
   int slowest_lock   = 0;
 
-  // The vote at exactly two and three ones of four, and the 32-window steps at six and seven
+  // Forced outcomes through the coarse bits and the three tallies
   task automatic case_votes();
     string label = "votes";
+    int expected [8] = '{256, 128, 192, 224, 208, 200, 203, 194};
+    int forced [22] = '{1, 0, 0, 1, 1,  0, 0, 0, 0,  1, 1, 1, 1, 1, 1,  1, 0, 0, 0, 0, 0, 0};
     start(200, 100, 1);
-    for (int w = 0; w < 4; w++)  forced_window[w] = int'(w < 2);          // bit 8, two ones: kept
-    for (int w = 4; w < 8; w++)  forced_window[w] = int'(w < 7);          // bit 7, three ones: cleared
-    for (int w = 24; w < 56; w++) forced_window[w] = int'(w < 30);        // bit 2, six ones: kept
-    for (int w = 56; w < 88; w++) forced_window[w] = int'(w < 63);        // bit 1, seven ones: cleared
+    foreach (forced[w]) forced_window[w] = forced[w];
     wait_calibration(label);
-    check(step_code[7] == 384, $sformatf("%s: bit 8 not kept on two ones (code %0d)", label, step_code[7]));
-    check(step_code[6] == 320, $sformatf("%s: bit 7 not cleared on three ones (code %0d)", label, step_code[6]));
-    check((step_code[1] & 4) != 0 && (step_code[1] & 2) != 0, $sformatf("%s: bit 2 not kept on six ones", label));
-    check((step_code[0] & 2) == 0 && (step_code[0] & 1) != 0, $sformatf("%s: bit 1 not cleared on seven ones", label));
+    foreach (expected[i])
+      check(step_code[i] == expected[i], $sformatf("%s: step %0d at code %0d, expected %0d", label, i, step_code[i], expected[i]));
+    check(onset == 195, $sformatf("%s: 20%% code %0d, expected 195", label, onset));
     wait_slot(frame(0, 2));
-    check(int'(gain) == search_code(), $sformatf("%s: search code %0d, expected %0d", label, gain, search_code()));
-    $display("votes: step codes %0d %0d %0d %0d %0d %0d %0d %0d %0d, 20%% code %0d, locked %0d",
-             step_code[8], step_code[7], step_code[6], step_code[5], step_code[4],
-             step_code[3], step_code[2], step_code[1], step_code[0], onset, locked_code());
+    check(int'(gain) == search_code() && search_code() == 174,
+          $sformatf("%s: search code %0d, expected %0d", label, gain, search_code()));
+    $display("votes: step codes %0d %0d %0d %0d %0d %0d %0d %0d, 20%% code %0d, locked %0d, search %0d, check %0d",
+             step_code[0], step_code[1], step_code[2], step_code[3], step_code[4],
+             step_code[5], step_code[6], step_code[7], onset, locked_code(), search_code(), check_code());
   endtask
 
   task automatic case_calibration(int onset_code, int offset_code_50, int seed);
@@ -397,10 +442,54 @@ module sync_tb;
     if (offset_code_50 == 0) expected_offset = THRESHOLD_CODES;
     if (expected_offset > 255) expected_offset = 255;
     check(operating_offset == expected_offset, $sformatf("%s: offset %0d, expected %0d", label, operating_offset, expected_offset));
-    check(onset >= onset_code - 3 && onset <= onset_code + 1, $sformatf("%s: 20%% code %0d", label, onset));
-    $display("calibration onset %0d, 50%% offset %0d: offset %0d, 20%% code %0d, locked %0d, offset %0.2f us, gain %0.2f us",
-             onset_code, offset_code_50, operating_offset, onset, locked_code(),
-             40 * 0.025, (last_cal_window + 3 - first_window + 1) * 0.025);
+    check(magnitude(decibels(onset, onset_code)) <= 3.0, $sformatf("%s: 20%% code %0d", label, onset));
+    $display("calibration onset %0d, 50%% offset %0d: offset %0d, 20%% code %0d (%0.1f dB), locked %0d, offset %0.3f us, gain %0.3f us",
+             onset_code, offset_code_50, operating_offset, onset, decibels(onset, onset_code), locked_code(),
+             OFFSET_SLOTS * 0.025, (last_cal_window + 3 - first_window + 1) * 0.025);
+  endtask
+
+  // A low or high 20% point: the three gain offsets must hold in dB
+  task automatic case_range(int onset_code, int seed);
+    string label = $sformatf("range onset %0d", onset_code);
+    int detected, held;
+    real backoff_db, search_db, check_db;
+    start(onset_code, 128, seed);
+    wait_calibration(label);
+    place_ones(0, 12, 3, 12);
+    wait_slot(frame(10, 0));
+    detected = detection_window();
+    held = first_window_after(detected + 12);
+    backoff_db = -decibels(locked_code(), onset);
+    search_db  = -decibels(search_code(), onset);
+    check_db   = -decibels(check_code(), onset);
+    check(magnitude(decibels(onset, onset_code)) <= 3.0, $sformatf("%s: 20%% code %0d", label, onset));
+    check(lock_rise >= 0 && code_at[detected] == search_code(), $sformatf("%s: detection at code %0d", label, code_at[detected]));
+    check(code_at[detected + 11] == check_code(), $sformatf("%s: neighbour at code %0d", label, code_at[detected + 11]));
+    check(held > 0 && code_at[held] == locked_code(), $sformatf("%s: held window at code %0d", label, code_at[held]));
+    check(magnitude(backoff_db - BACKOFF * 200.0 / 512.0) <= 0.5, $sformatf("%s: back-off %0.2f dB", label, backoff_db));
+    check(magnitude(search_db - (BACKOFF + SEARCH_DROP) * 200.0 / 512.0) <= 0.5, $sformatf("%s: search %0.2f dB down", label, search_db));
+    check(magnitude(check_db - (BACKOFF + CHECK_DROP) * 200.0 / 512.0) <= 0.5, $sformatf("%s: check %0.2f dB down", label, check_db));
+    $display("range onset %0d: 20%% code %0d, locked %0d (%0.2f dB down), search %0d (%0.2f dB), check %0d (%0.2f dB), calibration %0.3f us after the hold-off",
+             onset_code, onset, locked_code(), backoff_db, search_code(), search_db, check_code(), check_db,
+             (last_cal_window + 3 - first_slice) * 0.025);
+  endtask
+
+  // Calibration error over many seeds, in dB of the stub's own scale
+  task automatic case_spread(int onset_code, int runs);
+    string label = $sformatf("spread onset %0d", onset_code);
+    real error, sum = 0.0, squares = 0.0, worst = 0.0, mean, rms;
+    for (int r = 0; r < runs; r++) begin
+      start(onset_code, 128, 1000 + r);
+      wait_calibration(label);
+      error = decibels(onset, onset_code);
+      sum += error;
+      squares += error * error;
+      if (magnitude(error) > worst) worst = magnitude(error);
+    end
+    mean = sum / runs;
+    rms  = $sqrt(squares / runs);
+    check(magnitude(mean) <= 0.5 && rms <= 1.5, $sformatf("%s: mean %0.2f dB, rms %0.2f dB", label, mean, rms));
+    $display("spread onset %0d over %0d seeds: mean %0.2f dB, rms %0.2f dB, worst %0.2f dB", onset_code, runs, mean, rms, worst);
   endtask
 
   // A pulse train from the first search bit. A pulse 2 ns into its slot is
@@ -523,7 +612,7 @@ module sync_tb;
              4, operating_offset, onset);
   endtask
 
-  // Locked for 300 bits while the noise moves by shift codes
+  // Locked for 300 bits while the noise moves by shift codes from the calibrated point
   task automatic case_track_locked(int shift);
     string label = $sformatf("tracking locked, shift %0d", shift);
     int calibrated, held_errors = 0, spacing = 1000000, toward;
@@ -531,7 +620,7 @@ module sync_tb;
     wait_calibration(label);
     calibrated = onset;
     place_ones(1, 300, 3, 12);
-    stub_onset = 200 + shift;
+    stub_onset = calibrated + shift;
     toward = stub_onset > calibrated ? 1 : -1;
     wait_slot(frame(302, 0));
     for (int b = 3; b < 300; b++)
@@ -555,7 +644,7 @@ module sync_tb;
     start(200, 128, 2);
     wait_calibration(label);
     calibrated = onset;
-    stub_onset = 200 + shift;
+    stub_onset = calibrated + shift;
     wait_slot(frame(4200, 0));
     check(trial_count == 1, $sformatf("%s: %0d trials", label, trial_count));
     check(trial_first.size() > 0 && trial_first[0] - (last_cal_window + 3) >= TRIAL_PERIOD,
@@ -584,6 +673,11 @@ module sync_tb;
     case_calibration(60, 1, 4);
     case_calibration(300, 250, 5);
     case_calibration(450, 256, 6);
+    case_range(60, 7);
+    case_range(420, 8);
+    case_spread(60, 200);
+    case_spread(200, 200);
+    case_spread(420, 200);
     for (int p = 0; p < 10; p++) case_acquire(p, 12);
     for (int p = 0; p < 10; p++) case_acquire(p, 2);
     for (int p = 0; p < 10; p++) case_packet(p);
@@ -591,10 +685,10 @@ module sync_tb;
     for (int p = 0; p < 10; p++) case_trial_before_packet(p);
     case_stray();
     case_disable();
-    case_track_locked(3);
-    case_track_locked(-3);
-    case_track_search(3);
-    case_track_search(-3);
+    case_track_locked(6);
+    case_track_locked(-6);
+    case_track_search(6);
+    case_track_search(-6);
 
     $display("slowest lock %0d slots after the first search window, latest lock in preamble bit %0d", slowest_lock, worst_lock_bit);
     $display("failures = %0d", failures);
