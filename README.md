@@ -16,7 +16,7 @@ WINK is a 4.5 GHz super-regenerative receiver macro for on-off-keyed impulse-rad
 
 The tail current comes from a 9-bit DAC mirrored from iref: 180 units of 1.92 uA as a base (0.35 mA) and 511 more under gain[8:0], coarse (gain[8:5], 32 units a bit) and fine (gain[4:0]) legs of one unit device, so the code is monotonic by construction. The DAC always conducts. quench_drv's steering gates (qs, qsb, edges of about 1.1 ns) send its current either to the pair or to a dump device sized like the pair, so the legs' drains barely move and the tail reaches its current within about a nanosecond of quench rising. The ramp is a current added to the DAC reference, so every leg rises by the same fraction (about 14%) over the window. It comes from a capacitor charged from iref and a degenerated converter whose starting point is set by a replica, so the threshold voltage drops out.
 
-The synchroniser sets the code. At enable it holds off for 0.5 us while clocking the slicer, so the detector's power-up hold is cleared (the slicer's offset-DAC mirrors, and env_ref with them, still settle for about 1 us, which defeats the offset search today; a 1.5 us hold-off let the search land in the runs tried but made the rx runs overrun their time; doc/failures.md), then searches offset[7:0] with the quench idle for the code at which half of the decisions read one and adds ten steps (1.5 mV at the detector), then searches gain[8:0] toward a firing rate of about 20% on noise alone and backs off nine codes. The search runs windows in every second slot with an extra idle slot after every fifth, at two codes below the locked code, locks on the first detection, and tests the following slot at three codes below in the next bit.
+The synchroniser sets the code. At enable it holds off for 0.5 us while clocking the slicer, so the detector's power-up hold is cleared (the slicer's offset-DAC mirrors, and env_ref with them, still settle for about 1 us, which defeats the offset search today; a 1.5 us hold-off let the search land in the runs tried but made the rx runs overrun their time; doc/failures.md), then searches offset[7:0] with the quench idle for the code at which half of the decisions read one and adds ten steps (1.5 mV at the detector), then searches gain[8:0] toward a firing rate of about 20% on noise alone and backs off 24/512 of the tail current at that code (about 9.4 dB). Both searches end within 2 us of the hold-off. The search runs windows in every second slot with an extra idle slot after every fifth, 5/512 of the tail current below the locked code (about 2 dB), locks on the first detection, and tests the following slot 8/512 below it (about 3 dB) in the next bit.
 
 ## Results
 

@@ -181,3 +181,13 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Cause: the ramp current comes from iref and does not change with the corner, but the regeneration it has to deliver does: at ff_cold the window code is low (90) and a fixed ramp is a steep one against it, so the crossing moves late; at ss_hot it is shallow against code 342, so the crossing is early and the late phases lose.
 - Analysis: the ramp mirror of quench_drv (XM19, 4 um) was scaled in hand-edited schematic netlists on a copy of commit 2197e68, window bench with signoff sim, the rest of the design unchanged. Coverage (and window code) against the ramp: ff_cold 7.1 dB at 1x (CI run of commit f3d053f), 4.0 dB at 0.75x (101), 2.2 dB at 0.5x (112); ss_cold 3.4 dB at 1x, 4.4 at 0.75x (218), 5.3 at 0.5x (227); ss_hot 5.5 dB at 1x, 6.3 at 0.75x (352), 7.1 at 0.5x (362), 4.7 at 1.19x (334), 4.5 at 1.25x (332), 3.8 at 1.5x (323). No single scale meets 6 dB with margin at both ff_cold and ss_hot, but a ramp proportional to absolute temperature (0.78x at -40 C, 1.19x at 85 C) would read about 4.0 (ff_cold), 4.3 (ss_cold), 2.5 (tt) and 4.7 dB (ss_hot) by these points. Compression moved little (2.7 to 5.2 dB). A resistor-set PTAT source also moves with the resistor corner (wcs lowers it at ss_hot, bcs raises it at ff_cold), which these points do not include.
 - Fix: not made; a PTAT ramp reference in the bias block is the candidate.
+
+## Synchroniser smoke test counted the hold-off slicer clocks
+- Symptom: `make -C rtl cosim_smoke` on commit b35ea96 printed `cosim_failures = 2`, with the first slicer clock at 126 ns and 59 slicer clocks before 1.6 us where the deck expected one after 600 ns and 40.
+- Cause: the logic clocks the slicer through the 19 hold-off slots so det_rst clears the detector's power-up hold, and the deck still took the first slicer clock as the first offset decision and counted every clock up to 1.6 us as one.
+- Fix: the deck takes the 20th slicer clock as the first offset decision and counts the hold-off clocks and the offset decisions separately. It printed `cosim_failures = 0` on the 2 us calibration.
+
+## Gain calibration tolerance in codes against a 2 us budget
+- Symptom: with the gain search cut to 22 windows, a binary search with a few windows on each bit left the 20% code 2.3 to 3.8 dB rms from the stub's onset in a model of the searches, with a 95th percentile up to 9 dB, because a wrong decision near the point cannot be undone by the bits that follow.
+- Cause: a one-window or four-window step decides near the 50% point with a noise width of several dB, and the binary search keeps that error.
+- Fix: five one-window coarse bits, then three tally steps of 4, 6 and 7 windows that move the code up by a share of the tail current for a quiet window and down by four shares for a firing one. sync_tb measured 1.10 to 1.12 dB rms at onsets 60, 200 and 420 over 200 seeds each. The old tolerance of -3 to +1 codes in the calibration case and the 3-code tracking moves were then of the order of the spread, so the case checks 3 dB and the tracking cases move the stub 6 codes from the calibrated code.
