@@ -188,6 +188,6 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Fix: the deck takes the 20th slicer clock as the first offset decision and counts the hold-off clocks and the offset decisions separately. It printed `cosim_failures = 0` on the 2 us calibration.
 
 ## Gain calibration tolerance in codes against a 2 us budget
-- Symptom: with the gain search cut to 22 windows, a binary search with a few windows on each bit left the 20% code 2.3 to 3.8 dB rms from the stub's onset in a model of the searches, with a 95th percentile up to 9 dB, because a wrong decision near the point cannot be undone by the bits that follow.
+- Symptom: with the gain search cut to 22 windows, a binary search with a few windows on each bit left the 20% code 2.3 to 3.8 dB rms from the onset in a scratch Python model of the searches (not kept, the firing curve of the stub in dB), with a 95th percentile up to 9 dB, because a wrong decision near the point cannot be undone by the bits that follow.
 - Cause: a one-window or four-window step decides near the 50% point with a noise width of several dB, and the binary search keeps that error.
 - Fix: five one-window coarse bits, then three tally steps of 4, 6 and 7 windows that move the code up by a share of the tail current for a quiet window and down by four shares for a firing one. sync_tb measured 1.10 to 1.12 dB rms at onsets 60, 200 and 420 over 200 seeds each. The old tolerance of -3 to +1 codes in the calibration case and the 3-code tracking moves were then of the order of the spread, so the case checks 3 dB and the tracking cases move the stub 6 codes from the calibrated code.
