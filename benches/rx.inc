@@ -5,14 +5,15 @@
 
 * PACKET TIMING
 * en rises at 100 ns. The logic holds off for 0.5 us, calibrates the slicer
-* offset (1 us) and the tail code (6.45 us), leaves one bit idle and opens its
-* first search window at 8.3 us. The search runs for one bit with no input, then
-* the preamble 1111 and the payload 10110010 follow, each pulse in slot 0 of its
-* bit. With the 22-slot search pattern that slot is first tested in the third
-* preamble bit, so the bench sees the worst alignment of the search.
+* offset (0.475 us) and the tail code (1.5 us, ending at 2.575 us), leaves one
+* bit idle and opens its first search window at 2.826 us. The search runs for
+* one bit with no input, then the preamble 1111 and the payload 10110010 follow,
+* each pulse in slot 0 of its bit. With the 22-slot search pattern that slot is
+* first tested in the third preamble bit, so the bench sees the worst alignment
+* of the search.
 .param sigma=0.966n tbit=250n
 .csparam burst_phase={phase}
-.param t_pre={8550n+phase} t_pay={9550n+phase}
+.param t_pre={3075n+phase} t_pay={4075n+phase}
 .param amp={2*sqrt(2*50*1e-3*pow(10,level/10))}
 
 * SUPPLY, REFERENCE, CLOCK, ENABLE, TRIM
@@ -117,39 +118,52 @@ reset
 save v(vdd) v(data) v(strobe) v(lock) v(q) v(quench) i(vdd) v(xrx.tp) v(xrx.tn)
 + v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8)
 + v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7)
-tran 10p 11.56u 0 50p
+tran 10p 6.085u 0 200p
 let vdd_level = v(vdd)[0]
 
 * CODES
 let gain_code = (256*v(g8) + 128*v(g7) + 64*v(g6) + 32*v(g5) + 16*v(g4) + 8*v(g3) + 4*v(g2) + 2*v(g1) + v(g0))/vdd_level
 let offset_value = (128*v(o7) + 64*v(o6) + 32*v(o5) + 16*v(o4) + 8*v(o3) + 4*v(o2) + 2*v(o1) + v(o0))/vdd_level
-meas tran offset_code find offset_value at=8.2u
-meas tran search_code find gain_code at=8.4u
-meas tran locked_code find gain_code at=11.5u
+meas tran offset_code find offset_value at=2.7u
+meas tran search_code find gain_code at=2.925u
+meas tran locked_code find gain_code at=6.025u
 let phase_ns = burst_phase*1e9
 echo "burst_phase_ns = $&phase_ns"
 
 * FIRING RATE
-* The last calibration step reads 32 windows near the 20% code, whose
-* decisions are held on q from 7 ns after each slice_clk (50 ns after its window).
+* The three tally steps of the gain search open 4, 6 and 7 windows at codes a
+* few dB apart near the 20% point; each decision is held on q from 57 ns after
+* its window opens. fire_rate_pct is the last step's, tally_fire_pct all three's.
 let ones = 0
+let last_ones = 0
 let window = 0
-while window < 32
-  let t_read = 6.4261u + 50n*window + 57n
+while window < 17
+  let t_read = 1601.1n + 50n*window + 57n
+  if window > 3
+    let t_read = 1851.1n + 50n*(window-4) + 57n
+  end
+  if window > 9
+    let t_read = 2201.1n + 50n*(window-10) + 57n
+  end
   meas tran q_read find v(q) at=$&t_read
   if q_read > vdd_level/2
     let ones = ones + 1
+    if window > 9
+      let last_ones = last_ones + 1
+    end
   end
   let window = window + 1
 end
-let fire_rate_pct = 100*ones/32
+let fire_rate_pct = 100*last_ones/7
+let tally_fire_pct = 100*ones/17
 echo "fire_rate_pct = $&fire_rate_pct"
+echo "tally_fire_pct = $&tally_fire_pct"
 
 * ONE AT QUENCH END
 * first payload one, its window closes 37.5 ns after the bit starts
 let vtank = v(xrx.tp)-v(xrx.tn)
-meas tran one_high max vtank from=9585n to=9587.5n
-meas tran one_low min vtank from=9585n to=9587.5n
+meas tran one_high max vtank from=4110n to=4112.5n
+meas tran one_low min vtank from=4110n to=4112.5n
 let one_amp_mv = 1e3*(one_high-one_low)/2
 echo "one_amp_mv = $&one_amp_mv"
 
@@ -160,7 +174,7 @@ echo "one_amp_mv = $&one_amp_mv"
 echo "slot_start_ns gain_code quench_max tank_max_mv q_end" > slots.txt
 let slot = 0
 while slot < 129
-  let t_slot = 8300n + 25n*slot
+  let t_slot = 2825n + 25n*slot
   let t_slot_end = t_slot + 25n
   meas tran slot_code find gain_code at=$&t_slot
   meas tran slot_quench max v(quench) from=$&t_slot to=$&t_slot_end
@@ -175,7 +189,7 @@ end
 * POWER WHILE LOCKED
 * The payload follows the preamble, so a receiver that meets the lock row is locked throughout
 let supply_power = -v(vdd)*i(vdd)
-meas tran mean_power avg supply_power from=9550n to=11.55u
+meas tran mean_power avg supply_power from=4075n to=6075n
 let power_mw = 1e3*mean_power
 let energy_nj = power_mw/4
 echo "power_mw = $&power_mw"
@@ -185,6 +199,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata rx.dat v(data) v(strobe) v(lock)
 echo "vdd = $&vdd_level" > bits.txt
-echo "bit_starts = 8550e-9 8800e-9 9050e-9 9300e-9 9550e-9 9800e-9 10050e-9 10300e-9 10550e-9 10800e-9 11050e-9 11300e-9" >> bits.txt
+echo "bit_starts = 3075e-9 3325e-9 3575e-9 3825e-9 4075e-9 4325e-9 4575e-9 4825e-9 5075e-9 5325e-9 5575e-9 5825e-9" >> bits.txt
 echo "payload = 10110010" >> bits.txt
 .endc

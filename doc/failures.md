@@ -191,3 +191,8 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: with the gain search cut to 22 windows, a binary search with a few windows on each bit left the 20% code 2.3 to 3.8 dB rms from the onset in a scratch Python model of the searches (not kept, the firing curve of the stub in dB), with a 95th percentile up to 9 dB, because a wrong decision near the point cannot be undone by the bits that follow.
 - Cause: a one-window or four-window step decides near the 50% point with a noise width of several dB, and the binary search keeps that error.
 - Fix: five one-window coarse bits, then three tally steps of 4, 6 and 7 windows that move the code up by a share of the tail current for a quiet window and down by four shares for a firing one. sync_tb measured 1.10 to 1.12 dB rms at onsets 60, 200 and 420 over 200 seeds each. The old tolerance of -3 to +1 codes in the calibration case and the 3-code tracking moves were then of the order of the spread, so the case checks 3 dB and the tracking cases move the stub 6 codes from the calibrated code.
+
+## Early regeneration integrated with steps at the ceiling
+- Symptom: a scratch deck of the core bench body (tt, code 210, three windows 50 ns apart, input noise of 1.24 nV/rtHz gated by quench, trtol=7) read 1.9 mV at the first quench end with a 50 ps step ceiling, 1.3 mV at 20 ps, 2.1 mV at 200 ps, but 15.1 mV at 10 ps and 17.3 mV at 5 ps.
+- Cause: ngspice's truncation-error control compares each capacitor's charge error against reltol times the charge plus chgtol, whose default is 1e-14 C. The tank carries microvolts on 0.63 pF (about 1e-18 C) in the first nanoseconds of a window, so the control saw no error and let the step grow to the ceiling, where four points a period damp the signal that the window then regenerates. With noise tones running in every slot the step had been held near 15 ps by the tones, which hid this; gating the tones by quench exposed it.
+- Fix: `chgtol=1e-20` in the configuration's [spice] options, so the error control follows the tank down to about 10 nV. The same deck then read 15.9 mV at a 50 ps and at a 200 ps ceiling (trtol=7, 49 and 53 CPU-seconds) and 17.5 mV with trtol=4 (68 s), against 17.3 mV at a 5 ps ceiling (67 s). The rx benches keep trtol=7 and raise the ceiling to 200 ps, which the idle slots use once the tank has decayed. The window bench, which runs without noise tones, took its codes, coverage and transfer with the blind control before this change.
