@@ -190,26 +190,27 @@ C {lab_pin.sym} 1000 1700 0 0 {name=l19 lab=tn}
 C {lab_pin.sym} 1200 1400 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 1480 1290 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 1480 1630 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 -530 0 0 {name=C1 model=cap_cmim w=23.8e-6 l=23.8e-6 m=1 spiceprefix=X}
-T {0.85 pF, puts the free-running mid code near 4.5 GHz} 1000 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -530 0 0 {name=C2 model=cap_cmim w=23.8e-6 l=23.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -530 0 0 {name=C1 model=cap_cmim w=24.85e-6 l=24.85e-6 m=1 spiceprefix=X}
+T {0.93 pF, centres the codes of the
+wcs and bcs passives in the range} 1000 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -530 0 0 {name=C2 model=cap_cmim w=24.85e-6 l=24.85e-6 m=1 spiceprefix=X}
 T {matches XC1} 1420 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -240 0 0 {name=C3 model=cap_cmim w=5.54e-6 l=5.54e-6 m=1 spiceprefix=X}
-T {46 fF, steps of 40 to 90 MHz
-over the range with XC4} 1120 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 240 2 1 {name=C4 model=cap_cmim w=5.54e-6 l=5.54e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -240 0 0 {name=C3 model=cap_cmim w=5.29e-6 l=5.29e-6 m=1 spiceprefix=X}
+T {43 fF, steps of about 75 MHz
+near 4.5 GHz with XC4} 1120 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 240 2 1 {name=C4 model=cap_cmim w=5.29e-6 l=5.29e-6 m=1 spiceprefix=X}
 T {matches XC3} 1120 215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 0 0 0 {name=M1 l=0.13u w=5.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {Q above 30 in series
-with 23 fF} 1015 40 0 0 0.2 0.2 {}
+with 21 fF} 1015 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1160 -70 0 0 {name=R1 w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {40 kohm keeps the off
 switch at 0 V} 1300 -95 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1160 70 2 1 {name=R2 w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {matches XR1} 1300 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 460 0 0 {name=C5 model=cap_cmim w=7.83e-6 l=7.83e-6 m=1 spiceprefix=X}
-T {92 fF} 1120 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 940 2 1 {name=C6 model=cap_cmim w=7.83e-6 l=7.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 460 0 0 {name=C5 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
+T {86 fF} 1120 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 940 2 1 {name=C6 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 T {matches XC5} 1120 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 700 0 0 {name=M2 l=0.13u w=11.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {twice bit 0} 1015 740 0 0 0.2 0.2 {}
@@ -217,9 +218,9 @@ C {sg13g2_pr/rhigh.sym} 1160 630 0 0 {name=R3 w=0.5e-6 l=15e-6 model=rhigh body=
 T {DC path} 1300 605 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1160 770 2 1 {name=R4 w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {DC path} 1300 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1160 0 0 {name=C7 model=cap_cmim w=11.08e-6 l=11.08e-6 m=1 spiceprefix=X}
-T {184 fF} 1140 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1640 2 1 {name=C8 model=cap_cmim w=11.08e-6 l=11.08e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1160 0 0 {name=C7 model=cap_cmim w=10.62e-6 l=10.62e-6 m=1 spiceprefix=X}
+T {171 fF} 1140 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1640 2 1 {name=C8 model=cap_cmim w=10.62e-6 l=10.62e-6 m=1 spiceprefix=X}
 T {matches XC7} 1140 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 1400 0 0 {name=M3 l=0.13u w=22.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {four times bit 0} 1015 1440 0 0 0.2 0.2 {}
