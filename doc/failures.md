@@ -168,7 +168,14 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 ## Trim range short at ss devices with bcs passives
 - Symptom: in `make crossings` on commit 728ea5c (schematic), the window bench at ss devices with bcs passives, 1.08 V and 85 C ended its trim search at the top code 7 with the tank at 4.554 GHz, 53.6 MHz above the carrier (the free_running_frequency limit is 50 MHz).
 - Cause: the fixed tank capacitors and the trim steps are sized for the configuration's corners, where passives and devices move together; low passive capacitance with slow devices leaves the tank high with every trim capacitor in.
-- Fix: not made (signoff/pending, crossing_trim_range). The trim bench itself was not run at that corner.
+- Fix: the fixed capacitors went from 0.85 to 0.93 pF and the trim LSB from 46 to 43 fF, so the wcs corners now choose code 1 and the bcs corners code 6. The trim bench with signoff sim on commit 196af0e (schematic) chose these codes, with the error in MHz:
+
+| corner | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|
+| best code | 3 | 1 | 1 | 6 | 6 | 1 |
+| error (MHz) | 24.7 | 19.6 | 15.3 | 19.8 | 18.7 | 15.8 |
+
+  Near 4.5 GHz a code step is 70 to 80 MHz. Before the change the same bench read 42.7 MHz at ss_hot_bcs (code 7, the top) and 40.9 MHz at ff_cold (code 7). s11 then read -12.8 dB at tt and -11.6 dB at ss_cold. Codes 6 and 7 at ss_hot still do not start within 25 ns, as before. The tank at a given frequency now carries less switched capacitance, so it regenerates more at the same tail code. Benches with a fixed tail or trim code (hangover, offset, kick) must be read with that in mind.
 
 
 ## Synchroniser not loaded in a checkout path with capitals
