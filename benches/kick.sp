@@ -1,10 +1,9 @@
 kick: quench-edge kick through mismatch against a -65 dBm one and against the noise at quench end
 * Kick, burst and noise regenerate alike, so their ratios hold at any tail code
-* below compression; 200 is near the window code at tt, and leaves room for the
-* few dB that mismatch moves the critical current. Trim code 5 is the trim
-* search's choice at tt.
-.param code=200 tcode=5 level=-65 burst_on=0 phase=12.5n tburst={20n+phase}
-vquench quench 0 pulse(0 {vdd} 20n 100p 100p 37.4n 100n)
+* below compression. The window opens at 2 ns, because the transient starts
+* from the idle operating point and needs no settling time before it.
+.param code=170 tcode=3 level=-65 burst_on=0 tquench=2n phase=12.5n tburst={tquench+phase}
+vquench quench 0 pulse(0 {vdd} {tquench} 100p 100p 37.4n 100n)
 vslice slice_clk 0 0
 .include $ROOT/benches/core.inc
 
@@ -21,33 +20,54 @@ setplot previous
 let density = sqrt(mean(inoise_spectrum*inoise_spectrum))
 set noise_density = "$&density"
 
+* CALIBRATED CODE
+* Every run below takes its tail and trim codes from this block, which the
+* calibration's own code search can replace. It leaves them in tail_code and
+* trim_code. Trim code 3 is the trim search's choice at tt, and at code 170 a
+* -65 dBm burst reaches about 30 mV at quench end there, below compression.
+set tail_code = 170
+set trim_code = 3
+
+alterparam code = $tail_code
+alterparam tcode = $trim_code
+echo "code = $tail_code"
+echo "trim_code = $trim_code"
+
 * QUENCH-END PHASORS
-* Each run demodulates the last nanosecond of the window at 4.5 GHz. The
-* kick, the burst and the noise add linearly at these amplitudes, so the burst
-* or the noise alone is the difference of two phasors.
+* Each run demodulates the last nanosecond of the window at 4.5 GHz. The kick,
+* the burst and the noise add linearly at these amplitudes, so the burst or a
+* noise record alone is the difference of two phasors. The phasors are kept in
+* control variables, because each tran starts a new plot.
 save v(tp) v(tn)
-tran 20p 58n 50n 50p
+
+* kick alone
+reset
+tran 20p 39.5n 38.5n 50p
 let vtank = v(tp)-v(tn)
 let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
 let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
-meas tran kick_i integ in_phase from=56.5n to=57.5n
-meas tran kick_q integ quadrature from=56.5n to=57.5n
+meas tran kick_i integ in_phase from=38.5n to=39.5n
+meas tran kick_q integ quadrature from=38.5n to=39.5n
 set kick_i = "$&kick_i"
 set kick_q = "$&kick_q"
 
+* burst
 alterparam burst_on = 1
 reset
-tran 20p 58n 50n 50p
+tran 20p 39.5n 38.5n 50p
 let vtank = v(tp)-v(tn)
 let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
 let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
-meas tran signal_i integ in_phase from=56.5n to=57.5n
-meas tran signal_q integ quadrature from=56.5n to=57.5n
+meas tran signal_i integ in_phase from=38.5n to=39.5n
+meas tran signal_q integ quadrature from=38.5n to=39.5n
 set signal_i = "$&signal_i"
 set signal_q = "$&signal_q"
 
-* Four noise records with other tone phases give the rms noise at quench end;
-* one record alone is Rayleigh distributed and reads low in a few percent of runs.
+* four noise records
+* One record alone is Rayleigh distributed and reads low in a few percent of
+* runs. The burst has no run of its own with noise, because the phase of a
+* regenerated burst at quench end moves by tens of degrees with the time steps,
+* and the difference of two such runs then reads as noise.
 alterparam burst_on = 0
 alterparam noise_density = $noise_density
 set noise_power = 0
@@ -55,12 +75,12 @@ set draw = 0
 while $draw < 4
   alterparam noise_draw = $draw
   reset
-  tran 20p 58n 50n 50p
+  tran 20p 39.5n 38.5n 50p
   let vtank = v(tp)-v(tn)
   let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
   let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
-  meas tran noisy_i integ in_phase from=56.5n to=57.5n
-  meas tran noisy_q integ quadrature from=56.5n to=57.5n
+  meas tran noisy_i integ in_phase from=38.5n to=39.5n
+  meas tran noisy_q integ quadrature from=38.5n to=39.5n
   let kick_iv = $kick_i
   let kick_qv = $kick_q
   let noise_i = noisy_i - kick_iv
@@ -72,8 +92,7 @@ while $draw < 4
 end
 
 * FIGURES
-* amplitude = 2/T times the phasor magnitude over the T = 1 ns record; the
-* phasors are kept in control variables, because each tran starts a new plot
+* amplitude = 2/T times the phasor magnitude over the T = 1 ns record
 let kick_i = $kick_i
 let kick_q = $kick_q
 let signal_i = $signal_i - kick_i

@@ -188,3 +188,8 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Cause: the ramp current comes from iref and does not change with the corner, but the regeneration it has to deliver does: at ff_cold the window code is low (90) and a fixed ramp is a steep one against it, so the crossing moves late; at ss_hot it is shallow against code 342, so the crossing is early and the late phases lose.
 - Analysis: the ramp mirror of quench_drv (XM19, 4 um) was scaled in hand-edited schematic netlists on a copy of commit 2197e68, window bench with signoff sim, the rest of the design unchanged. Coverage (and window code) against the ramp: ff_cold 7.1 dB at 1x (CI run of commit f3d053f), 4.0 dB at 0.75x (101), 2.2 dB at 0.5x (112); ss_cold 3.4 dB at 1x, 4.4 at 0.75x (218), 5.3 at 0.5x (227); ss_hot 5.5 dB at 1x, 6.3 at 0.75x (352), 7.1 at 0.5x (362), 4.7 at 1.19x (334), 4.5 at 1.25x (332), 3.8 at 1.5x (323). No single scale meets 6 dB with margin at both ff_cold and ss_hot, but a ramp proportional to absolute temperature (0.78x at -40 C, 1.19x at 85 C) would read about 4.0 (ff_cold), 4.3 (ss_cold), 2.5 (tt) and 4.7 dB (ss_hot) by these points. Compression moved little (2.7 to 5.2 dB). A resistor-set PTAT source also moves with the resistor corner (wcs lowers it at ss_hot, bcs raises it at ff_cold), which these points do not include.
 - Fix: not made; a PTAT ramp reference in the bias block is the candidate.
+
+## Antithetic noise records read the burst's phase error as noise
+- Symptom: a kick bench that took the burst and one noise record from a pair of runs, kick + burst + noise and kick + burst - noise (every tone turned by half a turn), read a burst of 12.3 mV at trtol=4 and 4.6 mV at trtol=7, where the burst alone gave 28.5 mV, and a noise record of 26 mV, where the same record without the burst gave 1.5 mV. These were hand runs with ngspice of the deck that signoff sim wrote for the kick bench at tt (nominal devices, design of commit 90ac256, tail code 170, trim code 3).
+- Cause: the phase of the regenerated burst at quench end moves with the time steps, and the noise changes the steps, so the two bursts of the pair differ by tens of degrees and their difference reads as noise. With the noise alone, the pair averaged back to the kick-only phasor within 0.25 mV.
+- Fix: the burst run carries no noise, and each noise record is taken against the kick-only run, as before. Each record therefore costs one run.
