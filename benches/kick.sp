@@ -34,20 +34,26 @@ echo "code = $tail_code"
 echo "trim_code = $trim_code"
 
 * QUENCH-END PHASORS
-* Each run demodulates the last nanosecond of the window at 4.5 GHz. The kick,
-* the burst and the noise add linearly at these amplitudes, so the burst or a
-* noise record alone is the difference of two phasors. The phasors are kept in
-* control variables, because each tran starts a new plot.
+* Each run demodulates the last four carrier periods of the window (0.889 ns)
+* at 4.5 GHz, after taking off their mean. The tank sits a few mV apart at DC,
+* and a record of 4.5 periods turned that offset into a phasor of about 1 mV.
+* The kick, the burst and the noise add linearly at these amplitudes, so the
+* burst or a noise record alone is the difference of two phasors. The phasors
+* are kept in control variables, because each tran starts a new plot.
 save v(tp) v(tn)
 
 * kick alone
+* Nothing else holds the time step down in this run. With the 50 ps ceiling
+* of the other runs the kick read about 4 dB low, and 20, 10 and 5 ps agreed.
 reset
-tran 20p 39.5n 38.5n 50p
+tran 5p 39.5n 38.5n 20p
 let vtank = v(tp)-v(tn)
+meas tran vtank_dc avg vtank from=38.6111n to=39.5n
+let vtank = vtank - vtank_dc
 let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
 let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
-meas tran kick_i integ in_phase from=38.5n to=39.5n
-meas tran kick_q integ quadrature from=38.5n to=39.5n
+meas tran kick_i integ in_phase from=38.6111n to=39.5n
+meas tran kick_q integ quadrature from=38.6111n to=39.5n
 set kick_i = "$&kick_i"
 set kick_q = "$&kick_q"
 
@@ -56,10 +62,12 @@ alterparam burst_on = 1
 reset
 tran 20p 39.5n 38.5n 50p
 let vtank = v(tp)-v(tn)
+meas tran vtank_dc avg vtank from=38.6111n to=39.5n
+let vtank = vtank - vtank_dc
 let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
 let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
-meas tran signal_i integ in_phase from=38.5n to=39.5n
-meas tran signal_q integ quadrature from=38.5n to=39.5n
+meas tran signal_i integ in_phase from=38.6111n to=39.5n
+meas tran signal_q integ quadrature from=38.6111n to=39.5n
 set signal_i = "$&signal_i"
 set signal_q = "$&signal_q"
 
@@ -77,10 +85,12 @@ while $draw < 4
   reset
   tran 20p 39.5n 38.5n 50p
   let vtank = v(tp)-v(tn)
+  meas tran vtank_dc avg vtank from=38.6111n to=39.5n
+  let vtank = vtank - vtank_dc
   let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
   let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
-  meas tran noisy_i integ in_phase from=38.5n to=39.5n
-  meas tran noisy_q integ quadrature from=38.5n to=39.5n
+  meas tran noisy_i integ in_phase from=38.6111n to=39.5n
+  meas tran noisy_q integ quadrature from=38.6111n to=39.5n
   let kick_iv = $kick_i
   let kick_qv = $kick_q
   let noise_i = noisy_i - kick_iv
@@ -92,14 +102,14 @@ while $draw < 4
 end
 
 * FIGURES
-* amplitude = 2/T times the phasor magnitude over the T = 1 ns record
+* amplitude = 2/T times the phasor magnitude over the T = 0.889 ns record
 let kick_i = $kick_i
 let kick_q = $kick_q
 let signal_i = $signal_i - kick_i
 let signal_q = $signal_q - kick_q
-let kick_mv = 2e12*sqrt(kick_i*kick_i + kick_q*kick_q)
-let signal_mv = 2e12*sqrt(signal_i*signal_i + signal_q*signal_q)
-let noise_mv = 2e12*sqrt($noise_power/4)
+let kick_mv = 2.25e12*sqrt(kick_i*kick_i + kick_q*kick_q)
+let signal_mv = 2.25e12*sqrt(signal_i*signal_i + signal_q*signal_q)
+let noise_mv = 2.25e12*sqrt($noise_power/4)
 let margin_db = 20*log10(signal_mv/kick_mv)
 let noise_margin_db = 20*log10(noise_mv/kick_mv)
 echo "kick_mv = $&kick_mv"

@@ -193,3 +193,8 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: a kick bench that took the burst and one noise record from a pair of runs, kick + burst + noise and kick + burst - noise (every tone turned by half a turn), read a burst of 12.3 mV at trtol=4 and 4.6 mV at trtol=7, where the burst alone gave 28.5 mV, and a noise record of 26 mV, where the same record without the burst gave 1.5 mV. These were hand runs with ngspice of the deck that signoff sim wrote for the kick bench at tt (nominal devices, design of commit 90ac256, tail code 170, trim code 3).
 - Cause: the phase of the regenerated burst at quench end moves with the time steps, and the noise changes the steps, so the two bursts of the pair differ by tens of degrees and their difference reads as noise. With the noise alone, the pair averaged back to the kick-only phasor within 0.25 mV.
 - Fix: the burst run carries no noise, and each noise record is taken against the kick-only run, as before. Each record therefore costs one run.
+
+## Kick bench read the tank's DC offset as a kick
+- Symptom: on nominal devices at tt (tail code 170, trim code 3) the kick bench read a kick of 1.06 mV, almost all of it in phase with the demodulating cosine (kick_i 5.30e-13, kick_q 2.1e-14). The deck before the window moved, run on the same design at code 200 and trim code 5, had the same signature (kick_i 5.62e-13, kick_q 9e-15).
+- Cause: the tank sits about 7 mV apart differentially at DC (-7.1 to -7.6 mV in these runs), and the 1 ns record held 4.5 carrier periods, so the offset times the cosine did not integrate to zero. 7.2 mV times 2/omega is 5.1e-13, which is the whole of kick_i. The kick-only run also took 50 ps steps, because nothing else in it holds the step down, and that read the kick about 4 dB low.
+- Fix: each run demodulates four whole periods (0.889 ns) ending at quench end, after taking off their mean, and the kick-only run has a 20 ps ceiling. In mismatch sample 3 at tt (hand runs of the deck that signoff sim wrote), the kick read 0.78 mV before, and with the new record 0.065 mV at a 50 ps ceiling, 0.099 mV at 20 ps and 10 ps, and 0.098 mV at 5 ps. Kick figures taken before this fix are pessimistic by the offset.
