@@ -43,10 +43,12 @@ echo "trim_code = $trim_code"
 save v(tp) v(tn)
 
 * kick alone
-* Nothing else holds the time step down in this run. With the 50 ps ceiling
-* of the other runs the kick read about 4 dB low, and 20, 10 and 5 ps agreed.
+* Every run keeps its step under 10 ps, because the kick and the noise stay
+* small and the step would otherwise rise to the ceiling. With a 50 ps ceiling
+* the kick read 4 dB low and the noise 11 dB low, and with 20 ps the noise still
+* read 5 dB low, while 10 and 5 ps agreed within 0.6 dB.
 reset
-tran 5p 39.5n 38.5n 20p
+tran 5p 39.5n 38.5n 10p
 let vtank = v(tp)-v(tn)
 meas tran vtank_dc avg vtank from=38.6111n to=39.5n
 let vtank = vtank - vtank_dc
@@ -60,7 +62,7 @@ set kick_q = "$&kick_q"
 * burst
 alterparam burst_on = 1
 reset
-tran 20p 39.5n 38.5n 50p
+tran 5p 39.5n 38.5n 10p
 let vtank = v(tp)-v(tn)
 meas tran vtank_dc avg vtank from=38.6111n to=39.5n
 let vtank = vtank - vtank_dc
@@ -83,7 +85,7 @@ set draw = 0
 while $draw < 4
   alterparam noise_draw = $draw
   reset
-  tran 20p 39.5n 38.5n 50p
+  tran 5p 39.5n 38.5n 10p
   let vtank = v(tp)-v(tn)
   meas tran vtank_dc avg vtank from=38.6111n to=39.5n
   let vtank = vtank - vtank_dc

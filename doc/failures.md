@@ -197,4 +197,18 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 ## Kick bench read the tank's DC offset as a kick
 - Symptom: on nominal devices at tt (tail code 170, trim code 3) the kick bench read a kick of 1.06 mV, almost all of it in phase with the demodulating cosine (kick_i 5.30e-13, kick_q 2.1e-14). The deck before the window moved, run on the same design at code 200 and trim code 5, had the same signature (kick_i 5.62e-13, kick_q 9e-15).
 - Cause: the tank sits about 7 mV apart differentially at DC (-7.1 to -7.6 mV in these runs), and the 1 ns record held 4.5 carrier periods, so the offset times the cosine did not integrate to zero. 7.2 mV times 2/omega is 5.1e-13, which is the whole of kick_i. The kick-only run also took 50 ps steps, because nothing else in it holds the step down, and that read the kick about 4 dB low.
-- Fix: each run demodulates four whole periods (0.889 ns) ending at quench end, after taking off their mean, and the kick-only run has a 20 ps ceiling. In mismatch sample 3 at tt (hand runs of the deck that signoff sim wrote), the kick read 0.78 mV before, and with the new record 0.065 mV at a 50 ps ceiling, 0.099 mV at 20 ps and 10 ps, and 0.098 mV at 5 ps. Kick figures taken before this fix are pessimistic by the offset.
+- Fix: each run demodulates four whole periods (0.889 ns) ending at quench end, after taking off their mean, and every run has a 10 ps ceiling (next entry). In mismatch sample 3 at tt (hand runs of the deck that signoff sim wrote), the kick read 0.78 mV before, and with the new record 0.065 mV at a 50 ps ceiling, 0.099 mV at 20 ps and 10 ps, and 0.098 mV at 5 ps. Kick figures taken before this fix are pessimistic by the offset.
+
+## Noise at quench end depends on the step ceiling
+- Symptom: the kick bench on nominal devices at tt (tail code 170, trim code 3), hand runs of the deck that signoff sim wrote with one step ceiling for every run, read these figures:
+
+| ceiling | kick_mv | signal_mv | noise_mv | CPU (s) |
+|---|---|---|---|---|
+| 50 ps | 0.43 | 28.1 | 2.30 | 33 |
+| 20 ps | 0.43 | 28.3 | 4.44 | 31 |
+| 10 ps | 0.46 | 30.3 | 8.41 | 51 |
+| 5 ps | 0.47 | 31.5 | 7.87 | 87 |
+
+  The 50 ps row had its kick-only run at 20 ps. With trtol=1 and a 50 ps ceiling the noise read 7.07 mV, and trtol=7 at 10 ps gave the same figures as trtol=4.
+- Cause: in a noise run nothing regenerates far, so the step rises to the ceiling, and trapezoidal integration with 20 to 50 ps steps (4 to 11 points a carrier period) moves the frequencies of the tank and the input network by several percent against the tones. This is the likely reading; it was not taken further. The burst run regenerates to about 30 mV and sets its own smaller steps, so it moved less.
+- Fix: every run of the kick bench has a 10 ps ceiling. The rx benches drive seeded tones with a 50 ps ceiling too, so their noise may read low in the same way, and the window bench's bursts at 50 ps may move by a fraction of a dB, as the burst here did. Neither was checked.
