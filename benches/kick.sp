@@ -75,9 +75,9 @@ set signal_q = "$&signal_q"
 
 * four noise records
 * One record alone is Rayleigh distributed and reads low in a few percent of
-* runs. The burst has no run of its own with noise, because the phase of a
+* runs. The noise never shares a run with the burst, because the phase of a
 * regenerated burst at quench end moves by tens of degrees with the time steps,
-* and the difference of two such runs then reads as noise.
+* and a difference of two such runs then reads as noise.
 alterparam burst_on = 0
 alterparam noise_density = $noise_density
 set noise_power = 0

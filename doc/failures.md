@@ -175,7 +175,7 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 | best code | 3 | 1 | 1 | 6 | 6 | 1 |
 | error (MHz) | 24.7 | 19.6 | 15.3 | 19.8 | 18.7 | 15.8 |
 
-  Near 4.5 GHz a code step is 70 to 80 MHz. Before the change the same bench read 42.7 MHz at ss_hot_bcs (code 7, the top) and 40.9 MHz at ff_cold (code 7). s11 then read -12.8 dB at tt and -11.6 dB at ss_cold. Codes 6 and 7 at ss_hot still do not start within 25 ns, as before. The tank at a given frequency now carries less switched capacitance, so it regenerates more at the same tail code. Benches with a fixed tail or trim code (hangover, offset, kick) must be read with that in mind.
+  Near 4.5 GHz a code step is 70 to 80 MHz. Before the change the same bench read 42.7 MHz at ss_hot_bcs (code 7, the top) and 40.9 MHz at ff_cold (code 7). s11 then read -12.8 dB at tt and -11.6 dB at ss_cold. Codes 6 and 7 at ss_hot still do not start within 25 ns, as before. The tank at a given frequency now carries less switched capacitance, so it regenerates more at the same tail code. In the kick bench at tt on nominal devices (commit a0d3a4f, trim code 3), a -65 dBm burst reached 30.3 mV at quench end at tail code 170, where the window bench had put about 29 mV at code 210 before the change. Benches with a fixed tail or trim code (hangover, offset, kick) must be read with that in mind.
 
 
 ## Synchroniser not loaded in a checkout path with capitals
