@@ -168,7 +168,14 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 ## Trim range short at ss devices with bcs passives
 - Symptom: in `make crossings` on commit 728ea5c (schematic), the window bench at ss devices with bcs passives, 1.08 V and 85 C ended its trim search at the top code 7 with the tank at 4.554 GHz, 53.6 MHz above the carrier (the free_running_frequency limit is 50 MHz).
 - Cause: the fixed tank capacitors and the trim steps are sized for the configuration's corners, where passives and devices move together; low passive capacitance with slow devices leaves the tank high with every trim capacitor in.
-- Fix: not made (signoff/pending, crossing_trim_range). The trim bench itself was not run at that corner.
+- Fix: the fixed capacitors went from 0.85 to 0.93 pF and the trim LSB from 46 to 43 fF, so the wcs corners now choose code 1 and the bcs corners code 6. The trim bench with signoff sim on commit 196af0e (schematic) chose these codes, with the error in MHz:
+
+| corner | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|
+| best code | 3 | 1 | 1 | 6 | 6 | 1 |
+| error (MHz) | 24.7 | 19.6 | 15.3 | 19.8 | 18.7 | 15.8 |
+
+  Near 4.5 GHz a code step is 70 to 80 MHz. Before the change the same bench read 42.7 MHz at ss_hot_bcs (code 7, the top) and 40.9 MHz at ff_cold (code 7). s11 then read -12.8 dB at tt and -11.6 dB at ss_cold. Codes 6 and 7 at ss_hot still do not start within 25 ns, as before. The tank at a given frequency now carries less switched capacitance, so it regenerates more at the same tail code. In the kick bench at tt on nominal devices (commit a0d3a4f, trim code 3), a -65 dBm burst reached 30.3 mV at quench end at tail code 170, where the window bench had put about 29 mV at code 210 before the change. Benches with a fixed tail or trim code (hangover, offset, kick) must be read with that in mind.
 
 
 ## Synchroniser not loaded in a checkout path with capitals
@@ -196,3 +203,26 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: a scratch deck of the core bench body (tt, code 210, three windows 50 ns apart, input noise of 1.24 nV/rtHz gated by quench, trtol=7) read 1.9 mV at the first quench end with a 50 ps step ceiling, 1.3 mV at 20 ps, 2.1 mV at 200 ps, but 15.1 mV at 10 ps and 17.3 mV at 5 ps.
 - Cause: ngspice's truncation-error control compares each capacitor's charge error against reltol times the charge plus chgtol, whose default is 1e-14 C. The tank carries microvolts on 0.63 pF (about 1e-18 C) in the first nanoseconds of a window, so the control saw no error and let the step grow to the ceiling, where four points a period damp the signal that the window then regenerates. With noise tones running in every slot the step had been held near 15 ps by the tones, which hid this; gating the tones by quench exposed it.
 - Fix: `chgtol=1e-20` in the configuration's [spice] options, so the error control follows the tank down to about 10 nV. The same deck then read 15.9 mV at a 50 ps and at a 200 ps ceiling (trtol=7, 49 and 53 CPU-seconds) and 17.5 mV with trtol=4 (68 s), against 17.3 mV at a 5 ps ceiling (67 s). The rx benches keep trtol=7 and raise the ceiling to 200 ps, which the idle slots use once the tank has decayed. The window bench, which runs without noise tones, took its codes, coverage and transfer with the blind control before this change.
+## Antithetic noise records read the burst's phase error as noise
+- Symptom: a kick bench that took the burst and one noise record from a pair of runs, kick + burst + noise and kick + burst - noise (every tone turned by half a turn), read a burst of 12.3 mV at trtol=4 and 4.6 mV at trtol=7, where the burst alone gave 28.5 mV, and a noise record of 26 mV, where the same record without the burst gave 1.5 mV. These were hand runs with ngspice of the deck that signoff sim wrote for the kick bench at tt (nominal devices, design of commit 90ac256, tail code 170, trim code 3).
+- Cause: the phase of the regenerated burst at quench end moves with the time steps, and the noise changes the steps, so the two bursts of the pair differ by tens of degrees and their difference reads as noise. With the noise alone, the pair averaged back to the kick-only phasor within 0.25 mV.
+- Fix: the burst run carries no noise, and each noise record is taken against the kick-only run, as before. Each record therefore costs one run.
+
+## Kick bench read the tank's DC offset as a kick
+- Symptom: on nominal devices at tt (tail code 170, trim code 3) the kick bench read a kick of 1.06 mV, almost all of it in phase with the demodulating cosine (kick_i 5.30e-13, kick_q 2.1e-14). The deck before the window moved, run on the same design at code 200 and trim code 5, had the same signature (kick_i 5.62e-13, kick_q 9e-15).
+- Cause: the tank sits about 7 mV apart differentially at DC (-7.1 to -7.6 mV in these runs), and the 1 ns record held 4.5 carrier periods, so the offset times the cosine did not integrate to zero. 7.2 mV times 2/omega is 5.1e-13, which is the whole of kick_i. The kick-only run also took 50 ps steps, because nothing else in it holds the step down, and that read the kick about 4 dB low.
+- Fix: each run demodulates four whole periods (0.889 ns) ending at quench end, after taking off their mean, and every run has a 10 ps ceiling (next entry). In mismatch sample 3 at tt (hand runs of the deck that signoff sim wrote), the kick read 0.78 mV before, and with the new record 0.065 mV at a 50 ps ceiling, 0.099 mV at 20 ps and 10 ps, and 0.098 mV at 5 ps. Kick figures taken before this fix are pessimistic by the offset.
+
+## Noise at quench end depends on the step ceiling
+- Symptom: the kick bench on nominal devices at tt (tail code 170, trim code 3), hand runs of the deck that signoff sim wrote with one step ceiling for every run, read these figures:
+
+| ceiling | kick_mv | signal_mv | noise_mv | CPU (s) |
+|---|---|---|---|---|
+| 50 ps | 0.43 | 28.1 | 2.30 | 33 |
+| 20 ps | 0.43 | 28.3 | 4.44 | 31 |
+| 10 ps | 0.46 | 30.3 | 8.41 | 51 |
+| 5 ps | 0.47 | 31.5 | 7.87 | 87 |
+
+  The 50 ps row had its kick-only run at 20 ps. With trtol=1 and a 50 ps ceiling the noise read 7.07 mV, and trtol=7 at 10 ps gave the same figures as trtol=4.
+- Cause: in a noise run nothing regenerates far, so the step rises to the ceiling, and trapezoidal integration with 20 to 50 ps steps (4 to 11 points a carrier period) moves the frequencies of the tank and the input network by several percent against the tones. This is the likely reading; it was not taken further. The burst run regenerates to about 30 mV and sets its own smaller steps, so it moved less.
+- Fix: every run of the kick bench has a 10 ps ceiling. The rx benches drive seeded tones with a 50 ps ceiling too, so their noise may read low in the same way, and the window bench's bursts at 50 ps may move by a fraction of a dB, as the burst here did. Neither was checked.
