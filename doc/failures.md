@@ -203,6 +203,7 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: a scratch deck of the core bench body (tt, code 210, three windows 50 ns apart, input noise of 1.24 nV/rtHz gated by quench, trtol=7) read 1.9 mV at the first quench end with a 50 ps step ceiling, 1.3 mV at 20 ps, 2.1 mV at 200 ps, but 15.1 mV at 10 ps and 17.3 mV at 5 ps.
 - Cause: ngspice's truncation-error control compares each capacitor's charge error against reltol times the charge plus chgtol, whose default is 1e-14 C. The tank carries microvolts on 0.63 pF (about 1e-18 C) in the first nanoseconds of a window, so the control saw no error and let the step grow to the ceiling, where four points a period damp the signal that the window then regenerates. With noise tones running in every slot the step had been held near 15 ps by the tones, which hid this; gating the tones by quench exposed it.
 - Fix: `chgtol=1e-20` in the configuration's [spice] options, so the error control follows the tank down to about 10 nV. The same deck then read 15.9 mV at a 50 ps and at a 200 ps ceiling (trtol=7, 49 and 53 CPU-seconds) and 17.5 mV with trtol=4 (68 s), against 17.3 mV at a 5 ps ceiling (67 s). The rx benches keep trtol=7 and raise the ceiling to 200 ps, which the idle slots use once the tank has decayed. The window bench, which runs without noise tones, took its codes, coverage and transfer with the blind control before this change.
+
 ## Antithetic noise records read the burst's phase error as noise
 - Symptom: a kick bench that took the burst and one noise record from a pair of runs, kick + burst + noise and kick + burst - noise (every tone turned by half a turn), read a burst of 12.3 mV at trtol=4 and 4.6 mV at trtol=7, where the burst alone gave 28.5 mV, and a noise record of 26 mV, where the same record without the burst gave 1.5 mV. These were hand runs with ngspice of the deck that signoff sim wrote for the kick bench at tt (nominal devices, design of commit 90ac256, tail code 170, trim code 3).
 - Cause: the phase of the regenerated burst at quench end moves with the time steps, and the noise changes the steps, so the two bursts of the pair differ by tens of degrees and their difference reads as noise. With the noise alone, the pair averaged back to the kick-only phasor within 0.25 mV.
