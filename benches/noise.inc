@@ -1,8 +1,11 @@
 * INPUT NOISE
 * Devices are silent in a transient, so the input-referred density from .noise
-* (source included, tail on at the lowest code) drives 32 tones at seeded
-* random frequencies and phases across 4.4 to 4.6 GHz, so about eight fall in a
-* window's 50 MHz noise bandwidth. noise_draw turns each phase by a different
+* (source included, tail on at the lowest code) drives 64 tones at seeded
+* random frequencies and phases across 4.3 to 4.7 GHz, so about eight fall in a
+* window's 50 MHz noise bandwidth. The band is twice that of the .noise
+* estimate, because with the trim code the search picks the tank regenerates
+* 70 to 100 MHz below 4.5 GHz (tt), and tones that stop at 4.4 GHz left the
+* noise at quench end about 14 dB low. noise_draw turns each phase by a different
 * irrational fraction of a turn, so a deck that keeps its random draws across
 * reset still gets other noise records. A stepped random source forced a
 * breakpoint every step and ran four times slower. The figure is an estimate.
@@ -10,10 +13,10 @@
 * The tones are applied while quench is high, with edges of about 1 ns. The idle
 * tank's own noise adds under 0.03 dB at quench end, and tones in idle slots
 * would hold the time step near 15 ps there.
-.param noise_density=0 noise_band=0.2e9 noise_tones=32 noise_draw=0
+.param noise_density=0 noise_band=0.4e9 noise_tones=64 noise_draw=0
 .param tone_amp={noise_density*sqrt(2*noise_band/noise_tones)}
 .subckt noise_tone a b gate k=0
-.param frequency={4.4e9+noise_band*(k+aunif(0.5,0.5))/noise_tones} tone_phase={6.2831853*(aunif(0.5,0.5) + 0.618034*noise_draw*(k+1))}
+.param frequency={4.3e9+noise_band*(k+aunif(0.5,0.5))/noise_tones} tone_phase={6.2831853*(aunif(0.5,0.5) + 0.618034*noise_draw*(k+1))}
 btone a b v={tone_amp*v(gate)*sin(6.2831853*frequency*time+tone_phase)}
 .ends noise_tone
 
@@ -56,5 +59,37 @@ xtone28 tone28 tone29 noise_gate noise_tone k=28
 xtone29 tone29 tone30 noise_gate noise_tone k=29
 xtone30 tone30 tone31 noise_gate noise_tone k=30
 xtone31 tone31 tone32 noise_gate noise_tone k=31
-vac tone32 rf_source dc 0 ac 1
+xtone32 tone32 tone33 noise_gate noise_tone k=32
+xtone33 tone33 tone34 noise_gate noise_tone k=33
+xtone34 tone34 tone35 noise_gate noise_tone k=34
+xtone35 tone35 tone36 noise_gate noise_tone k=35
+xtone36 tone36 tone37 noise_gate noise_tone k=36
+xtone37 tone37 tone38 noise_gate noise_tone k=37
+xtone38 tone38 tone39 noise_gate noise_tone k=38
+xtone39 tone39 tone40 noise_gate noise_tone k=39
+xtone40 tone40 tone41 noise_gate noise_tone k=40
+xtone41 tone41 tone42 noise_gate noise_tone k=41
+xtone42 tone42 tone43 noise_gate noise_tone k=42
+xtone43 tone43 tone44 noise_gate noise_tone k=43
+xtone44 tone44 tone45 noise_gate noise_tone k=44
+xtone45 tone45 tone46 noise_gate noise_tone k=45
+xtone46 tone46 tone47 noise_gate noise_tone k=46
+xtone47 tone47 tone48 noise_gate noise_tone k=47
+xtone48 tone48 tone49 noise_gate noise_tone k=48
+xtone49 tone49 tone50 noise_gate noise_tone k=49
+xtone50 tone50 tone51 noise_gate noise_tone k=50
+xtone51 tone51 tone52 noise_gate noise_tone k=51
+xtone52 tone52 tone53 noise_gate noise_tone k=52
+xtone53 tone53 tone54 noise_gate noise_tone k=53
+xtone54 tone54 tone55 noise_gate noise_tone k=54
+xtone55 tone55 tone56 noise_gate noise_tone k=55
+xtone56 tone56 tone57 noise_gate noise_tone k=56
+xtone57 tone57 tone58 noise_gate noise_tone k=57
+xtone58 tone58 tone59 noise_gate noise_tone k=58
+xtone59 tone59 tone60 noise_gate noise_tone k=59
+xtone60 tone60 tone61 noise_gate noise_tone k=60
+xtone61 tone61 tone62 noise_gate noise_tone k=61
+xtone62 tone62 tone63 noise_gate noise_tone k=62
+xtone63 tone63 tone64 noise_gate noise_tone k=63
+vac tone64 rf_source dc 0 ac 1
 rsource rf_source rf 50

@@ -16,7 +16,9 @@ set tank_n = tn
 .include $ROOT/benches/trim_search.inc
 alterparam quench_on = 0
 
-.include $ROOT/benches/window_search.inc
+* TAIL CODE
+set window_end = 57.5e-9
+.include $ROOT/benches/cal_code.inc
 
 * PHASE SWEEP
 * Results are kept in control variables, because every tran starts a new plot

@@ -24,7 +24,8 @@ set tank_n = tn
 alterparam quench_on = 0
 
 * TAIL CODE
-.include $ROOT/benches/window_search.inc
+set window_end = 57.5e-9
+.include $ROOT/benches/cal_code.inc
 
 * KICK ONLY
 * Each quench end is demodulated at 4.5 GHz over its last nanosecond. The

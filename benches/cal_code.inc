@@ -1,0 +1,204 @@
+* Calibrated tail code, included inside .control after core.inc. The deck sets
+* window_end (quench end of a window that opens at 20 ns, in s) and has the
+* parameters code, level, phase, burst_on, quench_on, noise_density and
+* noise_draw. The
+* code is the one at which the in-phase noise sigma at quench end is the
+* threshold over 5.07, the 20% firing point backed off by 9 dB. It is left in
+* code, with the burst at -60 dBm mid-slot and the noise off.
+
+* THRESHOLD STEP
+* Ten offset DAC steps at the OTA output; the slicer bench gives 1.65 to 1.76 mV
+* a step over the corners.
+* Every tran starts a new plot, so times and results are kept in control
+* variables.
+set threshold_step = 17.5e-3
+let record = $window_end - 1e-9
+set cal_record = "$&record"
+let read = $window_end + 12e-9
+set cal_read = "$&read"
+
+* INPUT NOISE DENSITY
+* rms of the input-referred spectrum with the tail on at the lowest code, as in
+* the receiver bench
+alterparam quench_on = 1
+alterparam code = 0
+reset
+noise v(tp,tn) vac lin 5 4.4e9 4.6e9
+setplot previous
+let density = sqrt(mean(inoise_spectrum*inoise_spectrum))
+set cal_density = "$&density"
+alterparam quench_on = 0
+save v(tp) v(tn) v(out)
+
+* QUIET DETECTOR LEVEL
+* Code 0 stays below the crossing at every corner. The kick at the calibrated
+* code is far below the threshold, so this level serves every code.
+alterparam burst_on = 0
+alterparam noise_density = 0
+alterparam level = -60
+alterparam phase = 12.5n
+alterparam code = 0
+reset
+tran 20p $cal_read $cal_record 50p
+meas tran quiet_out find v(out) at=$cal_read
+set quiet_out = "$&quiet_out"
+
+* BURST SEARCH
+* A secant on the held detector step (square law, so 10 log) finds the code at
+* which a -60 dBm burst mid-slot reaches the threshold. The last run also gives
+* the threshold amplitude T and the gain per code. A tank near full swing or a
+* step lost in the detector's offset says nothing of the slope, so those runs
+* move the code by a fixed 48.
+alterparam burst_on = 1
+set code_now = 200
+set code_before = 200
+set db_before = 0
+set slope = 0.4
+set in_range_before = 0
+set iteration = 0
+while $iteration < 8
+  alterparam code = $code_now
+  reset
+  tran 20p $cal_read $cal_record 50p
+  let vtank = v(tp)-v(tn)
+  let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
+  let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
+  meas tran burst_i integ in_phase from=$cal_record to=$window_end
+  meas tran burst_q integ quadrature from=$cal_record to=$window_end
+  meas tran burst_out find v(out) at=$cal_read
+  let burst_mv = 2e12*sqrt(burst_i*burst_i + burst_q*burst_q)
+  let out_step = abs(burst_out - $quiet_out)
+  let db_now = 10*log10(out_step/$threshold_step)
+  let threshold_mv = burst_mv*sqrt($threshold_step/out_step)
+  set threshold_mv = "$&threshold_mv"
+  echo "cal_burst_$code_now = $&burst_mv mV, detector step $&out_step V"
+  let in_range = 1
+  if burst_mv > 150
+    let in_range = 0
+    let step = -48
+  end
+  if out_step < 0.2e-3
+    let in_range = 0
+    let step = 48
+  end
+  let slope_now = $slope
+  if $iteration > 0
+    if $code_now ne $code_before
+      if $in_range_before > 0
+        let slope_now = (db_now - $db_before)/($code_now - $code_before)
+      end
+    end
+  end
+  if slope_now < 0.1
+    let slope_now = 0.1
+  end
+  if in_range > 0
+    set slope = "$&slope_now"
+  end
+  set in_range_before = "$&in_range"
+  set code_before = $code_now
+  set db_before = "$&db_now"
+  if abs(db_now) < 0.5
+    set iteration = 8
+  else
+    if in_range > 0
+      let step = -db_now/slope_now
+    end
+    if step > 128
+      let step = 128
+    end
+    if step < -128
+      let step = -128
+    end
+    let code_next = floor($code_now + step + 0.5)
+    if code_next > 511
+      let code_next = 511
+    end
+    if code_next < 0
+      let code_next = 0
+    end
+    set code_now = "$&code_next"
+    let iteration_next = $iteration + 1
+    set iteration = "$&iteration_next"
+  end
+end
+
+* NOISE AT QUENCH END
+* Four draws a code. The burst and the noise regenerate alike, so the secant
+* starts from the burst's gain per code; a second code is run when the first
+* misses by more than 1 dB, and the code is interpolated in dB between the two.
+alterparam burst_on = 0
+alterparam noise_density = $cal_density
+set noise_code = $code_before
+set code_last = $code_before
+set db_last = 0
+set pass = 0
+while $pass < 2
+  alterparam code = $noise_code
+  set noise_power = 0
+  set draw = 0
+  while $draw < 4
+    alterparam noise_draw = $draw
+    reset
+    tran 20p $window_end $cal_record 50p
+    let vtank = v(tp)-v(tn)
+    let in_phase = vtank*cos(2*3.14159265*4.5e9*time)
+    let quadrature = vtank*sin(2*3.14159265*4.5e9*time)
+    meas tran noise_i integ in_phase from=$cal_record to=$window_end
+    meas tran noise_q integ quadrature from=$cal_record to=$window_end
+    let noise_power = $noise_power + noise_i*noise_i + noise_q*noise_q
+    set noise_power = "$&noise_power"
+    let draw_next = $draw + 1
+    set draw = "$&draw_next"
+  end
+
+  * in-phase sigma is the rms amplitude over the square root of two
+  let sigma_mv = 2e12*sqrt($noise_power/4/2)
+  let db_now = 20*log10(5.07*sigma_mv/$threshold_mv)
+  echo "cal_sigma_$noise_code = $&sigma_mv mV, $&db_now dB"
+  let slope_now = $slope
+  if $pass > 0
+    if $noise_code ne $code_last
+      let slope_now = (db_now - $db_last)/($noise_code - $code_last)
+    end
+  end
+  if slope_now < 0.05
+    let slope_now = 0.05
+  end
+  let code_found = $noise_code - db_now/slope_now
+  set cal_found = "$&code_found"
+  set code_last = $noise_code
+  set db_last = "$&db_now"
+  if abs(db_now) < 1
+    set pass = 2
+  else
+    let code_next = floor(code_found + 0.5)
+    if code_next > 511
+      let code_next = 511
+    end
+    if code_next < 0
+      let code_next = 0
+    end
+    set noise_code = "$&code_next"
+    let pass_next = $pass + 1
+    set pass = "$&pass_next"
+  end
+end
+
+* CODE
+let cal_code = floor($cal_found + 0.5)
+if cal_code > 511
+  let cal_code = 511
+end
+if cal_code < 0
+  let cal_code = 0
+end
+set cal_code = "$&cal_code"
+echo "cal_code = $cal_code"
+echo "threshold_mv = $threshold_mv"
+alterparam code = $cal_code
+alterparam noise_density = 0
+alterparam noise_draw = 0
+alterparam burst_on = 1
+alterparam level = -60
+alterparam phase = 12.5n
