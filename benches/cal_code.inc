@@ -46,14 +46,15 @@ set quiet_out = "$&quiet_out"
 * BURST SEARCH
 * A secant on the held detector step (square law, so 10 log) finds the code at
 * which a -60 dBm burst mid-slot reaches the threshold. The last run also gives
-* the threshold amplitude T and the gain per code. A tank near full swing or a
-* step lost in the detector's offset says nothing of the slope, so those runs
-* move the code by a fixed 48.
+* the threshold amplitude T and the gain per code. A tank near full swing or
+* below the detector's offset says nothing of the slope, so those runs move the
+* code by a fixed step. The step follows the tank's gain per code, because the
+* detector step is square law only away from the OTA's limits (ss_cold).
 alterparam burst_on = 1
 set code_now = 200
 set code_before = 200
-set db_before = 0
-set slope = 0.4
+set gain_slope = 0.5
+set gain_before = 0
 set in_range_before = 0
 set iteration = 0
 while $iteration < 8
@@ -75,34 +76,35 @@ while $iteration < 8
   let in_range = 1
   if burst_mv > 150
     let in_range = 0
-    let step = -48
+    let step = -40
   end
-  if out_step < 0.2e-3
+  if burst_mv < 5
     let in_range = 0
-    let step = 48
+    let step = 64
   end
-  let slope_now = $slope
+  let gain_db = 20*log10(burst_mv)
+  let gain_slope = $gain_slope
   if $iteration > 0
     if $code_now ne $code_before
       if $in_range_before > 0
-        let slope_now = (db_now - $db_before)/($code_now - $code_before)
+        let gain_slope = (gain_db - $gain_before)/($code_now - $code_before)
       end
     end
   end
-  if slope_now < 0.1
-    let slope_now = 0.1
+  if gain_slope < 0.1
+    let gain_slope = 0.1
   end
   if in_range > 0
-    set slope = "$&slope_now"
+    set gain_slope = "$&gain_slope"
   end
   set in_range_before = "$&in_range"
   set code_before = $code_now
-  set db_before = "$&db_now"
+  set gain_before = "$&gain_db"
   if abs(db_now) < 0.5
     set iteration = 8
   else
     if in_range > 0
-      let step = -db_now/slope_now
+      let step = -db_now/gain_slope
     end
     if step > 128
       let step = 128
@@ -156,14 +158,14 @@ while $pass < 2
   let sigma_mv = 2e12*sqrt($noise_power/4/2)
   let db_now = 20*log10(5.07*sigma_mv/$threshold_mv)
   echo "cal_sigma_$noise_code = $&sigma_mv mV, $&db_now dB"
-  let slope_now = $slope
+  let slope_now = $gain_slope
   if $pass > 0
     if $noise_code ne $code_last
       let slope_now = (db_now - $db_last)/($noise_code - $code_last)
     end
   end
-  if slope_now < 0.05
-    let slope_now = 0.05
+  if slope_now < 0.2
+    let slope_now = 0.2
   end
   let code_found = $noise_code - db_now/slope_now
   set cal_found = "$&code_found"

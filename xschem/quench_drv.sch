@@ -28,8 +28,10 @@ own gate voltage, so Vt drops out. Sixteen copies
 of XM17 and XR4 at 16 times its current hold vrep
 near 4 kohm, and XC1 settles well within the
 12.5 ns between windows} 560 455 0 0 0.2 0.2 {}
-T {2.4 uA into 0.3 pF,
-8 mV/ns} 895 395 0 0 0.2 0.2 {}
+T {2.4 uA into 0.23 pF, about
+10 mV/ns: the crossing sits
+near mid-slot at the
+calibrated code} 895 395 0 0 0.2 0.2 {}
 T {32 kohm degeneration, about 5.5 uA
 on top of itail by the window end} 1035 395 0 0 0.2 0.2 {}
 T {PMOS diode} 930 -90 0 0 0.2 0.2 {}
@@ -387,7 +389,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 580 260 0 0 {name=M14 l=1u w=2u ng=1 m=16 model=s
 C {sg13g2_pr/rppd.sym} 600 350 0 0 {name=R3 w=0.5e-6 l=61e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 0 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 140 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 880 300 0 0 {name=C1 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 300 0 0 {name=C1 model=cap_cmim w=12.25e-6 l=12.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M17 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1020 300 0 0 {name=R4 w=0.5e-6 l=61e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -180 0 1 {name=M18 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
