@@ -14,7 +14,7 @@ WINK is a 4.5 GHz super-regenerative receiver macro for on-off-keyed impulse-rad
 
 ## The tail and the window
 
-The tail current comes from a 9-bit DAC mirrored from iref: 180 units of 1.92 uA as a base (0.35 mA) and 511 more under gain[8:0], coarse (gain[8:5], 32 units a bit) and fine (gain[4:0]) legs of one unit device, so the code is monotonic by construction. The DAC always conducts. quench_drv's steering gates (qs, qsb, edges of about 1.1 ns) send its current either to the pair or to a dump device sized like the pair, so the legs' drains barely move and the tail reaches its current within about a nanosecond of quench rising. The ramp is a current added to the DAC reference, so every leg rises by the same fraction (about 14%) over the window. It comes from a capacitor charged from iref and a degenerated converter whose starting point is set by a replica, so the threshold voltage drops out.
+The tail current comes from a 9-bit DAC mirrored from iref: 180 units of 1.92 uA as a base (0.35 mA) and 511 more under gain[8:0], coarse (gain[8:5], 32 units a bit) and fine (gain[4:0]) legs of one unit device, so the code is monotonic by construction. The DAC always conducts. quench_drv's steering gates (qs, qsb, edges of about 1.1 ns) send its current either to the pair or to a dump device sized like the pair, so the legs' drains barely move and the tail reaches its current within about a nanosecond of quench rising. The ramp is a current added to the DAC reference, so every leg rises by the same fraction (about 20% at tt) over the window. It comes from a 0.23 pF capacitor charged from iref and a degenerated converter whose starting point is set by a replica, so the threshold voltage drops out. The replica is sixteen copies of the converter at 19.2 uA, stiff enough that the capacitor returns to the same start in the 12.5 ns between windows.
 
 The synchroniser sets the code. At enable it holds off for 0.5 us while clocking the slicer, so the detector's power-up hold is cleared (the slicer's offset-DAC mirrors, and env_ref with them, still settle for about 1 us, which defeats the offset search today; a 1.5 us hold-off let the search land in the runs tried but made the rx runs overrun their time; doc/failures.md), then searches offset[7:0] with the quench idle for the code at which half of the decisions read one and adds ten steps (1.5 mV at the detector), then searches gain[8:0] toward a firing rate of about 20% on noise alone and backs off nine codes. The search runs windows in every second slot with an extra idle slot after every fifth, at two codes below the locked code, locks on the first detection, and tests the following slot at three codes below in the next bit.
 
@@ -49,16 +49,16 @@ Project rows (limits from the plan):
 | offset_cal | offset_cal.residual_steps | at most 1 step | 0.38 steps over 30 samples | tt |
 | offset_range | offset_cal.in_range | 1 | 1 in all 30 samples | tt |
 
-The window bench searches the tail code at which a -60 dBm burst at 12.5 ns reaches 50 mV at quench end, then sweeps the burst phase and level at that code. Window codes and sensitivity peaks (same run):
+The window and window_train benches run at the code the calibration would lock at their corner (benches/cal_code.inc). The threshold T is the tank amplitude at quench end whose held step at out equals ten offset DAC steps (17.5 mV), scaled by the square law from a -60 dBm burst at 12.5 ns near it. The code is the one at which the in-phase noise at quench end, over four noise draws, is T/5.07 (the 20% firing point backed off by 9 dB), interpolated in dB between two codes. Figures from signoff sim on the schematic of commit 801b531:
 
-| corner | trim code | tail code | peak phase |
-|---|---|---|---|
-| tt | 5 | 210 | 9 ns |
-| ss_hot | 3 | 342 | 5 ns |
-| ss_cold | 2 | 209 | 5 ns |
-| ff_cold | 7 | 90 | 20 ns |
+| corner | trim code | cal_code | T | peak phase | edge_loss_db | compression_db | kick_max_mv | train_db |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 212 | 58.8 mV | 5 ns | 3.58 | 6.95 | 2.09 | 0.25 |
+| ss_hot | 3 | 349 | 70.0 mV | 5 ns | 7.03 | 6.93 | 1.89 | 0.07 |
+| ss_cold | 2 | 209 | 44.9 mV | 5 ns | 3.85 | 6.61 | 1.37 | 0.49 |
+| ff_cold | 7 | 92 | 52.7 mV | 16 ns | 4.75 | 7.75 | 2.04 | 0.13 |
 
-The sensitivity peak moves from 5 ns at the slow corners to 20 ns at ff_cold, so the crossing is not yet held within 3 ns of mid-slot. The quench-end amplitudes against level at these codes were given in the earlier run of commit 1877381 (29, 51, 81 and 110 mV at tt for -65, -60, -55 and -50 dBm) and were not tabulated from this run.
+The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). The tt, ss_hot and ff_cold window runs ran before the code search's last change and found the same codes as window_train. The sensitivity peak still sits early at tt and the slow corners and late at ff_cold, coverage fails at ss_hot, and train_db at ss_cold meets its 0.5 dB with little margin (doc/failures.md).
 
 CPU: in the clean-clone CI run of commit f3d053f (95 minutes on 8 cores, SIGNOFF OPEN, the design unchanged since commit e1bf28e) each rx run took about 93 minutes on one core (trtol=7, doc/failures.md), the kick bench 53 for its 30 samples with four noise records, and the whole signoff run about 600 CPU-minutes against the plan's 200 (signoff/pending, cpu_budget).
 

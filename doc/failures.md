@@ -181,3 +181,29 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Cause: the ramp current comes from iref and does not change with the corner, but the regeneration it has to deliver does: at ff_cold the window code is low (90) and a fixed ramp is a steep one against it, so the crossing moves late; at ss_hot it is shallow against code 342, so the crossing is early and the late phases lose.
 - Analysis: the ramp mirror of quench_drv (XM19, 4 um) was scaled in hand-edited schematic netlists on a copy of commit 2197e68, window bench with signoff sim, the rest of the design unchanged. Coverage (and window code) against the ramp: ff_cold 7.1 dB at 1x (CI run of commit f3d053f), 4.0 dB at 0.75x (101), 2.2 dB at 0.5x (112); ss_cold 3.4 dB at 1x, 4.4 at 0.75x (218), 5.3 at 0.5x (227); ss_hot 5.5 dB at 1x, 6.3 at 0.75x (352), 7.1 at 0.5x (362), 4.7 at 1.19x (334), 4.5 at 1.25x (332), 3.8 at 1.5x (323). No single scale meets 6 dB with margin at both ff_cold and ss_hot, but a ramp proportional to absolute temperature (0.78x at -40 C, 1.19x at 85 C) would read about 4.0 (ff_cold), 4.3 (ss_cold), 2.5 (tt) and 4.7 dB (ss_hot) by these points. Compression moved little (2.7 to 5.2 dB). A resistor-set PTAT source also moves with the resistor corner (wcs lowers it at ss_hot, bcs raises it at ff_cold), which these points do not include.
 - Fix: not made; a PTAT ramp reference in the bias block is the candidate.
+
+## Ramp start climbing in windows 50 ns apart
+- Symptom: in a design run of bias, quench_drv and sro_core with the tank nodes held at vdd (tt, code 0, not kept), the ramp capacitor started its windows at 0.369, 0.563 and 0.719 V in windows 50 ns apart, and at 0.369 V again after a 250 ns pause.
+- Cause: XC1 was reset to the replica node net6, one degenerated diode at 1.2 uA with about 60 kohm of impedance, so 0.3 pF settled with a time constant near 20 ns against the 12.5 ns between windows.
+- Fix: the replica is sixteen copies of the converter device and resistor at 19.2 uA (about 4 kohm, the same voltage), and the reset switch XM16 is 4 um wide. In the same design run the ramp start of a train stayed within 0.25 mV of the paused window's at tt and 0.9 mV at ss_cold, and the tail current at quench end within 0.04%. window_train on commit 801b531 (signoff sim) reads train_db 0.25 (tt), 0.07 (ss_hot), 0.49 (ss_cold) and 0.13 dB (ff_cold), and a largest kick of 2.09 mV (tt).
+
+## Noise tones below the regenerating tank
+- Symptom: the first cal_code runs at tt on the design of commit 4b78f03 read an in-phase noise sigma of 1.65 mV at quench end at code 216, where a -60 dBm burst gave 62.8 mV. That is 38 sigma, above the matched-filter bound of about 22 sigma for this pulse against the .noise density of 1.19 nV/rtHz.
+- Cause: with trim code 5, which the trim search picks at tt with the tail at code 0, the tank regenerates at 4.40 GHz mid-window and 4.43 GHz at quench end, at the lower edge of the 4.4 to 4.6 GHz tones. With trim code 4 the same tail code gave 7.3 sigma.
+- Fix: 64 tones over 4.3 to 4.7 GHz at the old spacing, which gave 10.5 sigma at trim code 5 and tail code 216 (four draws, tt, design run on a copy of the window_train deck). The trim search still centres the small-signal resonance at code 0 rather than the regenerating tank, which was not changed.
+
+## Threshold near 60 mV in the tank
+- Symptom: cal_code puts the threshold (ten offset DAC steps, 17.5 mV at out) at 51 to 71 mV of tank amplitude at quench end over the corners, about twice the 30 mV of the plan.
+- Cause: the detector and the OTA give about 18 mV at out for 60 mV in the tank (tt), in line with the detector note above. Near ss_cold's threshold the step grows more slowly than the square law.
+- Fix: none here. The calibrated codes regenerate more than the plan assumed, so a -50 dBm one compresses by about 7 dB at tt and the kick sits closer to the 3 mV train row.
+
+## Kick larger in a train than after a pause
+- Symptom: at tt and code 220, window_train on the design of commit a1c4385 (ramp capacitor 0.3 pF) read a kick of 2.30 mV in the second and third windows and 1.81 mV in the window after a 250 ns pause, while a -60 dBm burst differed by only 0.24 dB.
+- Cause: the DAC reference node itail (about 700 unit gates on a 20-unit diode) settles with a time constant near 8 ns after the ramp reset, and 1.4 mV of the 7 mV step is left when the next window opens (design run, tt). The quench edge also pulls itail down by about 30 mV for about 2 ns. Only the start of the window, where the kick enters, sees the difference.
+- Fix: not made.
+
+## Sensitivity peak early at the calibrated code (open)
+- Symptom: at the calibrated code (220 tt, 355 ss_hot, 217 ss_cold, 100 ff_cold) the window bench on the design of commit a1c4385 (0.3 pF ramp capacitor, signoff sim) put the sensitivity peak at 5 ns at tt, ss_hot and ss_cold and at 12.5 ns at ff_cold, with edge losses of 5.0, 7.8, 5.0 and 2.5 dB.
+- Cause: the ramp current is convex (43 to 46% of its rise in the first half of the window, quench_timing) because the converter runs at 1.2 uA with 1/gm near its 32 kohm degeneration, and the quench edge dips the tail for the first few nanoseconds. At ss_hot the tail current 5 ns into the window equals that at 15 ns (design run at code 349), so the crossing sits in a flat stretch and hardly moves with the ramp slope. The ramp's rise also changes with the corner (6.1 uA at tt, 4.1 at ss_hot, 4.6 at ss_cold, 9.3 at ff_cold, quench_timing on commit 4b78f03), where the peaks ask for about 9.6, 6.7, 7.3 and 9.3 uA.
+- Analysis: the rise each corner asks for is estimated from a linear ramp, with the crossing at sqrt(2A/a) before quench end. A 0.23 pF ramp capacitor (commit 801b531) moved the peaks to about 7 ns (tt), 5.5 ns (ss_hot) and 16 ns (ff_cold). Running the replica and converter at four times the current density, for a more linear ramp, lifted the ramp start to 0.6 V, and at ss_cold and 1.08 V the ramp no longer reset (design run).
+- Fix: not made. A converter that is linear from the start of the window within the headroom at 1.08 V, and a DAC reference that the quench edge does not disturb, are the candidates.
