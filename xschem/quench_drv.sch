@@ -22,7 +22,8 @@ the ramp cap} 780 -110 0 0 0.2 0.2 {}
 T {charges while
 quench is high} 870 -30 0 0 0.2 0.2 {}
 T {resets to vrep while quench is low,
-4 um, well under the replica's impedance} 610 165 0 0 0.2 0.2 {}
+8 um, since at ss_cold and 1.08 V it has
+only about 0.15 V of overdrive} 610 165 0 0 0.2 0.2 {}
 T {replica sets the ramp start to the converter's
 own gate voltage, so Vt drops out. Sixteen copies
 of XM17 and XR4 at 16 times its current hold vrep
@@ -388,7 +389,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 580 -180 0 0 {name=M13 l=1u w=1u ng=1 m=16 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 260 0 0 {name=M14 l=1u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 600 350 0 0 {name=R3 w=0.5e-6 l=61e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 0 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 140 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 140 0 0 {name=M16 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 880 300 0 0 {name=C1 model=cap_cmim w=12.25e-6 l=12.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M17 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1020 300 0 0 {name=R4 w=0.5e-6 l=61e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
