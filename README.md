@@ -49,16 +49,26 @@ Project rows (limits from the plan):
 | offset_cal | offset_cal.residual_steps | at most 1 step | 0.38 steps over 30 samples | tt |
 | offset_range | offset_cal.in_range | 1 | 1 in all 30 samples | tt |
 
-The window and window_train benches run at the code the calibration would lock at their corner (benches/cal_code.inc). The threshold T is the tank amplitude at quench end whose held step at out equals ten offset DAC steps (17.5 mV), scaled by the square law from a -60 dBm burst at 12.5 ns near it. The code is the one at which the in-phase noise at quench end, over four noise draws, is T/5.07 (the 20% firing point backed off by 9 dB), interpolated in dB between two codes. Figures from signoff sim on the schematic of commit 801b531:
+The window and window_train benches run at the code the calibration would lock at their corner (benches/cal_code.inc). The threshold T is the tank amplitude at quench end whose held step at out equals ten offset DAC steps (17.5 mV), scaled by the square law from a -60 dBm burst at 12.5 ns near it. The code is the one at which the in-phase noise at quench end, over four noise draws, is T/5.07 (the 20% firing point backed off by 9 dB), interpolated in dB between two codes. Figures from signoff sim on the schematic. window_train ran on commit 4d4dba1:
 
-| corner | trim code | cal_code | T | peak phase | edge_loss_db | compression_db | kick_max_mv | train_db |
-|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 212 | 58.8 mV | 5 ns | 3.58 | 6.95 | 2.09 | 0.25 |
-| ss_hot | 3 | 349 | 70.0 mV | 5 ns | 7.03 | 6.93 | 1.89 | 0.07 |
-| ss_cold | 2 | 209 | 44.9 mV | 5 ns | 3.85 | 6.61 | 1.37 | 0.49 |
-| ff_cold | 7 | 92 | 52.7 mV | 16 ns | 4.75 | 7.75 | 2.04 | 0.13 |
+| corner | trim code | cal_code | T | kick_max_mv | train_db |
+|---|---|---|---|---|---|
+| tt | 5 | 216 | 59.2 mV | 1.97 | 0.06 |
+| ss_hot | 3 | 351 | 70.0 mV | 2.08 | 0.03 |
+| ss_cold | 2 | 218 | 73.3 mV | 1.88 | 0.23 |
+| ff_cold | 7 | 95 | 53.0 mV | 2.08 | 0.08 |
 
-The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). The tt, ss_hot and ff_cold window runs ran before the code search's last change and found the same codes as window_train. The sensitivity peak still sits early at tt and the slow corners and late at ff_cold, coverage fails at ss_hot, and train_db at ss_cold meets its 0.5 dB with little margin (doc/failures.md).
+The window bench ran on commit 801b531, whose ramp reset switch is 4 um, and again at ss_hot on commit 4d4dba1:
+
+| corner | commit | cal_code | peak phase | edge_loss_db | compression_db |
+|---|---|---|---|---|---|
+| tt | 801b531 | 212 | 5 ns | 3.58 | 6.95 |
+| ss_hot | 801b531 | 349 | 5 ns | 7.03 | 6.93 |
+| ss_hot | 4d4dba1 | 351 | 5 ns | 7.16 | 6.67 |
+| ss_cold | 801b531 | 209 | 5 ns | 3.85 | 6.61 |
+| ff_cold | 801b531 | 92 | 16 ns | 4.75 | 7.75 |
+
+The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). The sensitivity peak still sits early at tt and the slow corners and late at ff_cold, and coverage fails at ss_hot. The threshold read at ss_cold is unsteady (44.9 mV on commit 801b531, 73.3 mV on 4d4dba1), so its code is uncertain by about 9 codes (doc/failures.md).
 
 CPU: in the clean-clone CI run of commit f3d053f (95 minutes on 8 cores, SIGNOFF OPEN, the design unchanged since commit e1bf28e) each rx run took about 93 minutes on one core (trtol=7, doc/failures.md), the kick bench 53 for its 30 samples with four noise records, and the whole signoff run about 600 CPU-minutes against the plan's 200 (signoff/pending, cpu_budget).
 

@@ -185,7 +185,7 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 ## Ramp start climbing in windows 50 ns apart
 - Symptom: in a design run of bias, quench_drv and sro_core with the tank nodes held at vdd (tt, code 0, not kept), the ramp capacitor started its windows at 0.369, 0.563 and 0.719 V in windows 50 ns apart, and at 0.369 V again after a 250 ns pause.
 - Cause: XC1 was reset to the replica node net6, one degenerated diode at 1.2 uA with about 60 kohm of impedance, so 0.3 pF settled with a time constant near 20 ns against the 12.5 ns between windows.
-- Fix: the replica is sixteen copies of the converter device and resistor at 19.2 uA (about 4 kohm, the same voltage), and the reset switch XM16 is 4 um wide. In the same design run the ramp start of a train stayed within 0.25 mV of the paused window's at tt and 0.9 mV at ss_cold, and the tail current at quench end within 0.04%. window_train on commit 801b531 (signoff sim) reads train_db 0.25 (tt), 0.07 (ss_hot), 0.49 (ss_cold) and 0.13 dB (ff_cold), and a largest kick of 2.09 mV (tt).
+- Fix: the replica is sixteen copies of the converter device and resistor at 19.2 uA (about 4 kohm, the same voltage), and the reset switch XM16 is 8 um wide. A 4 um switch has only about 0.15 V of overdrive at ss_cold and 1.08 V, and with the 0.23 pF capacitor it left the train's ramp start 3.8 mV high there (1.2% of the swing), against 0.9 mV at 8 um (design run, code 209). In the same design run the ramp start of a train stayed within 0.25 mV of the paused window's at tt and 0.9 mV at ss_cold, and the tail current at quench end within 0.04%. window_train (signoff sim) read train_db 0.25 (tt), 0.07 (ss_hot), 0.49 (ss_cold) and 0.13 dB (ff_cold) on commit 801b531 with the 4 um switch, and 0.06, 0.03, 0.23 and 0.08 dB on commit 4d4dba1 with 8 um, with a largest kick of 2.08 mV.
 
 ## Noise tones below the regenerating tank
 - Symptom: the first cal_code runs at tt on the design of commit 4b78f03 read an in-phase noise sigma of 1.65 mV at quench end at code 216, where a -60 dBm burst gave 62.8 mV. That is 38 sigma, above the matched-filter bound of about 22 sigma for this pulse against the .noise density of 1.19 nV/rtHz.
@@ -207,3 +207,8 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Cause: the ramp current is convex (43 to 46% of its rise in the first half of the window, quench_timing) because the converter runs at 1.2 uA with 1/gm near its 32 kohm degeneration, and the quench edge dips the tail for the first few nanoseconds. At ss_hot the tail current 5 ns into the window equals that at 15 ns (design run at code 349), so the crossing sits in a flat stretch and hardly moves with the ramp slope. The ramp's rise also changes with the corner (6.1 uA at tt, 4.1 at ss_hot, 4.6 at ss_cold, 9.3 at ff_cold, quench_timing on commit 4b78f03), where the peaks ask for about 9.6, 6.7, 7.3 and 9.3 uA.
 - Analysis: the rise each corner asks for is estimated from a linear ramp, with the crossing at sqrt(2A/a) before quench end. A 0.23 pF ramp capacitor (commit 801b531) moved the peaks to about 7 ns (tt), 5.5 ns (ss_hot) and 16 ns (ff_cold). Running the replica and converter at four times the current density, for a more linear ramp, lifted the ramp start to 0.6 V, and at ss_cold and 1.08 V the ramp no longer reset (design run).
 - Fix: not made. A converter that is linear from the start of the window within the headroom at 1.08 V, and a DAC reference that the quench edge does not disturb, are the candidates.
+
+## Threshold reading unsteady at ss_cold (open)
+- Symptom: at ss_cold the held step at out, read 12 ns after quench end, does not grow steadily with the quench-end amplitude of a -60 dBm burst. window_train on commit 4d4dba1 read 25.3 mV for 72.9 mV in the tank but 19.0 mV for 76.4 mV and 7.8 mV for 59.1 mV, and on commit 801b531 25.7 mV for 60.3 mV. The threshold came out at 73.3 and 44.9 mV in the two runs, and cal_code at 218 and 209.
+- Cause: not found. At ss_cold the detector holds 1.70 ns after quench falls while the tail is off after 1.52 ns (quench_timing), so the held value is taken on a decaying tank, which is a candidate.
+- Fix: not made.
