@@ -1,16 +1,14 @@
 * Calibrated tail code, included inside .control after core.inc. The deck sets
 * window_end (quench end of a window that opens at 20 ns, in s) and has the
 * parameters code, level, phase, burst_on, quench_on, noise_density and
-* noise_draw. The
-* code is the one at which the in-phase noise sigma at quench end is the
-* threshold over 5.07, the 20% firing point backed off by 9 dB. It is left in
-* code, with the burst at -60 dBm mid-slot and the noise off.
+* noise_draw. The code is the one at which the in-phase noise sigma at quench
+* end is the threshold over 5.07, the 20% firing point backed off by 9 dB. It
+* is left in code, with the burst at -60 dBm mid-slot and the noise off.
 
 * THRESHOLD STEP
-* Ten offset DAC steps at the OTA output; the slicer bench gives 1.65 to 1.76 mV
-* a step over the corners.
-* Every tran starts a new plot, so times and results are kept in control
-* variables.
+* Ten offset DAC steps at the OTA output. The slicer bench gives 1.65 to 1.76 mV
+* a step over the corners. Every tran starts a new plot, so times and results
+* are kept in control variables.
 set threshold_step = 17.5e-3
 let record = $window_end - 1e-9
 set cal_record = "$&record"
