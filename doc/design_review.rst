@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers with no part in it, who worked concrete cases by hand. A second reading after the first landing added cases 10 to 15, and the plan was revised for them (windows that span their slot, a tail DAC mirrored from iref, an offset DAC, a 9-bit gain code). A reading of the revised plan added cases R1 to R6. Each row gives the failing case as found, its severity, what we changed, and the test or run that covers it now. A case marked open is also listed in signoff/pending.
+The plan was read against the specification by reviewers with no part in it, who worked concrete cases by hand. A second reading after the first landing added cases 10 to 15, and the plan was revised for them (windows that span their slot, a tail DAC mirrored from iref, an offset DAC, a 9-bit gain code). A reading of the revised plan added cases R1 to R6, and a review of the windows work, with short transients on the landed netlists, added R7 to R14. Each row gives the failing case as found, its severity, what we changed, and the test or run that covers it now. A case marked open is also listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,43 @@ The plan was read against the specification by reviewers with no part in it, who
      - serious
      - Steering gate edges of about 1.1 ns (quench_timing bench, tt), search windows two codes and the neighbour check three codes below the locked code.
      - sync_tb search and neighbour cases; rx_55 at 1.5 ns, just outside the band. The transistor phase sweep is not run yet.
+   * - R7
+     - A window's regeneration depends on how long ago the last one closed: the ramp capacitor of quench_drv reset through a weak replica node, so in windows 50 ns apart the ramp started higher each time and the kick alone reached 58 to 253 mV at quench end from the third window on (tt, code 210), and the calibration fired on it.
+     - serious
+     - The ramp resets to a stiff replica (sixteen copies at sixteen times the current) through an 8 um switch, so it starts alike after 12.5 ns or 212.5 ns.
+     - window_train at every corner (rows train_kick and train_regeneration); the codes and firing rate that every rx run prints.
+   * - R8
+     - -60 dBm sits at the edge of what the window can read, and the slot edges lose up to 7.1 dB at the corners whose crossing is off centre.
+     - serious, physical
+     - The window benches run at the calibrated code and print the sensitivity peak; the ramp capacitor was made smaller for a steeper ramp at that code. The transient error control was found blind to the tank's first microvolts (doc/failures.md), which had understated the regeneration of every weak signal; it now follows them.
+     - rx_60 at 12.5 ns and rx_55 at 1.5 ns at every corner; window (coverage, peak_phase_ns); the phase sweep (doc/runs.md).
+   * - R9
+     - Thirty-two noise tones over 800 MHz put only one to three in a window's 50 MHz, so the quench-end amplitude follows their beat and not a Rayleigh law.
+     - serious
+     - 64 tones over 4.3 to 4.7 GHz, about eight in a window's band. The band is wider than the plan's 4.4 to 4.6 GHz because the regenerating tank sits 70 to 100 MHz below 4.5 GHz at tt. The tones are applied while quench is high.
+     - cal_code's noise draws in the window, window_train and kick benches; the rx firing rates.
+   * - R10
+     - An rx run cost 93 CPU-minutes, so CI took 95 minutes on 8 cores and could not finish on 2.
+     - serious
+     - Calibration within 2 us, the noise confined to the windows, and a 200 ps step ceiling, which the idle slots reach once the tank has decayed below the error control's charge floor.
+     - The CPU minutes of every bench in the README; cpu_budget in signoff/pending while the whole run is over 200 CPU-minutes.
+   * - R11
+     - The slicer's offset DAC settled for about a microsecond after enable, so the offset search ended at code 137 and every window fired.
+     - serious
+     - Four times the DAC unit current and half-length mirror devices.
+     - offset_cal (30 samples at tt) and offset_cal_corners (nominal devices at the other corners); the offset code that every rx run prints.
+   * - R12
+     - Gain offsets fixed in codes are worth about twice as many dB at ff_cold as at ss_hot.
+     - serious
+     - The back-off, search drop and check drop are 24, 29 and 32 512ths of the tail current at the 20% code, computed with shifts and adds (about 9.4, 11.3 and 12.5 dB below the 20% point at every code).
+     - sync_tb range cases at 20% codes 60 and 420; the codes that every rx run prints.
+   * - R13
+     - A calibration of about 23 windows places the 20% point to 1.1 dB rms at best, more than the 0.45 dB between the threshold and 4.8 sigma.
+     - serious
+     - Five one-window coarse bits, then three tally steps of 4, 6 and 7 windows, measured at 1.1 dB rms over 200 seeds of the stub in sync_tb. The tracking trials narrow the point while the receiver runs.
+     - sync_tb spread cases; the firing rate of the last step that every rx run prints. The many-seed study on the real-number model is not built yet (model_false_ones in signoff/pending).
+   * - R14
+     - Block benches ran at codes the receiver never runs (the window bench 2.7 dB above the calibration's regeneration, the kick bench at code 200).
+     - serious
+     - One code rule (benches/cal_code.inc): the code at which the in-phase noise at quench end is the threshold over 5.07, from four noise draws and the held detector step, printed as cal_code beside the rx runs' locked code.
+     - window (coverage, transfer) and window_train, each printing cal_code; the kick bench's code block (see signoff/pending where it still runs a fixed code).
