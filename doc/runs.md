@@ -58,3 +58,14 @@ The third command of `make crossings`, with `-j 3` in a clone of commit 728ea5c 
 
 Found here: at ss_hot_bcs the window bench's trim search ends at the top code 7 with the tank still 53.6 MHz above 4.5 GHz (4.554 GHz with every trim capacitor in), so the trim range does not reach down to 4.5 GHz when slow devices meet low passive capacitance at 85 C (the trim bench itself, which the free_running_frequency row reads, is not among the short benches and was not run there). It is listed in signoff/pending (crossings).
 
+
+## Trim bench at the crossings, commit 196af0e
+
+The trim range found short above was mended (0.93 pF fixed, 43 fF LSB; doc/failures.md). The trim bench then ran once at each corner of the configuration and at the two crossings of signoff/crossings.toml, with `signoff sim signoff/wink.toml trim --corner X` and `signoff sim signoff/crossings.toml trim --corner X` on commit 196af0e (schematic, nominal devices).
+
+| corner | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|
+| best code | 3 | 1 | 1 | 6 | 6 | 1 |
+| f_error_mhz (limit 50) | 24.7 | 19.6 | 15.3 | 19.8 | 18.7 | 15.8 |
+
+Codes 6 and 7 do not start within the bench's 26 ns at ss_hot, as before; that corner chooses code 1.
