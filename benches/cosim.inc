@@ -7,7 +7,10 @@ aadc [q en clk] [q_d en_d clk_d] bridge_in
 async [q_d en_d clk_d]
 + [strobe_d lock_d data_d o7_d o6_d o5_d o4_d o3_d o2_d o1_d o0_d
 + g8_d g7_d g6_d g5_d g4_d g3_d g2_d g1_d g0_d slice_d quench_d] sync
-.model sync d_cosim simulation="ivlng" sim_args=[{vvp_file}]
+* d_cosim delays its outputs by 1 ns unless told otherwise, which would open every
+* window a nanosecond late against the bit frame. A flip-flop and an OR gate of
+* the kit's cells take a few hundred ps, so 0.3 ns stands in for them.
+.model sync d_cosim simulation="ivlng" sim_args=[{vvp_file}] delay=300p
 adac [strobe_d lock_d data_d o7_d o6_d o5_d o4_d o3_d o2_d o1_d o0_d
 + g8_d g7_d g6_d g5_d g4_d g3_d g2_d g1_d g0_d slice_d quench_d]
 + [strobe lock data o7 o6 o5 o4 o3 o2 o1 o0

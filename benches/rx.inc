@@ -138,12 +138,12 @@ let ones = 0
 let last_ones = 0
 let window = 0
 while window < 17
-  let t_read = 1601.1n + 50n*window + 57n
+  let t_read = 1600.3n + 50n*window + 57n
   if window > 3
-    let t_read = 1851.1n + 50n*(window-4) + 57n
+    let t_read = 1850.3n + 50n*(window-4) + 57n
   end
   if window > 9
-    let t_read = 2201.1n + 50n*(window-10) + 57n
+    let t_read = 2200.3n + 50n*(window-10) + 57n
   end
   meas tran q_read find v(q) at=$&t_read
   if q_read > vdd_level/2
