@@ -4,12 +4,28 @@
 * noise_draw. The code is the one at which the in-phase noise sigma at quench
 * end is the threshold over 5.07, the 20% firing point backed off by 9 dB. It
 * is left in code, with the burst at -60 dBm mid-slot and the noise off.
+*
+* A deck may set cal_draws (noise draws a code, 4 if unset), cal_start_code
+* (first code of the burst search, 200) and cal_noise_offset_db (first noise
+* code above the burst's code, 0 dB). The last noise code is left in
+* cal_sigma_code, with its sigma in cal_sigma_mv and the sums over its draws
+* (kick included) in cal_noise_power, cal_noise_sum_i and cal_noise_sum_q. The
+* burst's gain per code is left in cal_gain_slope (dB).
 
 * THRESHOLD STEP
 * Ten offset DAC steps at the OTA output. The slicer bench gives 1.65 to 1.76 mV
 * a step over the corners. Every tran starts a new plot, so times and results
 * are kept in control variables.
 set threshold_step = 17.5e-3
+if $?cal_draws = 0
+  set cal_draws = 4
+end
+if $?cal_start_code = 0
+  set cal_start_code = 200
+end
+if $?cal_noise_offset_db = 0
+  set cal_noise_offset_db = 0
+end
 let record = $window_end - 0.888889e-9
 set cal_record = "$&record"
 let read = $window_end + 12e-9
@@ -49,8 +65,8 @@ set quiet_out = "$&quiet_out"
 * code by a fixed step. The step follows the tank's gain per code, because the
 * detector step is square law only away from the OTA's limits (ss_cold).
 alterparam burst_on = 1
-set code_now = 200
-set code_before = 200
+set code_now = $cal_start_code
+set code_before = $cal_start_code
 set gain_slope = 0.5
 set gain_before = 0
 set in_range_before = 0
@@ -126,20 +142,29 @@ while $iteration < 8
 end
 
 * NOISE AT QUENCH END
-* Four draws a code. The burst and the noise regenerate alike, so the secant
+* cal_draws draws a code. The burst and the noise regenerate alike, so the secant
 * starts from the burst's gain per code; a second code is run when the first
 * misses by more than 1 dB, and the code is interpolated in dB between the two.
 alterparam burst_on = 0
 alterparam noise_density = $cal_density
-set noise_code = $code_before
+let code_next = floor($code_before + $cal_noise_offset_db/$gain_slope + 0.5)
+if code_next > 511
+  let code_next = 511
+end
+if code_next < 0
+  let code_next = 0
+end
+set noise_code = "$&code_next"
 set code_last = $code_before
 set db_last = 0
 set pass = 0
 while $pass < 2
   alterparam code = $noise_code
   set noise_power = 0
+  set noise_sum_i = 0
+  set noise_sum_q = 0
   set draw = 0
-  while $draw < 4
+  while $draw < $cal_draws
     alterparam noise_draw = $draw
     reset
     tran 20p $window_end $cal_record 50p
@@ -152,14 +177,23 @@ while $pass < 2
     meas tran noise_q integ quadrature from=$cal_record to=$window_end
     let noise_power = $noise_power + noise_i*noise_i + noise_q*noise_q
     set noise_power = "$&noise_power"
+    let noise_sum_i = $noise_sum_i + noise_i
+    let noise_sum_q = $noise_sum_q + noise_q
+    set noise_sum_i = "$&noise_sum_i"
+    set noise_sum_q = "$&noise_sum_q"
     let draw_next = $draw + 1
     set draw = "$&draw_next"
   end
 
   * in-phase sigma is the rms amplitude over the square root of two
-  let sigma_mv = 2.25e12*sqrt($noise_power/4/2)
+  let sigma_mv = 2.25e12*sqrt($noise_power/$cal_draws/2)
   let db_now = 20*log10(5.07*sigma_mv/$threshold_mv)
   echo "cal_sigma_$noise_code = $&sigma_mv mV, $&db_now dB"
+  set cal_sigma_mv = "$&sigma_mv"
+  set cal_sigma_code = $noise_code
+  set cal_noise_power = $noise_power
+  set cal_noise_sum_i = $noise_sum_i
+  set cal_noise_sum_q = $noise_sum_q
   let slope_now = $gain_slope
   if $pass > 0
     if $noise_code ne $code_last
@@ -198,6 +232,7 @@ if cal_code < 0
   let cal_code = 0
 end
 set cal_code = "$&cal_code"
+set cal_gain_slope = $gain_slope
 echo "cal_code = $cal_code"
 echo "threshold_mv = $threshold_mv"
 alterparam code = $cal_code
