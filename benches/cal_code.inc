@@ -6,11 +6,11 @@
 * is left in code, with the burst at -60 dBm mid-slot and the noise off.
 *
 * A deck may set cal_draws (noise draws a code, 4 if unset), cal_start_code
-* (first code of the burst search, 200) and cal_noise_offset_db (first noise
-* code above the burst's code, 0 dB). The last noise code is left in
-* cal_sigma_code, with its sigma in cal_sigma_mv and the sums over its draws
-* (kick included) in cal_noise_power, cal_noise_sum_i and cal_noise_sum_q. The
-* burst's gain per code is left in cal_gain_slope (dB).
+* (first code of the burst search, 200), cal_noise_offset_db (first noise code
+* above the burst's code, 0 dB) and cal_noise_passes (noise codes run, 2). The
+* last noise code is left in cal_sigma_code, with its sigma in cal_sigma_mv and
+* the sums over its draws (kick included) in cal_noise_power, cal_noise_sum_i
+* and cal_noise_sum_q. The burst's gain per code is left in cal_gain_slope (dB).
 
 * THRESHOLD STEP
 * Ten offset DAC steps at the OTA output. The slicer bench gives 1.65 to 1.76 mV
@@ -25,6 +25,9 @@ if $?cal_start_code = 0
 end
 if $?cal_noise_offset_db = 0
   set cal_noise_offset_db = 0
+end
+if $?cal_noise_passes = 0
+  set cal_noise_passes = 2
 end
 let record = $window_end - 0.888889e-9
 set cal_record = "$&record"
@@ -158,7 +161,7 @@ set noise_code = "$&code_next"
 set code_last = $code_before
 set db_last = 0
 set pass = 0
-while $pass < 2
+while $pass < $cal_noise_passes
   alterparam code = $noise_code
   set noise_power = 0
   set noise_sum_i = 0
@@ -208,7 +211,7 @@ while $pass < 2
   set code_last = $noise_code
   set db_last = "$&db_now"
   if abs(db_now) < 1
-    set pass = 2
+    set pass = $cal_noise_passes
   else
     let code_next = floor(code_found + 0.5)
     if code_next > 511

@@ -19,13 +19,16 @@ set tank_n = tn
 alterparam quench_on = 0
 
 * CALIBRATED CODE
-* The searches start near the nominal tt codes and take three noise draws a
-* code, to save about half of the runs a sample. The noise figure below reuses
-* the draws of the last noise code.
+* Every transient here costs 10 to 20 CPU-seconds, because the error control
+* holds the step near 5 ps whatever the ceiling. To save runs the searches start
+* near the nominal tt codes, and only one noise code is run, from which the code
+* is found with the burst's gain per code. The noise figure below reuses its
+* draws. The bench keeps the four draws of the window benches, because one draw
+* often carries most of the power and three gave a code 6 higher (tt).
 set window_end = 39.5e-9
-set cal_draws = 3
 set cal_start_code = 170
-set cal_noise_offset_db = 4.5
+set cal_noise_offset_db = 3
+set cal_noise_passes = 1
 .include $ROOT/benches/cal_code.inc
 echo "code = $cal_code"
 alterparam level = -65
