@@ -23,8 +23,8 @@ alterparam quench_on = 0
 * holds the step near 5 ps whatever the ceiling. To save runs the searches start
 * near the nominal tt codes, and only one noise code is run, from which the code
 * is found with the burst's gain per code. The noise figure below reuses its
-* draws. The bench keeps the four draws of the window benches, because one draw
-* often carries most of the power and three gave a code 6 higher (tt).
+* draws. The bench keeps the four draws of the window benches, because a single
+* draw can carry most of the noise power (three quarters at code 169, tt).
 set window_end = 39.5e-9
 set cal_start_code = 170
 set cal_noise_offset_db = 3

@@ -70,7 +70,16 @@ The window bench ran on commit 801b531, whose ramp reset switch is 4 um, and aga
 
 The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). The sensitivity peak still sits early at tt and the slow corners and late at ff_cold, and coverage fails at ss_hot. The threshold read at ss_cold is unsteady (44.9 mV on commit 801b531, 73.3 mV on 4d4dba1), so its code is uncertain by about 9 codes (doc/failures.md).
 
-CPU: in the clean-clone CI run of commit f3d053f (95 minutes on 8 cores, SIGNOFF OPEN, the design unchanged since commit e1bf28e) each rx run took about 93 minutes on one core (trtol=7, doc/failures.md), the kick bench 53 for its 30 samples with four noise records, and the whole signoff run about 600 CPU-minutes against the plan's 200 (signoff/pending, cpu_budget).
+The kick bench also runs at the calibrated code, found for each mismatch sample in the same run. It searches the trim code, then the tail code by the rule above with one noise code of four draws, from which the code is extrapolated with the burst's gain per code. It then runs the kick alone and a -65 dBm burst at 12.5 ns. Its noise at quench end is the rms of the calibration's own draws, scaled to the final code and less the kick-only phasor. Figures from signoff sim at tt on commit 59dfeb8 (schematic), where window_train read trim code 3, cal_code 171, T 60.2 mV, kick_max_mv 0.68 and train_db 0.18:
+
+| run | trim code | cal_code | kick_mv | signal_mv | noise_mv | margin_db | noise_margin_db |
+|---|---|---|---|---|---|---|---|
+| nominal | 3 | 178 | 1.36 | 68.4 | 17.7 | 34.0 | 22.3 |
+| 30 samples, worst | 3 in all | 149 to 192 | 3.26 | 39.1 (lowest) | 15.7 to 18.5 | 26.7 | 15.1 |
+
+The worst margins both come from sample 22 (code 183). The code is uncertain by about five codes at tt, because the four-draw noise is not monotonic in the code (doc/failures.md).
+
+CPU: in the clean-clone CI run of commit f3d053f (95 minutes on 8 cores, SIGNOFF OPEN, the design unchanged since commit e1bf28e) each rx run took about 93 minutes on one core (trtol=7, doc/failures.md), the kick bench 53 for its 30 samples with four noise records (68 CPU-minutes at the calibrated code, signoff sim on commit 59dfeb8, against about 25 planned), and the whole signoff run about 600 CPU-minutes against the plan's 200 (signoff/pending, cpu_budget).
 
 Design benches run with `signoff sim` on the design of commit 1877381 (schematic; quench_drv, the slicer and the steering devices have not changed since): the steering gates rise in 1.13 ns at tt (0.97 ff_cold, 1.27 ss_cold), the tail is off 1.26 ns after quench falls (1.09 to 1.44), the ramp adds 1.8 to 8.1 uA to the 38.4 uA reference at tt over a window, the detector holds 1.0 ns after quench falls, and det_rst starts 1.3 ns after slice_clk for 3.9 ns. The slicer decides in 0.62 ns at tt and 1.37 ns at ss_cold with 2 mV of overdrive, and its offset DAC steps 1.53 mV (1.44 to 1.60 over the corners), monotonic over the codes measured.
 
