@@ -261,7 +261,7 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 ## Kick bench cost set by the error control, not the ceiling
 - Symptom: the kick bench at the calibrated code (commit b90d5ed, nominal devices, tt, signoff sim and hand runs of the deck it wrote) took 115.5 CPU-seconds with the 50 ps ceiling of cal_code and 116.6 s with every run at a 10 ps ceiling. Each transient took 5900 to 11400 time points (3.5 to 6.7 ps on average) and 9 to 22 CPU-seconds. Under mismatch, with up to two noise codes of three draws, the first ten samples took about 130 CPU-seconds each, against the 50 s that 30 samples in 25 CPU-minutes allow.
 - Cause: with chgtol=1e-20 the truncation-error control follows the tank's microvolts and holds the step near 5 ps whatever the ceiling. The calibrated code needs a quiet run, a burst search and the noise draws before the kick and the burst can be run.
-- Fix: partial. The ceiling stays at 50 ps, because the figures agreed with the 10 ps runs (code 177 in both, kick_mv 1.21 against 1.24, signal_mv 64.0 against 65.9, noise_mv 17.1 against 16.4, noise_margin_db 23.0 against 22.5). The bench starts the burst search at code 170 and the noise search 3 dB above the burst's code, runs one noise code and extrapolates from it with the burst's gain per code, and takes its noise figure from those draws instead of separate records. trtol=7 saved 18% but read the burst 0.85 dB and the kick 1.1 dB low, so it was not taken.
+- Fix: partial. The ceiling stays at 50 ps, because the figures agreed with the 10 ps runs (code 177 in both, kick_mv 1.21 against 1.24, signal_mv 64.0 against 65.9, noise_mv 17.1 against 16.4, noise_margin_db 23.0 against 22.5). The bench starts the burst search at code 170 and the noise search 3 dB above the burst's code, runs one noise code and extrapolates from it with the burst's gain per code, and takes its noise figure from those draws instead of separate records. trtol=7 saved 18% but read the burst 0.85 dB and the kick 1.1 dB low, so it was not taken. The 30 samples on commit 59dfeb8 then took 68 CPU-minutes (136 s a sample), still over the plan.
 
 ## Noise at quench end scatters by several dB between codes
 - Symptom: on nominal devices at tt, the four-draw noise at quench end read -1.16 dB against T/5.07 at code 169 and +0.24 dB at 171 (window_train), but -2.81 dB at 173 (kick bench). Three draws at 169 read -5.68 dB, because the fourth draw carries about three quarters of the power there. The calibrated code came out at 171 in window_train, 178 in the kick bench with one noise code of four draws, and 177 with three draws.
