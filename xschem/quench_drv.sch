@@ -10,33 +10,31 @@ T {second stage} -370 405 0 0 0.2 0.2 {}
 T {6 kohm into about 70 fF of
 switch gate, an edge near 1 ns} -100 25 0 0 0.2 0.2 {}
 T {matches XR1} -110 265 0 0 0.2 0.2 {}
-T {iramp diode,
-4.8 uA} 135 375 0 0 0.2 0.2 {}
-T {4.8 uA into
-the PMOS diode} 480 365 0 0 0.2 0.2 {}
-T {PMOS diode} 470 -150 0 0 0.2 0.2 {}
-T {16 copies, 19.2 uA
-into the replica} 610 -70 0 0 0.2 0.2 {}
-T {2.4 uA charges
-the ramp cap} 780 -110 0 0 0.2 0.2 {}
-T {charges while
-quench is high} 870 -30 0 0 0.2 0.2 {}
-T {resets to vrep while quench is low,
-8 um, since at ss_cold and 1.08 V it has
-only about 0.15 V of overdrive} 610 165 0 0 0.2 0.2 {}
-T {replica sets the ramp start to the converter's
-own gate voltage, so Vt drops out. Sixteen copies
-of XM17 and XR4 at 16 times its current hold vrep
-near 4 kohm, and XC1 settles well within the
-12.5 ns between windows} 560 455 0 0 0.2 0.2 {}
-T {2.4 uA into 0.23 pF, about
-10 mV/ns: the crossing sits
-near mid-slot at the
-calibrated code} 895 395 0 0 0.2 0.2 {}
-T {32 kohm degeneration, about 5.5 uA
-on top of itail by the window end} 1035 395 0 0 0.2 0.2 {}
-T {PMOS diode} 930 -90 0 0 0.2 0.2 {}
-T {ramp current into sro_core} 1215 -60 0 0 0.2 0.2 {}
+T {iramp diode, 4.8 uA
+in four 0.5 um units} 135 395 0 0 0.2 0.2 {}
+T {32 units, 38.4 uA
+into the replica} 440 300 0 0 0.2 0.2 {}
+T {one unit, 1.2 uA
+discharges the ramp cap} 660 380 0 0 0.2 0.2 {}
+T {Every mirror here is built from one unit width. The PSP models give wide
+devices a lower threshold: one 16 um device passed 1.7 times the current
+of eight 2 um units at the same gate voltage (tt).} 180 490 0 0 0.2 0.2 {}
+T {discharges while
+quench is high} 440 230 0 0 0.2 0.2 {}
+T {four copies of XM17 and XR4 at 9.6 uA each.
+The ramp starts at the replica's gate voltage,
+so Vt drops out, and about 4 kohm settles XC1
+well within the 12.5 ns between windows} 450 -60 0 0 0.2 0.2 {}
+T {transmission gate, resets vr to the replica
+while quench is low. The start level lies between
+0.4 and 0.7 V over the corners, where a single
+switch turns off} 620 -10 0 0 0.2 0.2 {}
+T {0.25 pF, about 4.8 mV/ns} 1020 255 0 0 0.2 0.2 {}
+T {16/0.5 um keeps 1/gm near 4 kohm against
+10 kohm in XR4, so the ramp current is linear
+from the window start. About 10 uA standing
+and 8 uA of ramp go into itail (tt)} 1140 20 0 0 0.2 0.2 {}
+T {Cw1, Cw2, Cw4 and Cw5 are estimated wire loads} 1140 300 0 0 0.25 0.25 {}
 T {7 kohm, holds track about
 1 ns past quench} -285 530 0 0 0.2 0.2 {}
 T {100 fF} -205 770 0 0 0.2 0.2 {}
@@ -62,7 +60,6 @@ the second delay} 50 1505 0 0 0.2 0.2 {}
 T {NAND pull-up} 395 1025 0 0 0.2 0.2 {}
 T {NAND of the
 two delays} 390 1350 0 0 0.2 0.2 {}
-T {Cw1 to Cw5 are estimated wire loads} 1140 10 0 0 0.25 0.25 {}
 N -760 0 -660 0 {}
 N -620 -60 -620 -90 {}
 N -620 -90 -620 -110 {}
@@ -113,83 +110,57 @@ N -110 300 -110 440 {}
 N -40 300 20 300 {}
 N -480 150 120 150 {}
 N 120 150 680 150 {}
-N 420 -260 600 -260 {}
-N 600 -260 760 -260 {}
-N 760 -260 1020 -260 {}
-N 1020 -260 1200 -260 {}
-N 280 440 420 440 {}
-N 420 440 600 440 {}
-N 600 440 880 440 {}
-N 880 440 1020 440 {}
-N 280 380 280 410 {}
-N 280 410 280 440 {}
-N 420 380 420 410 {}
-N 420 410 420 440 {}
-N 320 380 350 380 {}
-N 350 380 380 380 {}
-N 280 350 280 320 {}
+N 180 320 280 320 {}
+N 280 320 280 350 {}
 N 280 320 350 320 {}
 N 350 320 350 380 {}
-N 180 320 280 320 {}
-N 420 -180 420 -210 {}
-N 420 -210 420 -260 {}
-N 600 -180 600 -210 {}
-N 600 -210 600 -260 {}
-N 760 -180 760 -210 {}
-N 760 -210 760 -260 {}
-N 420 -150 420 -100 {}
-N 420 -100 420 350 {}
-N 420 -100 460 -100 {}
-N 460 -100 510 -100 {}
-N 510 -100 560 -100 {}
-N 510 -100 510 -70 {}
-N 560 -100 720 -100 {}
-N 460 -180 460 -100 {}
-N 560 -180 560 -100 {}
-N 720 -180 720 -100 {}
-N 600 -150 600 200 {}
-N 600 200 600 230 {}
-N 760 -150 760 -30 {}
-N 760 0 820 0 {}
-N 760 30 760 70 {}
-N 760 70 760 110 {}
-N 760 140 820 140 {}
-N 720 0 720 70 {}
-N 720 70 720 140 {}
-N 760 170 760 200 {}
-N 760 200 600 200 {}
-N 680 150 680 70 {}
-N 680 70 720 70 {}
-N 560 260 560 200 {}
-N 560 200 600 200 {}
-N 600 260 660 260 {}
-N 600 290 600 320 {}
-N 600 380 600 440 {}
-N 760 70 820 70 {}
-N 820 70 880 70 {}
-N 880 70 920 70 {}
-N 920 70 980 70 {}
-N 920 70 920 100 {}
-N 880 70 880 270 {}
-N 880 330 880 440 {}
-N 980 70 980 200 {}
-N 1020 200 1080 200 {}
-N 1020 230 1020 270 {}
-N 1020 330 1020 440 {}
-N 1020 -180 1020 -210 {}
-N 1020 -210 1020 -260 {}
-N 1200 -180 1200 -210 {}
-N 1200 -210 1200 -260 {}
-N 1060 -180 1110 -180 {}
-N 1110 -180 1160 -180 {}
-N 1020 -150 1020 -100 {}
-N 1020 -100 1110 -100 {}
-N 1110 -100 1110 -180 {}
-N 1020 -100 1020 0 {}
-N 1020 0 1020 170 {}
-N 1020 0 1070 0 {}
-N 1200 -150 1200 -80 {}
-N 1200 -80 1280 -80 {}
+N 320 380 350 380 {}
+N 350 380 380 380 {}
+N 350 380 350 460 {}
+N 350 460 600 460 {}
+N 600 460 600 380 {}
+N 280 380 280 410 {}
+N 280 410 280 430 {}
+N 420 380 420 410 {}
+N 420 410 420 430 {}
+N 640 380 640 410 {}
+N 640 410 640 430 {}
+N 420 350 420 100 {}
+N 420 70 420 100 {}
+N 380 40 360 40 {}
+N 360 40 360 100 {}
+N 360 100 420 100 {}
+N 420 40 420 10 {}
+N 420 -20 420 10 {}
+N 420 -80 420 -100 {}
+N 420 100 560 100 {}
+N 560 100 720 100 {}
+N 720 100 900 100 {}
+N 720 100 720 120 {}
+N 720 180 720 210 {}
+N 720 150 760 150 {}
+N 900 100 900 120 {}
+N 900 180 900 210 {}
+N 900 150 940 150 {}
+N 820 150 860 150 {}
+N 640 210 720 210 {}
+N 720 210 800 210 {}
+N 800 210 900 210 {}
+N 900 210 1000 210 {}
+N 1000 210 1050 210 {}
+N 640 260 640 210 {}
+N 640 320 640 350 {}
+N 640 290 680 290 {}
+N 560 290 600 290 {}
+N 1000 210 1000 240 {}
+N 1000 300 1000 320 {}
+N 1050 210 1050 120 {}
+N 1050 120 1080 120 {}
+N 1120 120 1120 90 {}
+N 1120 60 1120 90 {}
+N 1120 0 1120 -20 {}
+N 1120 150 1120 200 {}
+N 1120 200 1280 200 {}
 N -300 300 -300 530 {}
 N -300 590 -300 660 {}
 N -300 660 -220 660 {}
@@ -324,13 +295,12 @@ N 480 1100 500 1100 {}
 C {iopin.sym} -760 0 0 1 {name=p1 lab=quench}
 C {iopin.sym} -760 1100 0 1 {name=p2 lab=slice_clk}
 C {iopin.sym} 180 320 0 1 {name=p3 lab=iramp}
-C {iopin.sym} 1280 -80 0 0 {name=p4 lab=ramp}
+C {iopin.sym} 1280 200 0 0 {name=p4 lab=ramp}
 C {iopin.sym} 20 0 0 0 {name=p5 lab=qs}
 C {iopin.sym} 20 300 0 0 {name=p6 lab=qsb}
 C {iopin.sym} 740 660 0 0 {name=p7 lab=track}
 C {iopin.sym} -760 -300 0 1 {name=p8 lab=vdd}
 C {iopin.sym} -760 -260 0 1 {name=p9 lab=vss}
-C {lab_wire.sym} 820 70 0 0 {name=l1 lab=vr}
 C {lab_wire.sym} 580 1160 0 0 {name=l2 lab=rstn}
 C {lab_pin.sym} -620 -110 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} -620 110 0 0 {name=l4 lab=vss}
@@ -340,12 +310,6 @@ C {lab_pin.sym} -380 190 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} -380 410 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} -200 190 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -200 410 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} 420 -260 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 280 440 0 0 {name=l12 lab=vss}
-C {lab_pin.sym} 820 0 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 820 140 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 660 260 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 1080 200 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} -220 770 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 80 550 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 80 770 0 0 {name=l19 lab=vss}
@@ -381,20 +345,6 @@ C {sg13g2_pr/rppd.sym} -70 0 3 0 {name=R1 w=0.5e-6 l=12e-6 model=rppd body=vss s
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 360 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 240 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -70 300 3 1 {name=R2 w=0.5e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 380 0 1 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -180 0 1 {name=M11 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -180 0 0 {name=M12 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -180 0 0 {name=M13 l=1u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 260 0 0 {name=M14 l=1u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 600 350 0 0 {name=R3 w=0.5e-6 l=61e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 0 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 140 0 0 {name=M16 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 880 300 0 0 {name=C1 model=cap_cmim w=12.25e-6 l=12.25e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M17 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1020 300 0 0 {name=R4 w=0.5e-6 l=61e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -180 0 1 {name=M18 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -180 0 0 {name=M19 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -640 1160 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -640 1040 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -480 1160 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -423,13 +373,35 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 360 880 0 0 {name=M38 l=0.13u w=1.5u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 600 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=M40 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=M41 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} 920 130 0 0 {name=Cw1 value=5f m=1}
-C {capa.sym} 1070 30 0 0 {name=Cw2 value=5f m=1}
-C {capa.sym} 510 -40 0 0 {name=Cw3 value=5f m=1}
 C {capa.sym} -110 100 0 0 {name=Cw4 value=3f m=1}
 C {capa.sym} -110 470 0 1 {name=Cw5 value=3f m=1}
-C {lab_pin.sym} 920 160 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} 1070 60 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 510 -10 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} -110 130 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} -110 500 0 0 {name=l46 lab=vss}
+C {lab_wire.sym} 1000 210 0 0 {name=l1 lab=vr}
+C {lab_wire.sym} -300 300 0 0 {name=l47 lab=quench_buffered}
+C {lab_pin.sym} 280 430 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 420 430 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} 640 430 0 0 {name=l13 lab=vss}
+C {lab_pin.sym} 420 -100 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 760 150 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 940 150 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 820 150 0 0 {name=l42 lab=quench_buffered}
+C {lab_pin.sym} 680 290 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 560 290 0 0 {name=l44 lab=quench_buffered}
+C {lab_pin.sym} 1000 320 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 1120 -20 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 560 160 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 800 270 0 1 {name=l51 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 380 0 1 {name=M9 l=1u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=M10 l=1u w=0.5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 380 0 0 {name=M14 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 40 0 0 {name=M13 l=0.5u w=16u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 -50 0 0 {name=R3 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 150 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 150 0 0 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 290 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 270 0 0 {name=C1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 120 0 0 {name=M17 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1120 30 0 0 {name=R4 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {capa.sym} 800 240 0 0 {name=Cw1 value=5f m=1}
+C {capa.sym} 560 130 0 0 {name=Cw2 value=5f m=1}
