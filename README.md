@@ -14,7 +14,7 @@ WINK is a 4.5 GHz super-regenerative receiver macro for on-off-keyed impulse-rad
 
 ## The tail and the window
 
-The tail current comes from a 9-bit DAC mirrored from iref: 180 units of 1.92 uA as a base (0.35 mA) and 511 more under gain[8:0], coarse (gain[8:5], 32 units a bit) and fine (gain[4:0]) legs of one unit device, so the code is monotonic by construction. The DAC always conducts. quench_drv's steering gates (qs, qsb, edges of about 1.1 ns) send its current either to the pair or to a dump device sized like the pair, so the legs' drains barely move and the tail reaches its current within about a nanosecond of quench rising. The ramp is a current added to the DAC reference, so every leg rises by the same fraction (about 20% at tt) over the window. It comes from a 0.23 pF capacitor charged from iref and a degenerated converter whose starting point is set by a replica, so the threshold voltage drops out. The replica is sixteen copies of the converter at 19.2 uA, stiff enough that the capacitor returns to the same start in the 12.5 ns between windows.
+The tail current comes from a 9-bit DAC mirrored from iref: 180 units of 1.92 uA as a base (0.35 mA) and 511 more under gain[8:0], coarse (gain[8:5], 32 units a bit) and fine (gain[4:0]) legs of one unit device, so the code is monotonic by construction. The DAC always conducts. quench_drv's steering gates (qs, qsb, edges of about 1.1 ns) send its current either to the pair or to a dump device sized like the pair, so the legs' drains barely move and the tail reaches its current within about a nanosecond of quench rising. The ramp is a current added to the DAC reference, so every leg rises by the same fraction over the window. A 0.25 pF capacitor is discharged by 1.2 uA from iref while quench is high, and a PMOS converter with 10 kohm of source degeneration turns its voltage into current. The converter stands at about 11 uA, so its own 1/gm stays well below the degeneration and the ramp current is linear from the window start (11.3 to 22.5 uA at tt, about 20% of the reference). A replica of four converters at 38.4 uA sets the start level, so the threshold voltage drops out, and a transmission gate returns the capacitor to it in the 12.5 ns between windows. The standing current raises every DAC unit by about a quarter, so the calibrated codes are lower than before (100 at tt, 29 at ff_cold).
 
 The synchroniser sets the code. At enable it holds off for 0.5 us while clocking the slicer, so the detector's power-up hold is cleared (the slicer's offset-DAC mirrors, and env_ref with them, still settle for about 1 us, which defeats the offset search today; a 1.5 us hold-off let the search land in the runs tried but made the rx runs overrun their time; doc/failures.md), then searches offset[7:0] with the quench idle for the code at which half of the decisions read one and adds ten steps (1.5 mV at the detector), then searches gain[8:0] toward a firing rate of about 20% on noise alone and backs off 24/512 of the tail current at that code (about 9.4 dB). Both searches end within 2 us of the hold-off. The search runs windows in every second slot with an extra idle slot after every fifth, 5/512 of the tail current below the locked code (about 2 dB), locks on the first detection, and tests the following slot 8/512 below it (about 3 dB) in the next bit.
 
@@ -68,7 +68,16 @@ The window bench ran on commit 801b531, whose ramp reset switch is 4 um, and aga
 | ss_cold | 801b531 | 209 | 5 ns | 3.85 | 6.61 |
 | ff_cold | 801b531 | 92 | 16 ns | 4.75 | 7.75 |
 
-The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). The sensitivity peak still sits early at tt and the slow corners and late at ff_cold, and coverage fails at ss_hot. The threshold read at ss_cold is unsteady (44.9 mV on commit 801b531, 73.3 mV on 4d4dba1), so its code is uncertain by about 9 codes (doc/failures.md).
+With the linear ramp converter (commit 001cd63) the window bench read the figures below, and window_train ran at the two slow corners. tt and ff_cold were not run with window_train.
+
+| corner | cal_code | peak phase | edge_loss_db | compression_db | kick_max_mv | train_db |
+|---|---|---|---|---|---|---|
+| tt | 100 | 12.5 ns | 4.25 | 5.65 | | |
+| ss_hot | 193 | 5 ns | 5.82 | 6.75 | 1.04 | 0.43 |
+| ss_cold | 132 | 5 ns | 4.75 | 8.64 | 1.11 | 0.08 |
+| ff_cold | 29 | 16 ns | 7.15 | 5.94 | | |
+
+The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). The peak is now centred at tt, but it still sits early at the slow corners and late at ff_cold, and coverage fails at ff_cold. The ramp follows the passive corners, which is the opposite of what the pair needs (doc/failures.md). The threshold read at ss_cold is unsteady (44.9 mV on commit 801b531, 73.3 mV on 4d4dba1), so its code is uncertain by about 9 codes (doc/failures.md).
 
 CPU: in the clean-clone CI run of commit f3d053f (95 minutes on 8 cores, SIGNOFF OPEN, the design unchanged since commit e1bf28e) each rx run took about 93 minutes on one core (trtol=7, doc/failures.md), the kick bench 53 for its 30 samples with four noise records, and the whole signoff run about 600 CPU-minutes against the plan's 200 (signoff/pending, cpu_budget).
 

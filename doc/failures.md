@@ -257,3 +257,25 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: at ss_cold the held step at out, read 12 ns after quench end, does not grow steadily with the quench-end amplitude of a -60 dBm burst. window_train on commit 4d4dba1 read 25.3 mV for 72.9 mV in the tank but 19.0 mV for 76.4 mV and 7.8 mV for 59.1 mV, and on commit 801b531 25.7 mV for 60.3 mV. The threshold came out at 73.3 and 44.9 mV in the two runs, and cal_code at 218 and 209.
 - Cause: not found. At ss_cold the detector holds 1.70 ns after quench falls while the tail is off after 1.52 ns (quench_timing), so the held value is taken on a decaying tank, which is a candidate.
 - Fix: not made.
+
+## Mirror ratio lost between unit widths
+- Symptom: in a scratch netlist of the PMOS ramp converter (tt), the replica sink was one 16 um by 1 um NMOS against the 2 um iramp diode, meant to pass 38.4 uA. The replica copies and the converter came out at about 17 uA each instead of 9.6 uA.
+- Cause: the PSP models give wide devices a lower threshold. With 4.8 uA in a 2u/1u diode at tt, one 16u/1u device passed 67.5 uA and eight 2u/1u units 39.8 uA at the same gate voltage (DC operating point, scratch deck, not committed). In weak and moderate inversion that threshold shift is a large current ratio.
+- Fix: every mirror of the ramp in quench_drv is built from one 0.5 um by 1 um unit (four in the iramp diode, 32 in the replica sink, one in the discharge sink).
+
+## Tail current flat for the first ten nanoseconds of a window (open)
+- Symptom: in design runs of bias, quench_drv and sro_core with the tank (scratch decks, tt, code 150, a 1u/0.5u probe device on itail), the tail current dipped by about 40% for 1 ns at quench rise, came back 2 to 3% above its rest value at 3 ns, and stayed within 1% of that until about 12 ns, although the ramp current was already rising linearly. After that it followed the ramp about 4.5 ns late. The old convex converter showed the same flat stretch.
+- Cause: itail, about 700 unit gates on a 20-unit diode, settles with a time constant near 4.5 ns. The quench edge pulls the DAC output (dac) down to about 0.07 V, which couples into itail, and the charge that itail recovers during the dip comes back as an overshoot when dac rises. The overshoot decays while the lagging ramp rises, so the two cancel.
+- Fix: not made. A slower fall of qsb (XM7 0.3 um by 0.5 um), for make-before-break steering, made the burst 1 ns into the slot smaller (window bench at ff_cold on a hand-edited copy of the netlist: 30.1 against 32.2 mV, edge loss 8.09 against 7.57 dB). A faster itail (more diode current) or a small step added to the ramp at quench rise are the candidates.
+
+## Coverage at ss_hot and ff_cold not met by one ramp size (open)
+- Symptom: with the linear converter (commit 001cd63) the window bench puts the sensitivity peak at 12.5 ns at tt, but at 5 ns at ss_hot and 16 ns at ff_cold. Scaling the ramp moves the two corners in opposite directions:
+
+| ramp | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0.2 pF, converter body on vdd (netlist copy) | 4.43 dB, 12.5 ns | 5.78 dB, 5 ns | 7.57 dB, 16 ns |
+| 0.25 pF, same copy | | 6.27 dB, 5 ns | 5.64 dB, 16 ns |
+| 0.25 pF, body on source (commit 001cd63) | 4.25 dB, 12.5 ns | 5.82 dB, 5 ns | 7.15 dB, 16 ns |
+
+- Cause: the ramp current is set by the discharge current from iref over the capacitor and the degeneration, so it follows the passive corners. quench_timing on commit 001cd63 gives a rise of 11.2 uA at tt, and the wcs passives make it smaller at ss_hot while the bcs passives make it larger at ff_cold. The pair needs the opposite, because at ss_hot it runs at a higher overdrive, where its gm grows more slowly with current, and at ff_cold nearer weak inversion. Interpolating the rows above, a ramp between the two sizes would leave both corners near 6.1 dB. The burst 1 ns into the slot also loses about 2.3 dB at tt against a parabola fitted to the other phases, because the tail is still turning on.
+- Fix: not made. A ramp applied only to the code legs of the DAC (so that its share grows with the calibrated code) or a discharge current proportional to absolute temperature are the candidates.
