@@ -278,4 +278,13 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 | 0.25 pF, body on source (commit 001cd63) | 4.25 dB, 12.5 ns | 5.82 dB, 5 ns | 7.15 dB, 16 ns |
 
 - Cause: the ramp current is set by the discharge current from iref over the capacitor and the degeneration, so it follows the passive corners. quench_timing on commit 001cd63 gives a rise of 11.2 uA at tt, and the wcs passives make it smaller at ss_hot while the bcs passives make it larger at ff_cold. The pair needs the opposite, because at ss_hot it runs at a higher overdrive, where its gm grows more slowly with current, and at ff_cold nearer weak inversion. Interpolating the rows above, a ramp between the two sizes would leave both corners near 6.1 dB. The burst 1 ns into the slot also loses about 2.3 dB at tt against a parabola fitted to the other phases, because the tail is still turning on.
-- Fix: not made. A ramp applied only to the code legs of the DAC (so that its share grows with the calibrated code) or a discharge current proportional to absolute temperature are the candidates.
+- Analysis: the ramp was moved onto the code legs alone, so that its share of the tail grows with the calibrated code. On a copy of commit 001cd63 with hand-edited netlists (not drawn), bias got a second 38.4 uA output (ileg), sro_core a second 20-unit diode on ileg that drives the nine code legs while the 180 base units stay on itail, quench_drv's ramp output went to ileg with its discharge current doubled (XM14 two units, 2.4 uA), and benches/core.inc was rewired to match. The window bench with signoff sim read:
+
+| corner | cal_code | peak phase | edge_loss_db | compression_db |
+|---|---|---|---|---|
+| tt | 141 | 12.5 ns | 2.97 | 5.66 |
+| ss_hot | 226 | 5 ns | 4.93 | 6.82 |
+| ff_cold | 80 | 12.5 ns | 3.16 | 6.18 |
+
+  ss_cold and window_train were not run on it. The second reference costs 38.4 uA. ss_hot still peaks early, so it would take a larger share still.
+- Fix: not made yet. The split reference is the candidate. It changes the pins of bias and sro_core, wink_rx and the benches that place them.
