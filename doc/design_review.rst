@@ -120,12 +120,12 @@ The plan was read against the specification by reviewers with no part in it, who
    * - R7
      - A window's regeneration depends on how long ago the last one closed: the ramp capacitor of quench_drv reset through a weak replica node, so in windows 50 ns apart the ramp started higher each time and the kick alone reached 58 to 253 mV at quench end from the third window on (tt, code 210), and the calibration fired on it.
      - serious
-     - The ramp resets to a stiff replica (sixteen copies at sixteen times the current) through an 8 um switch, so it starts alike after 12.5 ns or 212.5 ns.
+     - The ramp capacitor resets to a stiff replica of its converter (four copies at 38.4 uA) through a transmission gate, so it starts alike after 12.5 ns or 212.5 ns.
      - window_train at every corner (rows train_kick and train_regeneration); the codes and firing rate that every rx run prints.
    * - R8
      - -60 dBm sits at the edge of what the window can read, and the slot edges lose up to 7.1 dB at the corners whose crossing is off centre.
      - serious, physical
-     - The window benches run at the calibrated code and print the sensitivity peak; the ramp capacitor was made smaller for a steeper ramp at that code. The transient error control was found blind to the tank's first microvolts (doc/failures.md), which had understated the regeneration of every weak signal; it now follows them.
+     - The window benches run at the calibrated code and print the sensitivity peak. The ramp converter is a degenerated PMOS that stands at about 11 uA, so the ramp is linear from the window start, and the peak now sits at 12.5 ns at tt. It still sits at 5 ns at the slow corners and 16 ns at ff_cold, and coverage is unmet at ff_cold (open). The windows open 0.3 ns after the clock edge, the delay of a flip-flop, where the bench had used d_cosim's 1 ns default. The transient error control was found blind to the tank's first microvolts (doc/failures.md), which had understated the regeneration of every weak signal; it now follows them.
      - rx_60 at 12.5 ns and rx_55 at 1.5 ns at every corner; window (coverage, peak_phase_ns); the phase sweep (doc/runs.md).
    * - R9
      - Thirty-two noise tones over 800 MHz put only one to three in a window's 50 MHz, so the quench-end amplitude follows their beat and not a Rayleigh law.

@@ -4,11 +4,11 @@ These runs are too long for CI. Each is a make target, and its results are recor
 
 | target | what it runs | status |
 |---|---|---|
-| `make phase-sweep` | rx_60 and rx_55 at tt with the burst at 0.5 ns (inside the boundary band), 2.5 ns and 23 ns (2 ns either side of it), 4 and 7 ns, and 12.5 ns (the sensitivity peak) | not run |
-| `make duty-runs` | rx_55 at ss_hot and ff_cold with a 45% and a 55% clock, and rx_55 at ss_hot with the clock going from 50% to 45% at 8.5 us, after calibration | not run |
+| `make phase-sweep` | rx_60 and rx_55 at tt with the burst at 1.5, 4, 8, 12.5, 17, 21 and 23.5 ns into its slot | not run |
+| `make duty-runs` | rx_55 at ss_hot and ff_cold with a 45% and a 55% clock, and rx_55 at ss_hot with the clock going from 50% to 45% at 2.75 us, after calibration | not run |
 | `make crossings` | the short benches (startup, ota_loop, slicer, offset, quench_timing, hangover, s11, window) at ss_cold, at ff with 85 C and 1.08 V, and at ss devices with bcs passives and ff devices with wcs passives | run on commits 052f3bb and 728ea5c; below |
 
-Each rx run with noise took about 93 CPU-minutes in the clean-clone CI run of commit f3d053f (see the README), so the phase sweep is about 19 CPU-hours and the duty runs about 8. None is worth making before the receiver decodes (doc/failures.md). The crossings of passives against transistors use the two corners of signoff/crossings.toml, which adds them to the receiver's configuration outside CI.
+Each rx run took 19 to 21 CPU-minutes with signoff sim on commit b51f3ff, so the phase sweep is about 5 CPU-hours and the duty runs about 2. Neither was run in this work, because the cores went to the design runs that made the receiver decode; both stand in signoff/pending. The crossings of passives against transistors use the two corners of signoff/crossings.toml, which adds them to the receiver's configuration outside CI.
 
 ## Crossings, commit 052f3bb
 
