@@ -302,3 +302,8 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: rx_55 at ss_hot (burst 1.5 ns into slot 0 of each bit), three whole runs with signoff sim on the repaired design. With the windows opened 1.13 ns after the clock edge (d_cosim's 1 ns output delay) the receiver never locked and made 8 errors (the quench_drv of commit a1c4385 with the trim bank of commit 196af0e, 36 CPU-minutes). With a 0.3 ns delay (commit fb11858) it locked in bit 1 and made 2 errors. With the linear ramp converter (commit b51f3ff) it locked in bit 1 and made 1 error. ss_cold and ff_cold met both rows in the second set of runs, and tt, ss_cold and ff_cold in the third.
 - Cause: the receiver locks on slot 9, whose window sees the burst 26.5 ns after it opens, on the late side of a sensitivity that peaks at 5 ns at ss_hot; the neighbour check 3 dB lower does not move it to slot 0. The slot record of the third run shows the payload ones at 54 to 82 mV at quench end against a threshold near 60 mV, and the one at 54 mV was read as zero.
 - Fix: not made. A crossing nearer mid-slot at ss_hot would lift the late side; the ramp on the code legs alone (failure note above) put coverage at 4.93 dB at ss_hot in hand-edited netlists and is the candidate.
+
+## Windows opened a nanosecond late against the bit frame
+- Symptom: rx_55 at ss_hot (the quench_drv of commit a1c4385 with the trim bank of commit 196af0e and the bench of commit 724325b) never locked, while the window bench at the calibrated code read a -60 dBm burst 1.5 ns into the window at 103 to 112 mV against a 70 mV threshold. The synchroniser's quench and slice_clk came 1.13 ns after the clock edge in the cosim smoke run, so a burst 1.5 ns into its slot reached the window 0.37 ns after quench rose, before the tail was on.
+- Cause: d_cosim delays its outputs by 1 ns by default (`devhelp d_cosim` lists the parameter as delay), a bench artefact far above a flip-flop's clock-to-output delay.
+- Fix: `delay=300p` on the d_cosim model in benches/cosim.inc. rx_55 at ss_hot then locked in bit 1 (2 errors, commit fb11858).
