@@ -267,6 +267,7 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: on nominal devices at tt, the four-draw noise at quench end read -1.16 dB against T/5.07 at code 169 and +0.24 dB at 171 (window_train), but -2.81 dB at 173 (kick bench). Three draws at 169 read -5.68 dB, because the fourth draw carries about three quarters of the power there. The calibrated code came out at 171 in window_train, 178 in the kick bench with one noise code of four draws, and 177 with three draws.
 - Cause: only a few of the 64 tones fall in a window's bandwidth, so each record follows their beat, and four draws leave an estimate that is not monotonic in the code. The code found then depends on the codes the search happens to visit.
 - Fix: not made. The kick bench keeps the four draws of the window benches. Its code, like every bench's calibrated code, is uncertain by about five codes at tt, and a higher code gives a larger kick against the same noise.
+
 ## Mirror ratio lost between unit widths
 - Symptom: in a scratch netlist of the PMOS ramp converter (tt), the replica sink was one 16 um by 1 um NMOS against the 2 um iramp diode, meant to pass 38.4 uA. The replica copies and the converter came out at about 17 uA each instead of 9.6 uA.
 - Cause: the PSP models give wide devices a lower threshold. With 4.8 uA in a 2u/1u diode at tt, one 16u/1u device passed 67.5 uA and eight 2u/1u units 39.8 uA at the same gate voltage (DC operating point, scratch deck, not committed). In weak and moderate inversion that threshold shift is a large current ratio.
@@ -304,6 +305,6 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Fix: not made. A crossing nearer mid-slot at ss_hot would lift the late side; the ramp on the code legs alone (failure note above) put coverage at 4.93 dB at ss_hot in hand-edited netlists and is the candidate.
 
 ## Windows opened a nanosecond late against the bit frame
-- Symptom: rx_55 at ss_hot (the quench_drv of commit a1c4385 with the trim bank of commit 196af0e and the bench of commit 724325b) never locked, while the window bench at the calibrated code read a -60 dBm burst 1.5 ns into the window at 103 to 112 mV against a 70 mV threshold. The synchroniser's quench and slice_clk came 1.13 ns after the clock edge in the cosim smoke run, so a burst 1.5 ns into its slot reached the window 0.37 ns after quench rose, before the tail was on.
-- Cause: d_cosim delays its outputs by 1 ns by default (`devhelp d_cosim` lists the parameter as delay), a bench artefact far above a flip-flop's clock-to-output delay.
+- Symptom: rx_55 at ss_hot (the quench_drv of commit a1c4385 with the trim bank of commit 196af0e and the bench of commit 724325b) never locked, while a copy of window_train with the burst 1.5 ns into the third and fourth windows (scratch deck, ss_hot, cal_code 283) read a -60 dBm burst at 112 and 103 mV against a 70 mV threshold. The synchroniser's quench and slice_clk came 1.13 ns after the clock edge in the cosim smoke run, so a burst 1.5 ns into its slot reached the window 0.37 ns after quench rose, before the tail was on.
+- Cause: d_cosim has an output delay parameter (`devhelp d_cosim` lists it as delay), whose default, about 1 ns by the 1.13 ns measured, is a bench artefact far above a flip-flop's clock-to-output delay.
 - Fix: `delay=300p` on the d_cosim model in benches/cosim.inc. rx_55 at ss_hot then locked in bit 1 (2 errors, commit fb11858).
