@@ -8,7 +8,7 @@ These runs are too long for CI. Each is a make target, and its results are recor
 | `make duty-runs` | rx_55 at ss_hot and ff_cold with a 45% and a 55% clock, and rx_55 at ss_hot with the clock going from 50% to 45% at 2.75 us, after calibration | not run |
 | `make crossings` | the short benches (startup, ota_loop, slicer, offset, quench_timing, hangover, s11, window) at ss_cold, at ff with 85 C and 1.08 V, and at ss devices with bcs passives and ff devices with wcs passives | run on commits 052f3bb and 728ea5c; below |
 
-Each rx run took 19 to 21 CPU-minutes with signoff sim on commit b51f3ff, so the phase sweep is about 5 CPU-hours and the duty runs about 2. Neither was run in this work, because the cores went to the design runs that made the receiver decode; both stand in signoff/pending. The crossings of passives against transistors use the two corners of signoff/crossings.toml, which adds them to the receiver's configuration outside CI.
+Each rx run took 19 to 21 CPU-minutes with signoff sim on commit b51f3ff, so the phase sweep is about 5 CPU-hours and the duty runs about 2. Both were started with signoff sim in a clean clone of commit f0d70df at the end of this work, 17 rx runs sharing 8 cores, and had not finished when the work stopped (each had used about 25 CPU-minutes), so no figure of them is recorded and both stand in signoff/pending. The crossings of passives against transistors use the two corners of signoff/crossings.toml, which adds them to the receiver's configuration outside CI.
 
 ## Crossings, commit 052f3bb
 
