@@ -4,11 +4,28 @@ These runs are too long for CI. Each is a make target, and its results are recor
 
 | target | what it runs | status |
 |---|---|---|
-| `make phase-sweep` | rx_60 and rx_55 at tt with the burst at 1.5, 4, 8, 12.5, 17, 21 and 23.5 ns into its slot | not run |
-| `make duty-runs` | rx_55 at ss_hot and ff_cold with a 45% and a 55% clock, and rx_55 at ss_hot with the clock going from 50% to 45% at 2.75 us, after calibration | not run |
+| `make phase-sweep` | rx_60 and rx_55 at tt with the burst at 1.5, 4, 8, 12.5, 17, 21 and 23.5 ns into its slot | run on commit f0d70df, three runs unfinished; below |
+| `make duty-runs` | rx_55 at ss_hot and ff_cold with a 45% and a 55% clock, and rx_55 at ss_hot with the clock going from 50% to 45% at 2.75 us, after calibration | run on commit f0d70df; below |
 | `make crossings` | the short benches (startup, ota_loop, slicer, offset, quench_timing, hangover, s11, window) at ss_cold, at ff with 85 C and 1.08 V, and at ss devices with bcs passives and ff devices with wcs passives | run on commits 052f3bb and 728ea5c; below |
 
-Each rx run took 19 to 21 CPU-minutes with signoff sim on commit b51f3ff, so the phase sweep is about 5 CPU-hours and the duty runs about 2. Both were started with signoff sim in a clean clone of commit f0d70df at the end of this work, 17 rx runs sharing 8 cores, and had not finished when the work stopped (each had used about 25 CPU-minutes), so no figure of them is recorded and both stand in signoff/pending. The crossings of passives against transistors use the two corners of signoff/crossings.toml, which adds them to the receiver's configuration outside CI.
+Each rx run took 19 to 21 CPU-minutes with signoff sim on commit b51f3ff, so the phase sweep is about 5 CPU-hours and the duty runs about 2. Both were run with signoff sim in a clean clone of commit f0d70df (schematic, nominal devices) at the end of this work, 17 rx runs sharing 8 cores (about 50 minutes wall each). Three runs had not finished when the work stopped and have no figure: rx_60 at 4 and 8 ns and rx_55 at 23.5 ns. rx_60 at 12.5 ns and rx_55 at 1.5 ns come from the clean-clone CI run of the same commit. Both targets stay in signoff/pending for the missing runs.
+
+| phase at tt | 1.5 ns | 4 ns | 8 ns | 12.5 ns | 17 ns | 21 ns | 23.5 ns |
+|---|---|---|---|---|---|---|---|
+| -60 dBm (rx_60): lock bit, errors | 1, 3 | not finished | not finished | 2, 0 | 2, 0 | 2, 1 | 2, 2 |
+| -55 dBm (rx_55): lock bit, errors | 1, 0 | 1, 0 | 1, 0 | 2, 0 | 2, 0 | 2, 0 | not finished |
+
+| duty run (rx_55) | locked code | lock bit | errors |
+|---|---|---|---|
+| ff_cold, 45% | 32 | 1 | 0 |
+| ff_cold, 55% | 28 | 1 | 0 |
+| ss_hot, 45% | 185 | 1 | 3 |
+| ss_hot, 55% | 181 | 1 | 1 |
+| ss_hot, 50% changed to 45% at 2.75 us | 185 | 1 | 3 |
+
+At -60 dBm the receiver decodes at mid-slot and 17 ns and misses ones at the slot edges (1.5, 21 and 23.5 ns), as the detection budget of the plan foresaw. At -55 dBm every finished phase decodes at tt. ss_hot misses ones at every duty, as in the CI run at 50% (doc/failures.md). The phase sweep and duty figures are failures of the runs, not of CI rows: the rows judge rx_60 at 12.5 ns and rx_55 at 1.5 ns only.
+
+The crossings of passives against transistors use the two corners of signoff/crossings.toml, which adds them to the receiver's configuration outside CI.
 
 ## Crossings, commit 052f3bb
 
