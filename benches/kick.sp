@@ -20,11 +20,13 @@ alterparam quench_on = 0
 
 * CALIBRATED CODE
 * Every transient here costs 10 to 20 CPU-seconds, because the error control
-* holds the step near 5 ps whatever the ceiling. To save runs the searches start
-* near the nominal tt codes, and only one noise code is run, from which the code
-* is found with the burst's gain per code. The noise figure below reuses its
-* draws. The bench keeps the four draws of the window benches, because a single
-* draw can carry most of the noise power (three quarters at code 169, tt).
+* holds the step near 5 ps whatever the ceiling. To save runs the burst search
+* starts at code 170, the tt code of the earlier ramp (the landed ramp
+* calibrates near 100 at tt, so the search takes a step or two more), and only
+* one noise code is run, from which the code is found with the burst's gain per
+* code. The noise figure below reuses its draws. The bench keeps the four draws
+* of the window benches, because a single draw can carry most of the noise
+* power (three quarters at code 169, tt, on the earlier ramp).
 set window_end = 39.5e-9
 set cal_start_code = 170
 set cal_noise_offset_db = 3
