@@ -9,7 +9,7 @@ vslice slice_clk 0 0
 
 * gear damps the tank numerically, so RF runs use trapezoidal integration; the
 * 25 ps ceiling keeps eight points a carrier period for the envelope measurement
-.option method=trap reltol=1e-4 trtol=4
+.option method=trap reltol=1e-4 trtol=4 chgtol=1e-20
 .control
 set num_threads=1
 save v(tp) v(tn)

@@ -86,7 +86,7 @@ ridle_o7 mid o7 1
 * window bench at tt it moved the window code by 1 (0.5 dB) against trtol=4 and
 * by 3 against a reltol=1e-5 run (doc/failures.md). reltol=1e-3 moved it by 16
 * codes, so reltol stays 1e-4.
-.option method=trap reltol=1e-4 trtol=7
+.option method=trap reltol=1e-4 trtol=7 chgtol=1e-20
 
 .control
 set num_threads=1

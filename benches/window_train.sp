@@ -12,7 +12,8 @@ vslice slice_clk 0 0
 .include $ROOT/benches/core.inc
 
 * gear damps the tank numerically, so RF runs use trapezoidal integration
-.option method=trap reltol=1e-4 trtol=4
+* chgtol lets the step control follow the tank down to its first microvolts
+.option method=trap reltol=1e-4 trtol=4 chgtol=1e-20
 .control
 set num_threads=1
 save v(tp) v(tn)
