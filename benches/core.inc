@@ -29,12 +29,12 @@ vg8 g8 0 {vdd*(floor(code/256)%2)}
 * The macro without its slicer, whose input is the 20 fF on out: these benches
 * read the tank and the detector, and the slicer's 80 devices would double
 * their run time.
-xbias iref en vdd 0 ilna idet iota ith iramp itail bias
+xbias iref en vdd 0 ilna idet iota ith iramp itail ileg bias
 xlna pad src tp tn ilna vdd 0 lna
 xcoil tp tn vdd coil
 xtrim tp tn t0 t1 t2 vdd 0 trim_bank
-xcore tp tn qs qsb itail g0 g1 g2 g3 g4 g5 g6 g7 g8 track idet env env_ref vdd 0 sro_core
-xquench quench slice_clk iramp itail qs qsb track vdd 0 quench_drv
+xcore tp tn qs qsb itail ileg g0 g1 g2 g3 g4 g5 g6 g7 g8 track idet env env_ref vdd 0 sro_core
+xquench quench slice_clk iramp ileg qs qsb track vdd 0 quench_drv
 xota env env_ref out out iota en vdd 0 bb_ota
 cslicer_input out 0 20f
 cw_env env 0 15f
@@ -44,6 +44,7 @@ cw_track track 0 10f
 cw_qs qs 0 10f
 cw_qsb qsb 0 10f
 cw_itail itail 0 20f
+cw_ileg ileg 0 20f
 xpkg rf pad src 0 package
 
 * BURST SOURCE

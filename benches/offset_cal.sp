@@ -20,11 +20,11 @@ vhigh high 0 {vdd}
 * BLOCKS
 * The tank is the coil alone: with the tail far below the critical current no
 * other block of the front end moves the detector's operating point.
-xbias iref en vdd 0 ilna idet iota ith iramp itail bias
+xbias iref en vdd 0 ilna idet iota ith iramp itail ileg bias
 xlna_load ilna ilna 0 0 sg13_lv_nmos w=0.8u l=0.13u
 xcoil tp tn vdd coil
-xcore tp tn qs qsb itail low low low low low low low low low track idet env env_ref vdd 0 sro_core
-xquench quench slice_clk iramp itail qs qsb track vdd 0 quench_drv
+xcore tp tn qs qsb itail ileg low low low low low low low low low track idet env env_ref vdd 0 sro_core
+xquench quench slice_clk iramp ileg qs qsb track vdd 0 quench_drv
 xota env env_ref out out iota en vdd 0 bb_ota
 xslicer out env_ref ith slice_clk low low low low low low low high q vdd 0 slicer
 cw_env env 0 15f

@@ -6,7 +6,7 @@ vslice slice_clk 0 pulse(0 {vdd} 60n 100p 100p 12.4n 100n)
 xdut quench slice_clk iramp ramp qs qsb track vdd 0 quench_drv
 
 * LOADS
-* the steering gates of sro_core and its DAC reference diode
+* the steering gates of sro_core and its code-leg diode
 cqs qs 0 70f
 cqsb qsb 0 80f
 vramp ramp ramp_diode 0

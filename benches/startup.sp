@@ -13,7 +13,7 @@ vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 venable en 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 iref 0 iref 10u
 
-xbias iref en vdd 0 ilna idet iota ith iramp itail bias
+xbias iref en vdd 0 ilna idet iota ith iramp itail ileg bias
 
 * CONSUMER DIODES
 vlna ilna lna_d 0
@@ -22,22 +22,24 @@ vota iota ota_d 0
 vth ith th_d 0
 vramp iramp ramp_d 0
 vtail itail tail_d 0
+vleg ileg leg_d 0
 xmlna lna_d lna_d 0 0 sg13_lv_nmos w=4u l=0.5u
 xmdet det_d det_d 0 0 sg13_lv_nmos w=2u l=0.5u
 xmota ota_d ota_d 0 0 sg13_lv_nmos w=4u l=0.5u
 xmth th_d th_d 0 0 sg13_lv_nmos w=1u l=0.5u
 xmramp ramp_d ramp_d 0 0 sg13_lv_nmos w=2u l=1u
 xmtail tail_d tail_d 0 0 sg13_lv_nmos w=1u l=0.5u m=20
+xmleg leg_d leg_d 0 0 sg13_lv_nmos w=1u l=0.5u m=20
 
 .option method=gear reltol=1e-4
-.save i(vlna) i(vdet) i(vota) i(vth) i(vramp) i(vtail) i(vsupply)
+.save i(vlna) i(vdet) i(vota) i(vth) i(vramp) i(vtail) i(vleg) i(vsupply)
 .tran 10n {t_final + 0.2u}
 
 .control
 set num_threads=1
 run
 let ok = 1
-foreach name vlna vdet vota vth vramp vtail
+foreach name vlna vdet vota vth vramp vtail vleg
   let early = 0
   let late = 0
   meas tran early find i($name) at=$&t_check

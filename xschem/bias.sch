@@ -13,7 +13,7 @@ T {PMOS diode,
 unit 2.4 uA} -490 -195 0 0 0.2 0.2 {}
 T {holds pbias at vdd
 when en is low} -880 -135 0 0 0.2 0.2 {}
-T {estimated wire load} 1215 -38 0 0 0.2 0.2 {}
+T {estimated wire load} 1455 -38 0 0 0.2 0.2 {}
 T {enable inverter} -290 225 0 0 0.2 0.2 {}
 T {19.2 uA} -130 -70 0 0 0.2 0.2 {}
 T {9.6 uA} 110 -70 0 0 0.2 0.2 {}
@@ -21,14 +21,17 @@ T {19.2 uA} 350 -70 0 0 0.2 0.2 {}
 T {4.8 uA} 590 -70 0 0 0.2 0.2 {}
 T {4.8 uA, ramp
 slope reference} 830 -70 0 0 0.2 0.2 {}
-T {38.4 uA, tail
-DAC reference} 1070 -70 0 0 0.2 0.2 {}
+T {38.4 uA, base legs'
+reference} 1070 -70 0 0 0.2 0.2 {}
 T {at vss when off} -130 160 0 0 0.2 0.2 {}
 T {at vss when off} 110 160 0 0 0.2 0.2 {}
 T {at vss when off} 350 160 0 0 0.2 0.2 {}
 T {at vss when off} 590 160 0 0 0.2 0.2 {}
 T {at vss when off} 830 160 0 0 0.2 0.2 {}
 T {at vss when off} 1070 160 0 0 0.2 0.2 {}
+T {38.4 uA, code legs'
+reference} 1310 -70 0 0 0.2 0.2 {}
+T {at vss when off} 1310 160 0 0 0.2 0.2 {}
 N -800 -240 -700 -240 {}
 N -700 -240 -540 -240 {}
 N -540 -240 -140 -240 {}
@@ -37,6 +40,7 @@ N 100 -240 340 -240 {}
 N 340 -240 580 -240 {}
 N 580 -240 820 -240 {}
 N 820 -240 1060 -240 {}
+N 1060 -240 1300 -240 {}
 N -800 260 -700 260 {}
 N -700 260 -540 260 {}
 N -540 260 -300 260 {}
@@ -46,6 +50,7 @@ N 100 260 340 260 {}
 N 340 260 580 260 {}
 N 580 260 820 260 {}
 N 820 260 1060 260 {}
+N 1060 260 1300 260 {}
 N -700 -170 -700 -200 {}
 N -700 -200 -700 -240 {}
 N -700 -140 -700 -110 {}
@@ -63,9 +68,10 @@ N 60 -110 300 -110 {}
 N 300 -110 540 -110 {}
 N 540 -110 780 -110 {}
 N 780 -110 1020 -110 {}
-N 1020 -110 1200 -110 {}
-N 1200 -110 1200 -90 {}
-N 1200 -30 1200 10 {}
+N 1020 -110 1260 -110 {}
+N 1260 -110 1440 -110 {}
+N 1440 -110 1440 -90 {}
+N 1440 -30 1440 10 {}
 N -620 60 -580 60 {}
 N -540 90 -540 150 {}
 N -540 60 -480 60 {}
@@ -96,6 +102,7 @@ N 60 200 300 200 {}
 N 300 200 540 200 {}
 N 540 200 780 200 {}
 N 780 200 1020 200 {}
+N 1020 200 1260 200 {}
 N -180 -170 -180 -110 {}
 N -140 -170 -140 -200 {}
 N -140 -200 -140 -240 {}
@@ -150,6 +157,15 @@ N 1060 20 1100 20 {}
 N 1020 120 1020 200 {}
 N 1060 120 1060 150 {}
 N 1060 150 1060 260 {}
+N 1260 -170 1260 -110 {}
+N 1300 -170 1300 -200 {}
+N 1300 -200 1300 -240 {}
+N 1300 -140 1300 20 {}
+N 1300 20 1300 90 {}
+N 1300 20 1340 20 {}
+N 1260 120 1260 200 {}
+N 1300 120 1300 150 {}
+N 1300 150 1300 260 {}
 C {iopin.sym} -800 120 0 1 {name=p1 lab=iref}
 C {iopin.sym} -440 100 0 1 {name=p2 lab=en}
 C {iopin.sym} -800 -240 0 1 {name=p3 lab=vdd}
@@ -160,10 +176,11 @@ C {iopin.sym} 380 20 0 0 {name=p7 lab=iota}
 C {iopin.sym} 620 20 0 0 {name=p8 lab=ith}
 C {iopin.sym} 860 20 0 0 {name=p9 lab=iramp}
 C {iopin.sym} 1100 20 0 0 {name=p10 lab=itail}
+C {iopin.sym} 1340 20 0 0 {name=p11 lab=ileg}
 C {lab_pin.sym} -780 -170 0 0 {name=l1 lab=en}
 C {lab_pin.sym} -620 60 0 0 {name=l2 lab=en}
 C {lab_pin.sym} -480 60 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 1200 10 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 1440 10 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} -300 -20 0 0 {name=l5 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 40 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 160 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -184,4 +201,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 320 120 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 120 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 120 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 120 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 1200 -60 0 0 {name=Cw1 value=30f m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -170 0 0 {name=M20 l=2u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 120 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {capa.sym} 1440 -60 0 0 {name=Cw1 value=30f m=1}

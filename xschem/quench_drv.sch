@@ -14,8 +14,8 @@ T {iramp diode, 4.8 uA
 in four 0.5 um units} 135 395 0 0 0.2 0.2 {}
 T {32 units, 38.4 uA
 into the replica} 440 300 0 0 0.2 0.2 {}
-T {one unit, 1.2 uA
-discharges the ramp cap} 660 380 0 0 0.2 0.2 {}
+T {two units, 2.4 uA,
+discharge the ramp cap} 660 380 0 0 0.2 0.2 {}
 T {Every mirror here is built from one unit width. The PSP models give wide
 devices a lower threshold: one 16 um device passed 1.7 times the current
 of eight 2 um units at the same gate voltage (tt).} 180 490 0 0 0.2 0.2 {}
@@ -29,11 +29,11 @@ T {transmission gate, resets vr to the replica
 while quench is low. The start level lies between
 0.4 and 0.7 V over the corners, where a single
 switch turns off} 620 -10 0 0 0.2 0.2 {}
-T {0.25 pF, about 4.8 mV/ns} 1020 255 0 0 0.2 0.2 {}
+T {0.25 pF, about 9.6 mV/ns} 1020 255 0 0 0.2 0.2 {}
 T {16/0.5 um keeps 1/gm near 4 kohm against
 10 kohm in XR4, so the ramp current is linear
 from the window start. About 10 uA standing
-and 8 uA of ramp go into itail (tt)} 1140 20 0 0 0.2 0.2 {}
+and 16 uA of ramp go into ileg (tt)} 1140 20 0 0 0.2 0.2 {}
 T {Cw1, Cw2, Cw4 and Cw5 are estimated wire loads} 1140 300 0 0 0.25 0.25 {}
 T {7 kohm, holds track about
 1 ns past quench} -285 530 0 0 0.2 0.2 {}
@@ -394,7 +394,7 @@ C {lab_pin.sym} 560 160 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 800 270 0 1 {name=l51 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 380 0 1 {name=M9 l=1u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=M10 l=1u w=0.5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 380 0 0 {name=M14 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 380 0 0 {name=M14 l=1u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 40 0 0 {name=M13 l=0.5u w=16u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 420 -50 0 0 {name=R3 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 150 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

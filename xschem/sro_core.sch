@@ -11,13 +11,15 @@ T {matches XM1} 210 -10 0 0 0.2 0.2 {}
 T {steering switch, 40 mV at 1.3 mA, so the legs keep their headroom at ss_hot} -430 195 0 0 0.2 0.2 {}
 T {dump side, sized like the pair
 so dac barely moves} 240 170 0 0 0.2 0.2 {}
-T {reference diode, 20 units; itail carries
-38.4 uA plus the ramp, so every leg
-follows the ramp in proportion} -380 960 0 0 0.2 0.2 {}
+T {base diode, 20 units
+at 38.4 uA} -380 960 0 0 0.2 0.2 {}
+T {code diode, 20 units; ileg carries
+38.4 uA plus the ramp, so the ramp's
+share of the tail grows with the code} 20 990 0 0 0.2 0.2 {}
 T {base, 0.35 mA, below
 the ff_cold crossing} -110 960 0 0 0.2 0.2 {}
 T {switch gates driven by the logic's cells:
-static within a window, 20 fF at most} 20 875 0 0 0.2 0.2 {}
+static within a window, 20 fF at most} -90 650 0 0 0.2 0.2 {}
 T {bit switches,
 width with the leg} 310 795 0 0 0.2 0.2 {}
 T {fine LSB, 1.92 uA, about 0.4 dB} 310 920 0 0 0.2 0.2 {}
@@ -104,7 +106,6 @@ N -280 840 -280 810 {}
 N -280 810 -200 810 {}
 N -200 810 -200 870 {}
 N -360 810 -280 810 {}
-N -200 870 -200 950 {}
 N -280 870 -280 900 {}
 N -280 900 -280 915 {}
 N -120 870 -120 900 {}
@@ -122,7 +123,15 @@ N 3300 610 3800 610 {}
 N 3800 610 4300 610 {}
 N 4300 610 4400 610 {}
 N 4400 670 4400 690 {}
-N -200 950 260 950 {}
+N 180 950 260 950 {}
+N 100 840 100 810 {}
+N 20 810 100 810 {}
+N 100 810 180 810 {}
+N 180 810 180 870 {}
+N 140 870 180 870 {}
+N 180 870 180 950 {}
+N 100 870 100 900 {}
+N 100 900 100 915 {}
 N 260 950 760 950 {}
 N 760 950 1260 950 {}
 N 1260 950 1760 950 {}
@@ -309,6 +318,7 @@ C {iopin.sym} 240 -190 0 0 {name=p2 lab=tn}
 C {iopin.sym} -100 150 0 1 {name=p3 lab=qs}
 C {iopin.sym} 320 150 0 0 {name=p4 lab=qsb}
 C {iopin.sym} -360 810 0 1 {name=p5 lab=itail}
+C {iopin.sym} 20 810 0 1 {name=p22 lab=ileg}
 C {iopin.sym} -760 1000 0 1 {name=p7 lab=g0}
 C {iopin.sym} -760 1040 0 1 {name=p8 lab=g1}
 C {iopin.sym} -760 1080 0 1 {name=p9 lab=g2}
@@ -340,6 +350,7 @@ C {lab_pin.sym} 200 100 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 280 300 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} -280 915 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} -120 915 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 100 915 0 0 {name=l200 lab=vss}
 C {lab_pin.sym} 4400 690 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 4400 1030 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 160 750 0 0 {name=l27 lab=g0}
@@ -396,6 +407,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 150 0 0 {name=M3 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 150 0 1 {name=M4 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 870 0 1 {name=M8 l=0.5u w=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 870 0 1 {name=M10 l=0.5u w=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 870 0 0 {name=M9 l=0.5u w=1u ng=1 m=180 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 870 0 0 {name=M12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 870 0 0 {name=M13 l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
