@@ -278,7 +278,7 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Cause: itail, about 700 unit gates on a 20-unit diode, settles with a time constant near 4.5 ns. The quench edge pulls the DAC output (dac) down to about 0.07 V, which couples into itail, and the charge that itail recovers during the dip comes back as an overshoot when dac rises. The overshoot decays while the lagging ramp rises, so the two cancel.
 - Fix: not made. A slower fall of qsb (XM7 0.3 um by 0.5 um), for make-before-break steering, made the burst 1 ns into the slot smaller (window bench at ff_cold on a hand-edited copy of the netlist: 30.1 against 32.2 mV, edge loss 8.09 against 7.57 dB). A faster itail (more diode current) or a small step added to the ramp at quench rise are the candidates.
 
-## Coverage at ss_hot and ff_cold not met by one ramp size (open)
+## Coverage at ss_hot and ff_cold not met by one ramp size
 - Symptom: with the linear converter (commit 001cd63) the window bench puts the sensitivity peak at 12.5 ns at tt, but at 5 ns at ss_hot and 16 ns at ff_cold. Scaling the ramp moves the two corners in opposite directions:
 
 | ramp | tt | ss_hot | ff_cold |
@@ -297,7 +297,16 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 | ff_cold | 80 | 12.5 ns | 3.16 | 6.18 |
 
   ss_cold and window_train were not run on it. The second reference costs 38.4 uA. ss_hot still peaks early, so it would take a larger share still.
-- Fix: not made yet. The split reference is the candidate. It changes the pins of bias and sro_core, wink_rx and the benches that place them.
+- Fix: the split reference is drawn (commit 83209f0). bias has a second 38.4 uA output (ileg), sro_core a 20-unit code-leg diode beside the base diode, and quench_drv's ramp goes to ileg with two discharge units. The window bench with signoff sim on that commit read:
+
+| corner | cal_code | T | peak phase | edge_loss_db | compression_db |
+|---|---|---|---|---|---|
+| tt | 141 | 60.9 mV | 12.5 ns | 2.95 | 5.64 |
+| ss_hot | 227 | 70.5 mV | 5 ns | 5.15 | 7.20 |
+| ss_cold | 168 | 46.6 mV | 5 ns | 4.00 | 7.75 |
+| ff_cold | 80 | 54.1 mV | 12.5 ns | 3.16 | 6.17 |
+
+  Coverage is met at every corner. The slow corners still peak at 5 ns, so the early side of the slot is favoured there.
 
 ## A -55 dBm one missed at the slot boundary at ss_hot (open)
 - Symptom: rx_55 at ss_hot (burst 1.5 ns into slot 0 of each bit), three whole runs with signoff sim on the repaired design. With the windows opened 1.13 ns after the clock edge (d_cosim's 1 ns output delay) the receiver never locked and made 8 errors (the quench_drv of commit a1c4385 with the trim bank of commit 196af0e, 36 CPU-minutes). With a 0.3 ns delay (commit fb11858) it locked in bit 1 and made 2 errors. With the linear ramp converter (commit b51f3ff) it locked in bit 1 and made 1 error. ss_cold and ff_cold met both rows in the second set of runs, and tt, ss_cold and ff_cold in the third.
