@@ -2,9 +2,9 @@
 `timescale 1ns / 1ps
 
 module wink_sync #(
-  parameter int BACKOFF         = 24,    // 512ths of the tail current at the 20% code
-  parameter int SEARCH_DROP     = 5,     // 512ths, below the locked code
-  parameter int CHECK_DROP      = 8,     // 512ths, below the locked code
+  parameter int BACKOFF         = 30,    // 512ths of the weight at the 20% code
+  parameter int SEARCH_DROP     = 7,     // 512ths, below the locked code
+  parameter int CHECK_DROP      = 10,    // 512ths, below the locked code
   parameter int THRESHOLD_CODES = 10,    // offset codes above the 50% point
   parameter int TRIAL_PERIOD    = 40000  // clocks between trials while searching
 ) (
@@ -25,7 +25,10 @@ module wink_sync #(
   localparam int TRIAL_WINDOWS       = 32;
   localparam int TIMER_LIMIT         = (TRIAL_PERIOD > LOCKED_TRIAL_PERIOD) ? TRIAL_PERIOD : LOCKED_TRIAL_PERIOD;
   localparam int TIMER_BITS          = $clog2(TIMER_LIMIT + 1);
-  localparam int TAIL_BASE           = 180;  // tail units below gain code 0
+  // The ramp rides on the code legs alone, so a share of the code plus 40,
+  // not of the whole tail, is worth about the same in dB at every corner.
+  // The drops and the tally's steps are taken of that weight.
+  localparam int SHARE_BASE          = 40;
 
   typedef enum logic [2:0] {
     HOLD,
@@ -61,12 +64,12 @@ module wink_sync #(
     retreat = {~state[0], state[4:1]};
   endfunction
 
-  // Rounded share of the tail current in 512ths, built from shifted copies
-  function automatic logic [8:0] share(input logic [9:0] tail, input int unsigned fraction);
+  // Rounded share of a weight in 512ths, built from shifted copies
+  function automatic logic [8:0] share(input logic [9:0] weight, input int unsigned fraction);
     logic [17:0] sum;
     sum = 18'd256;
     for (int i = 0; i < 7; i++)
-      if (fraction[i]) sum = sum + (18'(tail) << i);
+      if (fraction[i]) sum = sum + (18'(weight) << i);
     share = sum[17:9];
   endfunction
 
@@ -101,7 +104,7 @@ module wink_sync #(
   logic [7:0]            offset_next;
   logic [8:0]            onset, onset_next;            // 20% code
   logic [1:0]            step, step_next;              // tracking step of the gain search
-  logic signed [15:0]    tally, tally_next;            // tail units, 4 down a one, 1 up a zero
+  logic signed [15:0]    tally, tally_next;            // weights, 4 down a one, 1 up a zero
   logic [8:0]            gain_next, code_next;
   logic [4:0]            held, held_next;
   logic                  checking, checking_next;      // neighbour decision outstanding
@@ -136,7 +139,7 @@ module wink_sync #(
   logic [6:0]        last_index;
   logic [7:0]        offset_result;
   logic [8:0]        offset_raised, drop;
-  logic [9:0]        lowered, tail, tail_next;
+  logic [9:0]        lowered, weight, weight_next;
   logic signed [15:0] tally_plus, moved;
 
   always_comb begin
@@ -175,10 +178,10 @@ module wink_sync #(
 
     coarse       = |mask;
     last_index   = coarse ? 7'd3 : {2'b00, step_windows(step), 1'b1};
-    tail         = 10'(TAIL_BASE) + {1'b0, onset};
+    weight       = 10'(SHARE_BASE) + {1'b0, onset};
     tally_plus   = tally;
-    if (decided) tally_plus = q_sampled ? tally - 16'(({6'd0, tail} << 2)) : tally + 16'(tail);
-    moved        = (step == 2'd0) ? ((tally_plus + 16'sd256) >>> 9) : ((tally_plus + 16'sd512) >>> 10);
+    if (decided) tally_plus = q_sampled ? tally - 16'(({6'd0, weight} << 2)) : tally + 16'(weight);
+    moved        = (step == 2'd0) ? ((tally_plus + 16'sd128) >>> 8) : ((tally_plus + 16'sd512) >>> 10);
     moved        = moved + 16'(onset);
 
     ones_next    = ones_plus;
@@ -365,11 +368,11 @@ module wink_sync #(
         onset_next = onset + (adjust == STEP_DOWN ? 9'h1ff : 9'h001);
     end
 
-    tail_next = 10'(TAIL_BASE) + {1'b0, onset_next};
+    weight_next = 10'(SHARE_BASE) + {1'b0, onset_next};
     if (chunk_on_next && !returning)         drop = '0;
-    else if (mode_next == LOCKED)            drop = share(tail_next, BACKOFF);
-    else if (mode_next == CHECK)             drop = share(tail_next, BACKOFF + CHECK_DROP);
-    else                                     drop = share(tail_next, BACKOFF + SEARCH_DROP);
+    else if (mode_next == LOCKED)            drop = share(weight_next, BACKOFF);
+    else if (mode_next == CHECK)             drop = share(weight_next, BACKOFF + CHECK_DROP);
+    else                                     drop = share(weight_next, BACKOFF + SEARCH_DROP);
     lowered   = {1'b0, onset_next} - {1'b0, drop};
     code_next = (mode_next == GAIN_CAL) ? (onset_next | mask_next) : (lowered[9] ? 9'd0 : lowered[8:0]);
 

@@ -3,9 +3,9 @@
 
 module sync_tb;
 
-  localparam int BACKOFF         = 24;  // 512ths of the tail current
-  localparam int SEARCH_DROP     = 5;
-  localparam int CHECK_DROP      = 8;
+  localparam int BACKOFF         = 30;  // 512ths of the weight
+  localparam int SEARCH_DROP     = 7;
+  localparam int CHECK_DROP      = 10;
   localparam int THRESHOLD_CODES = 10;
   localparam int TRIAL_PERIOD    = 40000;
   localparam int MAX_SLOTS       = 44000;
@@ -13,7 +13,8 @@ module sync_tb;
   localparam int OFFSET_START    = 20;  // slot of the first offset decision after en's slot
   localparam int OFFSET_SLOTS    = 5 * 2 + 3 * 3;
   localparam int CAL_SLOTS       = 80;  // hold-off end to the last gain decision
-  localparam int TAIL_BASE       = 180;
+  localparam int SHARE_BASE      = 40;
+  localparam real SHARE_A_DB     = 0.0066;  // stub slicer: a dB as a share of the weight
   localparam logic [7:0] PAYLOAD = 8'b10110010;
 
   logic       clk = 1'b0;
@@ -59,7 +60,7 @@ module sync_tb;
   // STUB SLICER
   // Noise fires a window with probability exp(-ln5 * 1.434^-x), x in dB above
   // the onset: 20% at the onset code, 7% to 93% over 10 dB, and a Rayleigh tail
-  // below. A dB is 0.5% of the tail current at the onset.
+  // below. A dB is 0.66% of the weight (40 + code) at the onset.
   int         stub_onset;
   int         stub_offset;                   // decisions read one while offset is below it
   bit [31:0]  rng;
@@ -74,7 +75,7 @@ module sync_tb;
   endfunction
 
   function automatic real decibels(int code, int reference);
-    return real'(code - reference) / (0.005 * real'(TAIL_BASE + reference));
+    return real'(code - reference) / (SHARE_A_DB * real'(SHARE_BASE + reference));
   endfunction
 
   function automatic real magnitude(real value);
@@ -109,9 +110,9 @@ module sync_tb;
     return code < 0 ? 0 : code;
   endfunction
 
-  // Share of the tail current at a code in 512ths, rounded
+  // Share of the weight at a code in 512ths, rounded
   function automatic int share(int code, int fraction);
-    return ((TAIL_BASE + code) * fraction + 256) / 512;
+    return ((SHARE_BASE + code) * fraction + 256) / 512;
   endfunction
 
   function automatic int lowered(int code, int fraction);  return clamp(code - share(code, fraction));  endfunction
@@ -122,7 +123,7 @@ module sync_tb;
 
   // Tracking steps of the gain search: windows and the tally's shift
   function automatic int step_windows(int step);  return step == 0 ? 4 : (step == 1 ? 6 : 7);  endfunction
-  function automatic int step_shift(int step);    return step == 0 ? 9 : 10;                  endfunction
+  function automatic int step_shift(int step);    return step == 0 ? 8 : 10;                  endfunction
 
   function automatic int floor_shift(int value, int shift);
     return int'($floor(real'(value) / real'(1 << shift)));
@@ -196,7 +197,7 @@ module sync_tb;
         if (gain_count == 0) step_code[gain_mask > 0 ? 8 - $clog2(gain_mask) : 5 + gain_step] = code;
         gain_count++;
         gain_ones += result;
-        gain_tally += result ? -4 * (TAIL_BASE + code) : TAIL_BASE + code;
+        gain_tally += result ? -4 * (SHARE_BASE + code) : SHARE_BASE + code;
         if (gain_count == size) begin
           if (gain_mask > 0) begin
             if (gain_ones == 0) gain_onset |= gain_mask;
@@ -417,16 +418,16 @@ module sync_tb;
   // Forced outcomes through the coarse bits and the three tallies
   task automatic case_votes();
     string label = "votes";
-    int expected [8] = '{256, 128, 192, 224, 208, 200, 203, 194};
+    int expected [8] = '{256, 128, 192, 224, 208, 200, 204, 198};
     int forced [22] = '{1, 0, 0, 1, 1,  0, 0, 0, 0,  1, 1, 1, 1, 1, 1,  1, 0, 0, 0, 0, 0, 0};
     start(200, 100, 1);
     foreach (forced[w]) forced_window[w] = forced[w];
     wait_calibration(label);
     foreach (expected[i])
       check(step_code[i] == expected[i], $sformatf("%s: step %0d at code %0d, expected %0d", label, i, step_code[i], expected[i]));
-    check(onset == 195, $sformatf("%s: 20%% code %0d, expected 195", label, onset));
+    check(onset == 198, $sformatf("%s: 20%% code %0d, expected 198", label, onset));
     wait_slot(frame(0, 2));
-    check(int'(gain) == search_code() && search_code() == 174,
+    check(int'(gain) == search_code() && search_code() == 181,
           $sformatf("%s: search code %0d, expected %0d", label, gain, search_code()));
     $display("votes: step codes %0d %0d %0d %0d %0d %0d %0d %0d, 20%% code %0d, locked %0d, search %0d, check %0d",
              step_code[0], step_code[1], step_code[2], step_code[3], step_code[4],
@@ -466,9 +467,9 @@ module sync_tb;
     check(lock_rise >= 0 && code_at[detected] == search_code(), $sformatf("%s: detection at code %0d", label, code_at[detected]));
     check(code_at[detected + 11] == check_code(), $sformatf("%s: neighbour at code %0d", label, code_at[detected + 11]));
     check(held > 0 && code_at[held] == locked_code(), $sformatf("%s: held window at code %0d", label, code_at[held]));
-    check(magnitude(backoff_db - BACKOFF * 200.0 / 512.0) <= 0.5, $sformatf("%s: back-off %0.2f dB", label, backoff_db));
-    check(magnitude(search_db - (BACKOFF + SEARCH_DROP) * 200.0 / 512.0) <= 0.5, $sformatf("%s: search %0.2f dB down", label, search_db));
-    check(magnitude(check_db - (BACKOFF + CHECK_DROP) * 200.0 / 512.0) <= 0.5, $sformatf("%s: check %0.2f dB down", label, check_db));
+    check(magnitude(backoff_db - BACKOFF / (512.0 * SHARE_A_DB)) <= 0.5, $sformatf("%s: back-off %0.2f dB", label, backoff_db));
+    check(magnitude(search_db - (BACKOFF + SEARCH_DROP) / (512.0 * SHARE_A_DB)) <= 0.5, $sformatf("%s: search %0.2f dB down", label, search_db));
+    check(magnitude(check_db - (BACKOFF + CHECK_DROP) / (512.0 * SHARE_A_DB)) <= 0.5, $sformatf("%s: check %0.2f dB down", label, check_db));
     $display("range onset %0d: 20%% code %0d, locked %0d (%0.2f dB down), search %0d (%0.2f dB), check %0d (%0.2f dB), calibration %0.3f us after the hold-off",
              onset_code, onset, locked_code(), backoff_db, search_code(), search_db, check_code(), check_db,
              (last_cal_window + 3 - first_slice) * 0.025);
