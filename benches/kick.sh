@@ -4,7 +4,7 @@ export ROOT=$PWD
 decks=(benches/kick_cal.sp benches/kick.sh benches/core.inc benches/noise.inc
   benches/trim_search.inc benches/cal_code.inc spice/coil.spice spice/package.spice)
 
-failed() {
+errors_in() {
   grep -q -i -E '^ *error|failed!' "$1"
 }
 
@@ -28,7 +28,7 @@ if [ ! -e "$cache/nominal.inc" ]; then
   cp "$nominal" "$cache/header.spice"
   cp "$SIGNOFF_NETLIST" "$cache/cells.spice"
   if ! (cd "$cache" && SIGNOFF_HEADER=$cache/header.spice SIGNOFF_NETLIST=$cache/cells.spice \
-      ngspice -b "$ROOT/benches/kick_cal.sp" > run.log 2>&1) || failed "$cache/run.log"; then
+      ngspice -b "$ROOT/benches/kick_cal.sp" > run.log 2>&1) || errors_in "$cache/run.log"; then
     touch "$cache/failed"
     tail -n 20 "$cache/run.log" >&2
     exit 1
@@ -47,7 +47,7 @@ flock -u 9
 grep -v '^set ' "$cache/run.log" | grep -E '^[a-z][a-z0-9_]* = ' || true
 cd "$SIGNOFF_DIR"
 KICK_NOMINAL=$cache/nominal.inc ngspice -b "$ROOT/benches/kick.sp" > run.log 2>&1 || { tail -n 20 run.log >&2; exit 1; }
-if failed run.log; then
+if errors_in run.log; then
   tail -n 20 run.log >&2
   exit 1
 fi

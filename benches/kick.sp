@@ -30,7 +30,10 @@ set cal_record = "$&record"
 * code a sample of low gain would show too small a kick. Mismatch acts on the
 * gain as a shift of the code, so the sample's burst at the nominal code against
 * the nominal burst, over the burst's gain per code, gives that shift. Both
-* bursts carry their own kick, which is near 1 mV.
+* bursts carry their own kick, a few per cent of the burst. Against a full
+* calibration in each sample (30 samples at tt, design of commit 18f55c0) the
+* code came out 4 high on average, with 2 codes rms about that; the offset is
+* the nominal calibration's, whose four noise draws every sample now shares.
 alterparam code = $cal_code
 alterparam burst_on = 1
 reset
