@@ -145,12 +145,12 @@ The plan was read against the specification by reviewers with no part in it, who
    * - R12
      - Gain offsets fixed in codes are worth about twice as many dB at ff_cold as at ss_hot.
      - serious
-     - The back-off, search drop and check drop are 24, 29 and 32 512ths of the tail current at the 20% code, computed with shifts and adds (about 9.4, 11.3 and 12.5 dB below the 20% point at every code).
+     - The back-off, search drop and check drop are 30, 37 and 40 512ths of the weight (40 + code) at the 20% code, computed with shifts and adds (about 8.9, 11.0 and 11.8 dB below the 20% point at every code). The weight was the whole tail (180 + code) until the ramp moved onto the code legs, after which the same shares were worth 10.7 to 14.9 dB over the corners (doc/failures.md).
      - sync_tb range cases at 20% codes 60 and 420; the codes that every rx run prints.
    * - R13
      - A calibration of about 23 windows places the 20% point to 1.1 dB rms at best, more than the 0.45 dB between the threshold and 4.8 sigma.
      - serious
-     - Five one-window coarse bits, then three tally steps of 4, 6 and 7 windows, measured at 1.1 dB rms over 200 seeds of the stub in sync_tb. The tracking trials narrow the point while the receiver runs.
+     - Five one-window coarse bits, then three tally steps of 4, 6 and 7 windows, measured at 1.24 to 1.30 dB rms over 200 seeds of the stub in sync_tb. The tracking trials narrow the point while the receiver runs.
      - sync_tb spread cases; the firing rate of the last step that every rx run prints. The many-seed study on the real-number model is not built yet (model_false_ones in signoff/pending).
    * - R14
      - Block benches ran at codes the receiver never runs (the window bench 2.7 dB above the calibration's regeneration, the kick bench at code 200).

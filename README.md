@@ -16,7 +16,7 @@ WINK is a 4.5 GHz super-regenerative receiver macro for on-off-keyed impulse-rad
 
 The tail current comes from a 9-bit DAC mirrored from iref: 180 units of 1.92 uA as a base (0.35 mA) and 511 more under gain[8:0], coarse (gain[8:5], 32 units a bit) and fine (gain[4:0]) legs of one unit device, so the code is monotonic by construction. The DAC always conducts. quench_drv's steering gates (qs, qsb, edges of about 1.1 ns) send its current either to the pair or to a dump device sized like the pair, so the legs' drains barely move and the tail reaches its current within about a nanosecond of quench rising. The 180 base units and the code legs have reference diodes of their own (itail and ileg, 38.4 uA each from bias), and the ramp is a current added to the code legs' reference alone, so its share of the tail grows with the calibrated code. The slow corners, which calibrate high, then get a steeper ramp and the fast ones a gentler one, which is what the pair needs to keep the crossing near mid-slot. A 0.25 pF capacitor is discharged by 2.4 uA from iref while quench is high, and a PMOS converter with 10 kohm of source degeneration turns its voltage into current. The converter stands at about 11 uA, so its own 1/gm stays well below the degeneration and the ramp current is linear from the window start (11.5 to 34.3 uA at tt in quench_timing). A replica of four converters at 38.4 uA sets the start level, so the threshold voltage drops out, and a transmission gate returns the capacitor to it in the 12.5 ns between windows.
 
-The synchroniser sets the code. At enable it holds off for 0.5 us while clocking the slicer, so the detector's power-up hold is cleared, then searches offset[7:0] with the quench idle for the code at which half of the decisions read one and adds ten steps (about 1.7 mV at the detector). It then searches gain[8:0] toward a firing rate of about 20% on noise alone, with five one-window coarse bits and three tally steps of 4, 6 and 7 windows, and backs off 24/512 of the tail current at that code (about 9.4 dB). Both searches end 1.975 us after the hold-off. The search runs windows in every second slot with an extra idle slot after every fifth, 5/512 of the tail current below the locked code (about 2 dB), locks on the first detection, and tests the following slot 8/512 below it (about 3 dB) in the next bit.
+The synchroniser sets the code. At enable it holds off for 0.5 us while clocking the slicer, so the detector's power-up hold is cleared, then searches offset[7:0] with the quench idle for the code at which half of the decisions read one and adds ten steps (about 1.7 mV at the detector). It then searches gain[8:0] toward a firing rate of about 20% on noise alone, with five one-window coarse bits and three tally steps of 4, 6 and 7 windows, and backs off 30/512 of the weight (40 + code) at that code (about 9 dB). The ramp rides on the code legs alone, so a dB of regeneration is a near-constant share of that weight rather than of the whole tail (tests/sync/README.md). Both searches end 1.975 us after the hold-off. The search runs windows in every second slot with an extra idle slot after every fifth, 7/512 of the weight below the locked code (about 2 dB), locks on the first detection, and tests the following slot 10/512 below it (about 3 dB) in the next bit.
 
 ## Results
 

@@ -262,6 +262,7 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: the kick bench at the calibrated code (commit b90d5ed, nominal devices, tt, signoff sim and hand runs of the deck it wrote) took 115.5 CPU-seconds with the 50 ps ceiling of cal_code and 116.6 s with every run at a 10 ps ceiling. Each transient took 5900 to 11400 time points (3.5 to 6.7 ps on average) and 9 to 22 CPU-seconds. Under mismatch, with up to two noise codes of three draws, the first ten samples took about 130 CPU-seconds each, against the 50 s that 30 samples in 25 CPU-minutes allow.
 - Cause: with chgtol=1e-20 the truncation-error control follows the tank's microvolts and holds the step near 5 ps whatever the ceiling. The calibrated code needs a quiet run, a burst search and the noise draws before the kick and the burst can be run.
 - Fix: partial. The ceiling stays at 50 ps, because the figures agreed with the 10 ps runs (code 177 in both, kick_mv 1.21 against 1.24, signal_mv 64.0 against 65.9, noise_mv 17.1 against 16.4, noise_margin_db 23.0 against 22.5). The bench starts the burst search at code 170 and the noise search 3 dB above the burst's code, runs one noise code and extrapolates from it with the burst's gain per code, and takes its noise figure from those draws instead of separate records. trtol=7 saved 18% but read the burst 0.85 dB and the kick 1.1 dB low, so it was not taken. The 30 samples on commit 59dfeb8 then took 68 CPU-minutes (136 s a sample), still over the plan.
+- Second fix: the trim code, the calibrated code and the noise at quench end are computed once a corner, on nominal devices (benches/kick_cal.sp through benches/kick.sh, the sample header with the mismatch libraries and the seed stripped, cached under a hash of what it was computed from, behind flock). A first cut ran each sample's kick and burst at the nominal code, and against a full calibration in each sample (30 samples at tt, signoff sim on a scratch copy of commit 6bffea7) it read kick_noise 20.4 dB below to 10.6 dB above (sample 2: 30.5 against 20.0 dB, sample 26: 8.4 against 28.8 dB), because the kick regenerates from the quench edge and grows about 1.3 dB a code where the -65 dBm burst grows 0.8, and a die calibrates to its own code. Each sample now finds its own code from its burst at the nominal code against the nominal burst, over the burst's gain per code, and runs the kick and burst there with the nominal noise (commit 6bffea7). Over 30 samples at tt (signoff sim, commit 58ced84) the figures sit 10.2 dB below to 0.5 dB above the full calibration's (worst margin_db 26.28 against 28.39, worst noise_margin_db 12.59 against 14.90), because the four shared noise draws put the codes about 4 high, and the bench took 20.7 CPU-minutes against 79.2.
 
 ## Noise at quench end scatters by several dB between codes
 - Symptom: on nominal devices at tt, the four-draw noise at quench end read -1.16 dB against T/5.07 at code 169 and +0.24 dB at 171 (window_train), but -2.81 dB at 173 (kick bench). Three draws at 169 read -5.68 dB, because the fourth draw carries about three quarters of the power there. The calibrated code came out at 171 in window_train, 178 in the kick bench with one noise code of four draws, and 177 with three draws.
@@ -311,7 +312,14 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 ## A -55 dBm one missed at the slot boundary at ss_hot (open)
 - Symptom: rx_55 at ss_hot (burst 1.5 ns into slot 0 of each bit), three whole runs with signoff sim on the repaired design. With the windows opened 1.13 ns after the clock edge (d_cosim's 1 ns output delay) the receiver never locked and made 8 errors (the quench_drv of commit a1c4385 with the trim bank of commit 196af0e, 36 CPU-minutes). With a 0.3 ns delay (commit fb11858) it locked in bit 1 and made 2 errors. With the linear ramp converter (commit b51f3ff) it locked in bit 1 and made 1 error. ss_cold and ff_cold met both rows in the second set of runs, and tt, ss_cold and ff_cold in the third.
 - Cause: the receiver locks on slot 9, whose window sees the burst 26.5 ns after it opens, on the late side of a sensitivity that peaks at 5 ns at ss_hot; the neighbour check 3 dB lower does not move it to slot 0. The slot record of the third run shows the payload ones at 54 to 82 mV at quench end against a threshold near 60 mV, and the one at 54 mV was read as zero.
-- Fix: not made. A crossing nearer mid-slot at ss_hot would lift the late side; the ramp on the code legs alone (failure note above) put coverage at 4.93 dB at ss_hot in hand-edited netlists and is the candidate.
+- Fourth run, with the ramp on the code legs alone (commit 38e63af, clean-clone CI): lock in bit 1 and 2 errors, search code 211, locked code 215. The same design run again with signoff sim (commit 18f55c0) gave the same: the held slot 9 read the payload ones at 52 to 75 mV in the slot record. A window bench copy with finer phases at ss_hot (scratch deck, cal_code 227, -60 dBm) read 71, 103, 121, 127, 123, 119, 113, 102, 86, 68, 54 and 48 mV at 0.5, 1.2, 2, 3, 5, 9, 12.5, 16, 20, 24, 26.5 and 28 ns: the window reaching into the next slot sees a pulse 1.5 ns into it 7.4 dB below the peak, where the next window sees it 1.9 dB below.
+- Fifth run, with the drops as shares of the code plus 40 (next note; commit 9a9ddc9, signoff sim): lock in bit 1 and 1 error, search code 215, locked code 219. The search window of slot 9 fired on the first preamble one at 70.5 mV, the check of slot 0 at code 214 reached 57.6 mV and stayed quiet, and the held slot 9 read the payload ones at 59 to 88 mV, one of them (67 mV) as zero. tt, ss_cold and ff_cold met both rows in the same set of runs.
+- Fix: not made. The held window is the one that reaches into the next slot, and at ss_hot its late side is 5.5 dB weaker than the next window's start. A crossing nearer mid-slot at ss_hot, or a check that weighs the later window less harshly at the slot edge, are the candidates; the row stays in signoff/pending with these five runs.
+
+## Drops worth 11 to 15 dB after the ramp moved onto the code legs
+- Symptom: on commit 18f55c0, rx_60 at tt (signoff sim) searched at code 133 and never locked (8 errors), with the search windows of slot 0 reaching 28 to 36 mV against a threshold near 61 mV; the window bench puts the calibrated code at 141. It took 31 CPU-minutes, because the search never ended.
+- Cause: the logic took the back-off and the drops as 512ths of the whole tail (180 + code), which holds them in dB while a code adds a fixed current. With the ramp on the code legs alone a code adds regeneration as well, and the burst at -60 dBm 12 codes below the calibrated code grew 0.84, 0.54, 0.63 and 1.19 dB a code at tt, ss_hot, ss_cold and ff_cold (window bench copies, signoff sim on commit 18f55c0). The 24/512 back-off was then about 13.1, 10.7, 10.7 and 14.9 dB instead of 9.4.
+- Fix: the shares are taken of the weight 40 + code, at which a dB is 0.62% to 0.72% of the weight over the four corners, with a back-off of 30/512, a search drop of 7/512 and a check drop of 10/512, and the tally steps in the same weight (first step divided by 256, the others by 1024), commit 9a9ddc9. sync_tb passes with its stub at 0.66% a dB. rx runs with signoff sim on that commit: rx_60 at tt locked in bit 2 with no error (locked code 139, a one at 61.7 mV at quench end), rx_55 locked in bit 1 at every corner with no error at tt, ss_cold and ff_cold and one at ss_hot.
 
 ## Windows opened a nanosecond late against the bit frame
 - Symptom: rx_55 at ss_hot (the quench_drv of commit a1c4385 with the trim bank of commit 196af0e and the bench of commit 724325b) never locked, while a copy of window_train with the burst 1.5 ns into the third and fourth windows (scratch deck, ss_hot, cal_code 283) read a -60 dBm burst at 112 and 103 mV against a 70 mV threshold. The synchroniser's quench and slice_clk came 1.13 ns after the clock edge in the cosim smoke run, so a burst 1.5 ns into its slot reached the window 0.37 ns after quench rose, before the tail was on.

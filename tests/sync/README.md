@@ -17,19 +17,19 @@ After en rises the logic holds off for 19 slots. It clocks the slicer in every s
 
 The first slot of every offset step is dropped because the DAC settles after the code change. One counted decision is enough on the upper bits, since a wrong one can only happen near the 50% point and then leaves the result next to it.
 
-The coarse gain bits settle near the 50% point, which lies about 2.3 dB above the 20% point. Bit 3 is then set, so the tracking steps start from the middle of the remaining 16 codes. In each tracking step a window that stays quiet adds the tail current (180 + code units) to a tally and a window that fires subtracts four times that, so the tally has no drift where one window in five fires. At the end of the step the code moves by the tally divided by 512 in the first step and by 1024 in the other two, rounded, and is held within 0 to 511. One quiet window moves the code by about 0.4 dB in the first step and 0.2 dB in the others, and a firing window by four times that.
+The coarse gain bits settle near the 50% point, which lies about 2.3 dB above the 20% point. Bit 3 is then set, so the tracking steps start from the middle of the remaining 16 codes. In each tracking step a window that stays quiet adds the weight (40 + code) to a tally and a window that fires subtracts four times that, so the tally has no drift where one window in five fires. At the end of the step the code moves by the tally divided by 256 in the first step and by 1024 in the other two, rounded, and is held within 0 to 511. One quiet window moves the code by about 0.6 dB in the first step and 0.15 dB in the others, and a firing window by four times that.
 
 Calibration from the first counted offset decision to the last gain decision takes 79 slots (1.975 us): 19 slots of offset search and 60 of gain search with 22 windows. The slot counter is a Johnson counter that is held for one extra slot after slot 9 while searching, so each run of five windows is 11 slots long and the window parity flips every run.
 
 A detection in slot k raises lock and strobes a one. One bit and one slot later (at k+11) a neighbour window runs at the check code, and the held slot moves to k+1 if it reads one. Every held decision strobes its value, and lock falls on the 16th zero decision in a row, counting the neighbour decision.
 
-The gain offsets are fractions of the tail current at the 20% code, in 512ths, rounded to a code. A dB of regeneration is about 0.5% of the tail current, so each offset keeps its size in dB whatever the code.
+The gain offsets are fractions of the weight (40 + code) at the 20% code, in 512ths, rounded to a code. The ramp rides on the code legs alone, so the regeneration per code falls as 1/(40 + code) rather than as 1/(180 + code): the window bench's burst at -60 dBm, 12 codes below the calibrated code, gave 0.84, 0.54, 0.63 and 1.19 dB a code at tt, ss_hot, ss_cold and ff_cold (signoff sim on commit 18f55c0, schematic), which puts a dB at 0.62% to 0.72% of the weight near the 20% code. A dB is taken as 0.66% of the weight, so each offset keeps its size in dB whatever the code. By those slopes the back-off comes to 8.1 to 9.5 dB over the four corners (ss_cold lowest).
 
 | window | gain code | default | dB |
 |---|---|---|---|
-| search | 20% code - (BACKOFF + SEARCH_DROP) x tail / 512 | 29/512 | 11.3 |
-| neighbour check | 20% code - (BACKOFF + CHECK_DROP) x tail / 512 | 32/512 | 12.5 |
-| held | 20% code - BACKOFF x tail / 512 | 24/512 | 9.4 |
+| search | 20% code - (BACKOFF + SEARCH_DROP) x weight / 512 | 37/512 | 11.0 |
+| neighbour check | 20% code - (BACKOFF + CHECK_DROP) x weight / 512 | 40/512 | 11.8 |
+| held | 20% code - BACKOFF x weight / 512 | 30/512 | 8.9 |
 | trial | 20% code | | |
 
 A trial is 32 windows at the 20% code in chunks of three. A chunk is eight slots: the code changes in its first slot, windows open in slots 1, 3 and 5, and the code returns in slot 7 (slot 5 on the last chunk, which holds two). While locked a chunk starts two slots after each held window, and a trial starts at most every 640 clocks. While searching a chunk takes the place of the extra slot after every second run, a trial starts at most every TRIAL_PERIOD clocks, and the last search decision arrives before the first trial window opens, so a detection cancels the chunk. After 32 windows the 20% code steps down on 10 or more ones and up on 3 or fewer. The new code is applied at the next pair of slots without a window.
@@ -39,7 +39,7 @@ The gain code changes only at a clock edge where neither the slot before nor the
 ## Stub slicer
 
 - A window reads one when a pulse is placed in its slot, or in the first 5 ns of the next slot.
-- Otherwise noise fires it with probability exp(-ln5 x 1.434^-x), where x is the code's distance above the stub's onset in dB, a dB being 0.5% of the tail current at the onset (1.2 codes at onset 60, 1.9 at 200, 3 at 420). The rate is 20% at the onset and moves from 7% to 93% over 10 dB. The tail below the onset is that of a Rayleigh envelope, so search and held windows almost never fire on noise.
+- Otherwise noise fires it with probability exp(-ln5 x 1.434^-x), where x is the code's distance above the stub's onset in dB, a dB being 0.66% of the weight at the onset (0.66 codes at onset 60, 1.6 at 200, 3 at 420). The rate is 20% at the onset and moves from 7% to 93% over 10 dB. The tail below the onset is that of a Rayleigh envelope, so search and held windows almost never fire on noise.
 - The draws come from a xorshift generator seeded per case, and a case can force the outcome of a given window.
 - In the hold-off the stub answers at random, and the testbench checks that no window opens and the offset stays at mid-scale.
 - In the offset calibration the stub answers one when offset is below its 50% code, and answers the wrong way in the first slot of each step.
@@ -53,9 +53,9 @@ Slots are counted in a frame whose bit 0 begins with the first search window.
 
 | case | stimulus | checked |
 |---|---|---|
-| votes | forced outcomes 1, 0, 0, 1, 1 on the coarse bits, then 0 of 4, 6 of 6 and 1 of 7 | step codes 256, 128, 192, 224, 208, 200, 203, 194, 20% code 195, search code 174 |
+| votes | forced outcomes 1, 0, 0, 1, 1 on the coarse bits, then 0 of 4, 6 of 6 and 1 of 7 | step codes 256, 128, 192, 224, 208, 200, 204, 198, 20% code 198, search code 181 |
 | calibration | stub onset 200, 120, 60, 300, 450 with 50% offset codes 100, 0, 1, 250, 256 | hold-off, every offset and gain code, offset result + 10 saturating at 255, 20% code within 3 dB of the onset, calibration within 80 slots of the hold-off |
-| range | stub onset 60 and 420, pulse train in slot 3 | search, neighbour and held codes equal to the 20% code less 29, 32 and 24 512ths of the tail current, each within 0.5 dB of 11.3, 12.5 and 9.4 dB |
+| range | stub onset 60 and 420, pulse train in slot 3 | search, neighbour and held codes equal to the 20% code less 37, 40 and 30 512ths of the weight, each within 0.5 dB of 11.0, 11.8 and 8.9 dB |
 | spread | 200 calibrations each at stub onsets 60, 200 and 420, seeds 1000 to 1199 | mean error of the 20% code within 0.5 dB, rms within 1.5 dB |
 | acquire | pulse in every bit from bit 0, phases 0 to 9, 12 ns and 2 ns into the slot | detecting window within 21 slots of the search start, codes of the search, neighbour and held windows, held slot equal to the pulse phase |
 | packet | idle bit 0, preamble 1111 in bits 1 to 4, payload 10110010, phases 0 to 9, 12 ns into the slot | lock by preamble bit 3, every payload bit strobed once with the sent value |
@@ -78,11 +78,11 @@ Every case also checks that windows never adjoin, that quench is high for exactl
 | offset calibration | 0.475 us |
 | gain calibration | 1.500 us (first window to last decision) |
 | calibration after the hold-off | 1.975 us |
-| 20% code error, onset 60 | mean -0.15 dB, rms 1.10 dB, worst 4.2 dB over 200 seeds |
-| 20% code error, onset 200 | mean -0.10 dB, rms 1.11 dB, worst 3.2 dB over 200 seeds |
-| 20% code error, onset 420 | mean -0.20 dB, rms 1.12 dB, worst 4.7 dB over 200 seeds |
-| gain offsets, onset 60 | held 9.17, search 11.67, check 12.50 dB down |
-| gain offsets, onset 420 | held 9.33, search 11.33, check 12.67 dB down |
+| 20% code error, onset 60 | mean -0.13 dB, rms 1.30 dB, worst 4.6 dB over 200 seeds |
+| 20% code error, onset 200 | mean -0.36 dB, rms 1.24 dB, worst 4.4 dB over 200 seeds |
+| 20% code error, onset 420 | mean -0.47 dB, rms 1.26 dB, worst 6.3 dB over 200 seeds |
+| gain offsets, onset 60 | held 9.18, search 10.71, check 12.24 dB down |
+| gain offsets, onset 420 | held 8.97, search 10.96, check 11.96 dB down |
 | slowest lock, pulse train from the search start | 22 slots after the first search window (phase 9, detected in slot 19) |
 | latest lock, packet after the idle bit | preamble bit 3 (phase 0) |
 | latest lock, packet right after a trial falls due | preamble bit 3 (phases 0 and 2) |
