@@ -20,19 +20,19 @@ The synchroniser sets the code. At enable it holds off for 0.5 us while clocking
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone of commit f0d70df with an empty HOME (SIGNOFF OPEN, 45 minutes on 8 cores, 354 CPU-minutes), every figure from the schematic (estimated wire loads, no layout). The worst value over the corners or samples is given.
+Figures from one run of `.ci/run` in a clean clone of commit dd4dc04 with an empty HOME (SIGNOFF OPEN, 31 minutes on 8 cores while the phase sweep and duty runs shared the cores at nice 19, 207 CPU-minutes of .ci/run itself), every figure from the schematic (estimated wire loads, no layout). The worst value over the corners or samples is given.
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
 | rx_typ_lock, rx_typ_errors | rx_60 | 4 bit, 0 | lock in bit 2, 0 errors | tt |
-| power | rx_60.power_mw | at most 7.5 mW | 4.86 mW while locked (1.21 nJ a bit) | tt |
+| power | rx_60.power_mw | at most 7.5 mW | 4.91 mW while locked (1.23 nJ a bit) | tt |
 | rx_corner_lock | rx_55.lock_bit | at most 4 bit | bit 1 at every corner | all four |
 | rx_corner_errors | rx_55.errors | 0 | 0 at tt, ss_cold, ff_cold; 1 at ss_hot (unmet) | all four |
 | s11 | s11.s11_max_db | at most -8 dB | -11.6 dB | ss_cold |
-| free_running_frequency | trim.f_error_mhz | at most 50 MHz | 29.7 MHz (schematic, not extracted) | tt |
-| detector_offset | offset.offset_mv | sigma at most 3 mV | 1.99 mV over 30 samples (schematic, not extracted) | tt |
+| free_running_frequency | trim.f_error_mhz | at most 50 MHz | 29.6 MHz (schematic, not extracted) | tt |
+| detector_offset | offset.offset_mv | sigma at most 3 mV | 2.35 mV over 30 samples (schematic, not extracted) | tt |
 | hangover | hangover.residue_pct | at most 1% | 0.026% | ff_cold |
-| quench_kick | kick.margin_db | at least 0 dB | 30.0 dB over 30 samples | tt |
+| quench_kick | kick.margin_db | at least 0 dB | 26.3 dB over 30 samples | tt |
 | baseband_phase_margin | ota_loop.phase_margin_deg | at least 60 deg | 81.3 deg | ff_cold |
 | bias_startup | startup.started | 1 | 1 for 0.1 and 100 us ramps | all four |
 | sync_bench | sync_tb.failures | 0 | 0 | RTL |
@@ -42,39 +42,39 @@ Project rows (limits from the plan):
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
-| coverage | window.edge_loss_db | at most 6 dB | 4.25 (tt), 5.82 (ss_hot), 4.75 (ss_cold), 7.15 dB (ff_cold, unmet) | all four |
-| transfer | window.compression_db | at most 1 dB | 5.65 (tt), 6.75 (ss_hot), 8.64 (ss_cold), 5.94 dB (ff_cold), unmet | all four |
-| train_kick | window_train.kick_max_mv | at most 3 mV | 1.11 mV | ss_cold |
-| train_regeneration | window_train.train_db | at most 0.5 dB | 0.43 dB | ss_hot |
-| kick_noise | kick.noise_margin_db | at least 0 dB | 17.2 dB over 30 samples | tt |
-| offset_cal | offset_cal.residual_steps | at most 1 step | 0.18 steps over 30 samples | tt |
-| offset_cal_corners | offset_cal.residual_steps | at most 1 step | 0.62 steps (nominal devices) | ss_hot |
+| coverage | window.edge_loss_db | at most 6 dB | 2.95 (tt), 5.15 (ss_hot), 4.00 (ss_cold), 3.16 dB (ff_cold) | all four |
+| transfer | window.compression_db | at most 1 dB | 5.64 (tt), 7.20 (ss_hot), 7.75 (ss_cold), 6.17 dB (ff_cold), unmet | all four |
+| train_kick | window_train.kick_max_mv | at most 3 mV | 1.05 mV | ss_hot |
+| train_regeneration | window_train.train_db | at most 0.5 dB | 0.29 dB | ss_hot |
+| kick_noise | kick.noise_margin_db | at least 0 dB | 12.6 dB over 30 samples | tt |
+| offset_cal | offset_cal.residual_steps | at most 1 step | 0.31 steps over 30 samples | tt |
+| offset_cal_corners | offset_cal.residual_steps | at most 1 step | 0.52 steps (nominal devices) | ss_hot |
 | offset_range | offset_cal.in_range | 1 | 1 in all 30 samples | tt |
 
-The receiver runs of the same CI run (burst at 12.5 ns for rx_60, at 1.5 ns for rx_55; the tank swing is the largest differential tank voltage in the slot where the held window of the first payload one closes, from slots.txt, and includes the tank's DC offset of about -7 mV):
+The receiver runs of the same CI run (burst at 12.5 ns for rx_60, at 1.5 ns for rx_55). The held slot is 0 when the held window opens in the burst's slot and 9 when it is the window before, which sees the burst 26.5 ns after it opens. The swing of a one is the largest differential tank voltage in the slot where the held window of each payload one closes, from slots.txt, and includes the tank's DC offset of about -7 mV.
 
-| run | corner | trim | offset code | locked code | firing, last step / tally | lock bit | errors | tank swing of a one |
-|---|---|---|---|---|---|---|---|---|
-| rx_60 | tt | 3 | 159 | 98 | 14% / 29% | 2 | 0 | 62.5 mV (quench-end amplitude) |
-| rx_55 | tt | 3 | 159 | 98 | 14% / 29% | 1 | 0 | 67.4 mV |
-| rx_55 | ss_hot | 1 | 157 | 185 | 14% / 24% | 1 | 1 | 69.4 mV |
-| rx_55 | ss_cold | 1 | 165 | 122 | 14% / 24% | 1 | 0 | 63.8 mV |
-| rx_55 | ff_cold | 6 | 163 | 32 | 0% / 18% | 1 | 0 | 96.8 mV |
+| run | corner | trim | offset code | locked code | firing, last step / tally | lock bit | errors | held slot | swing of the payload ones |
+|---|---|---|---|---|---|---|---|---|---|
+| rx_60 | tt | 3 | 159 | 139 | 0% / 12% | 2 | 0 | 0 | 50 to 61 mV (61.7 mV quench-end amplitude of the first) |
+| rx_55 | tt | 3 | 159 | 139 | 0% / 12% | 1 | 0 | 9 | 65 to 77 mV |
+| rx_55 | ss_hot | 1 | 157 | 219 | 29% / 29% | 1 | 1 | 9 | 59 to 88 mV |
+| rx_55 | ss_cold | 1 | 165 | 164 | 14% / 35% | 1 | 0 | 0 | 77 to 82 mV (78.0 mV amplitude of the first) |
+| rx_55 | ff_cold | 6 | 163 | 81 | 0% / 12% | 1 | 0 | 0 | 77 to 87 mV (90.0 mV amplitude of the first) |
 
 The core benches run at the code the calibration would lock at their corner (benches/cal_code.inc): the threshold T is the tank amplitude at quench end whose held step at out equals ten offset DAC steps (17.5 mV), and the code is the one at which the in-phase noise at quench end, over four noise draws, is T/5.07 (the 20% firing point backed off by about 9 dB). Same CI run:
 
 | corner | trim code | cal_code (window) | locked code (rx) | T | peak phase | edge loss | compression |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | 100 | 98 | 60.6 mV | 12.5 ns | 4.25 dB | 5.65 dB |
-| ss_hot | 1 | 193 | 185 | 70.8 mV | 5 ns | 5.82 dB | 6.75 dB |
-| ss_cold | 1 | 132 | 122 | 60.6 mV | 5 ns | 4.75 dB | 8.64 dB |
-| ff_cold | 6 | 29 | 32 | 53.2 mV | 16 ns | 7.15 dB | 5.94 dB |
+| tt | 3 | 141 | 139 | 60.9 mV | 12.5 ns | 2.95 dB | 5.64 dB |
+| ss_hot | 1 | 227 | 219 | 70.5 mV | 5 ns | 5.15 dB | 7.20 dB |
+| ss_cold | 1 | 168 | 164 | 46.6 mV | 5 ns | 4.00 dB | 7.75 dB |
+| ff_cold | 6 | 80 | 81 | 54.1 mV | 12.5 ns | 3.16 dB | 6.17 dB |
 
-The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). The peak is centred at tt, but it sits early at the slow corners and late at ff_cold, and coverage fails at ff_cold, because the ramp follows the passive corners while the pair needs the opposite (doc/failures.md). The kick bench finds the calibrated code for each mismatch sample in the same run (codes 80 to 120 at tt) and takes its noise from the calibration's own draws.
+The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). With the ramp on the code legs alone the peak is centred at tt and ff_cold and sits at 5 ns at the slow corners, and coverage is met at every corner (doc/failures.md). The kick bench calibrates once a corner on nominal devices (benches/kick_cal.sp, code 147 at tt, noise at quench end 18.3 mV), and each mismatch sample moves to its own code by its burst against the nominal burst (codes 137 to 160 at tt), where its kick and burst are run (same CI run).
 
-At ss_hot the receiver locks on slot 9, whose window sees the burst 26.5 ns after it opens, on the late side of a sensitivity that peaks at 5 ns, and one payload one fell under the threshold (doc/failures.md). -60 dBm at tt decodes at mid-slot; the phase sweep that would show how it holds elsewhere in the slot is not run yet (doc/runs.md).
+At tt and ss_hot the receiver locks on slot 9, whose window sees the burst 26.5 ns after it opens, because the window that opens in the burst's slot sees it only 1.5 ns in, while the tail is still turning on. At ss_hot the late side of that window is 7.4 dB below its peak, and one payload one fell under the threshold (doc/failures.md). -60 dBm at tt decodes at mid-slot; doc/runs.md gives the phase sweep.
 
-CPU of the same run, summed over each bench's runs from their file times: rx_55 81 minutes (19 to 21 a corner), rx_60 21, kick 101 (30 samples), offset_cal 68 (33 runs), window 32, window_train 28, trim 12, offset 5, hangover 2 and under 1 for the rest. The whole run took 354 CPU-minutes against the plan's 200, and the kick and offset_cal benches are over the 25 minutes planned for one bench (signoff/pending, cpu_budget). chgtol 1e-20 holds the step near 5 ps wherever the tank is small, which the early regeneration needs (doc/failures.md), and it slows the benches that do not need it too.
+CPU of the same run, summed over each bench's runs from their file times: rx_55 75 minutes (18 to 20 a corner), rx_60 20, window 36 (6 to 15 a corner), window_train 30 (5 to 11 a corner), kick 29 (the file times count the samples' wait for the nominal calibration; the kick bench alone under /usr/bin/time took 24 CPU-minutes for its 30 samples), trim 15, offset_cal 7, offset 4, hangover 3 and under 1 for the rest. .ci/run used 207 CPU-minutes in all (user and system time of the whole script, builds and pytest included), against the plan's 200, so a 2-core machine needs about 105 minutes. rx_55, window and window_train are over the 25 CPU-minutes planned for one bench, although no single run takes more than 20 (signoff/pending, cpu_budget).
 
 Each figure names the run that made it. Schematic means the leaf cells as drawn in xschem, with estimated wire loads and without layout. ngspice devices are silent in a transient, so the rx, window and kick benches add a seeded input noise sized from .noise of the front end. That noise is an estimate.
 
