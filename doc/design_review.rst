@@ -156,4 +156,4 @@ The plan was read against the specification by reviewers with no part in it, who
      - Block benches ran at codes the receiver never runs (the window bench 2.7 dB above the calibration's regeneration, the kick bench at code 200).
      - serious
      - One code rule (benches/cal_code.inc): the code at which the in-phase noise at quench end is the threshold over 5.07, from four noise draws and the held detector step, printed as cal_code beside the rx runs' locked code.
-     - window (coverage, transfer) and window_train, each printing cal_code; the kick bench's code block (see signoff/pending where it still runs a fixed code).
+     - window (coverage, transfer) and window_train, each printing cal_code, and the kick bench, which calibrates once a corner on nominal devices and moves each mismatch sample to its own code. In the clean-clone CI run of commit dd4dc04 cal_code was 141, 227, 168 and 80 at tt, ss_hot, ss_cold and ff_cold against locked codes 139, 219, 164 and 81 in rx_55.
