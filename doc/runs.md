@@ -4,26 +4,32 @@ These runs are too long for CI. Each is a make target, and its results are recor
 
 | target | what it runs | status |
 |---|---|---|
-| `make phase-sweep` | rx_60 and rx_55 at tt with the burst at 1.5, 4, 8, 12.5, 17, 21 and 23.5 ns into its slot | run on commit f0d70df, three runs unfinished; below |
-| `make duty-runs` | rx_55 at ss_hot and ff_cold with a 45% and a 55% clock, and rx_55 at ss_hot with the clock going from 50% to 45% at 2.75 us, after calibration | run on commit f0d70df; below |
+| `make phase-sweep` | rx_60 and rx_55 at tt with the burst at 1.5, 4, 8, 12.5, 17, 21 and 23.5 ns into its slot | run on commit dd4dc04; below |
+| `make duty-runs` | rx_55 at ss_hot and ff_cold with a 45% and a 55% clock, and rx_55 at ss_hot with the clock going from 50% to 45% at 2.75 us, after calibration | run on commit dd4dc04; below |
 | `make crossings` | the short benches (startup, ota_loop, slicer, offset, quench_timing, hangover, s11, window) at ss_cold, at ff with 85 C and 1.08 V, and at ss devices with bcs passives and ff devices with wcs passives | run on commits 052f3bb and 728ea5c; below |
 
-Each rx run took 19 to 21 CPU-minutes with signoff sim on commit b51f3ff, so the phase sweep is about 5 CPU-hours and the duty runs about 2. Both were run with signoff sim in a clean clone of commit f0d70df (schematic, nominal devices) at the end of this work, 17 rx runs sharing 8 cores (about 50 minutes wall each). Three runs had not finished when the work stopped and have no figure: rx_60 at 4 and 8 ns and rx_55 at 23.5 ns. rx_60 at 12.5 ns and rx_55 at 1.5 ns come from the clean-clone CI run of the same commit. Both targets stay in signoff/pending for the missing runs.
+## Phase sweep and duty runs, commit dd4dc04
+
+Both targets ran with signoff sim in the working tree at commit dd4dc04 (schematic, nominal devices), first at nice 19 beside the clean-clone CI run of the same commit. Six rx_60 runs and one duty run got too little of the cores there and reached the bench's 60 minutes, so they were run again with the same commands, narrowed to the missing points (`signoff sim signoff/wink.toml rx_60 --corner tt --at phase=1.5n,4n,8n,17n,21n,23.5n` and `signoff sim signoff/wink.toml rx_55 --corner ff_cold --at duty=0.55`), sharing the 8 cores with the other runs. The duty change ran as its own command after the first one of `make duty-runs` stopped on that time-out.
 
 | phase at tt | 1.5 ns | 4 ns | 8 ns | 12.5 ns | 17 ns | 21 ns | 23.5 ns |
 |---|---|---|---|---|---|---|---|
-| -60 dBm (rx_60): lock bit, errors | 1, 3 | not finished | not finished | 2, 0 | 2, 0 | 2, 1 | 2, 2 |
-| -55 dBm (rx_55): lock bit, errors | 1, 0 | 1, 0 | 1, 0 | 2, 0 | 2, 0 | 2, 0 | not finished |
+| -60 dBm (rx_60): lock bit, errors | no lock, 8 | no lock, 8 | no lock, 8 | 2, 0 | 2, 0 | 2, 1 | no lock, 8 |
+| -55 dBm (rx_55): lock bit, errors | 1, 0 | 1, 0 | 1, 0 | 2, 0 | 2, 0 | 2, 0 | 2, 0 |
 
-| duty run (rx_55) | locked code | lock bit | errors |
-|---|---|---|---|
-| ff_cold, 45% | 32 | 1 | 0 |
-| ff_cold, 55% | 28 | 1 | 0 |
-| ss_hot, 45% | 185 | 1 | 3 |
-| ss_hot, 55% | 181 | 1 | 1 |
-| ss_hot, 50% changed to 45% at 2.75 us | 185 | 1 | 3 |
+Every run at tt calibrated alike (offset code 159, search code 136, locked code 139, no window firing in the last calibration step and 12% over the tally), since the burst only starts after the calibration. A run that never locks keeps searching to the end and took about 36 CPU-minutes, against about 19 for one that locks (file times of the run folders, the runs sharing the cores).
 
-At -60 dBm the receiver decodes at mid-slot and 17 ns and misses ones at the slot edges (1.5, 21 and 23.5 ns), as the detection budget of the plan foresaw. At -55 dBm every finished phase decodes at tt. ss_hot misses ones at every duty, as in the CI run at 50% (doc/failures.md). The phase sweep and duty figures are failures of the runs, not of CI rows: the rows judge rx_60 at 12.5 ns and rx_55 at 1.5 ns only.
+| duty run (rx_55) | offset code | locked code | firing, last step / tally | lock bit | errors |
+|---|---|---|---|---|---|
+| ff_cold, 45% | 163 | 83 | 0% / 6% | 1 | 0 |
+| ff_cold, 55% | 163 | 81 | 0% / 18% | 1 | 0 |
+| ss_hot, 45% | 157 | 220 | 14% / 24% | 1 | 2 |
+| ss_hot, 55% | 157 | 215 | 14% / 29% | 1 | 1 |
+| ss_hot, 50% changed to 45% at 2.75 us | 157 | 219 | 29% / 29% | 1 | 2 |
+
+At -55 dBm the receiver decodes at every phase of the slot at tt. At -60 dBm it decodes only at 12.5 and 17 ns and loses one payload one at 21 ns, because the search windows run about 2 dB below the locked regeneration and a -60 dBm one stands at about the threshold there, as the detection budget of the plan foresaw. The clock's duty moves nothing at ff_cold. At ss_hot every duty leaves one or two errors, as in the CI run at 50%, because the receiver holds the window that reaches into the burst's slot (doc/failures.md). The phase sweep and duty figures are results of the runs, not of CI rows: the rows judge rx_60 at 12.5 ns and rx_55 at 1.5 ns only.
+
+An earlier sweep on commit f0d70df, before the ramp moved onto the code legs, is superseded by this one.
 
 The crossings of passives against transistors use the two corners of signoff/crossings.toml, which adds them to the receiver's configuration outside CI.
 
