@@ -109,4 +109,4 @@ make -C rtl cosim_smoke    # builds build/rtl/wink_sync_cosim.vvp and runs the d
 make -C rtl synth          # yosys generic synthesis, statistics in build/rtl/synth_stat.txt
 ```
 
-The build folder is BUILD, by default build/rtl under the project root. Generic synthesis gives 1429 cells, of which 125 are flip-flops and one is the latch of the slicer clock gate.
+The build folder is BUILD, by default build/rtl under the project root. Generic synthesis (`make -C rtl synth`, commit 9a9ddc9) gives 1501 cells, of which 125 are flip-flops and one is the latch of the slicer clock gate.
