@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 export ROOT=$PWD
-decks=(benches/kick_cal.sp benches/kick.sh benches/core.inc benches/noise.inc
+decks=(benches/kick_cal.sp benches/kick.sh benches/core.inc benches/noise.inc benches/phasor.inc
   benches/trim_search.inc benches/cal_code.inc spice/coil.spice spice/package.spice)
 
 errors_in() {

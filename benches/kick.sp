@@ -26,25 +26,16 @@ set cal_record = "$&record"
 
 * SAMPLE CODE
 * A die calibrates to its own code, and the kick grows faster with the code than
-* the burst does, because it regenerates from the quench edge. At the nominal
-* code a sample of low gain would show too small a kick. Mismatch acts on the
-* gain as a shift of the code, so the sample's burst at the nominal code against
-* the nominal burst, over the burst's gain per code, gives that shift. Both
-* bursts carry their own kick, a few per cent of the burst. Against a full
-* calibration in each sample (30 samples at tt, design of commit 18f55c0) the
-* code came out 4 high on average, with 2 codes rms about that; the offset is
-* the nominal calibration's, whose four noise draws every sample now shares.
+* the burst does, because it regenerates from the quench edge. The sample's
+* burst at the nominal code against the nominal burst, over the burst's gain per
+* code, gives the sample's shift of the code. Against a full calibration in each
+* sample (30 samples at tt, signoff sim on commit 18f55c0) the code came out 4
+* high on average, 2 codes rms about that, from the nominal noise draws.
 alterparam code = $cal_code
 alterparam burst_on = 1
-reset
-tran 20p $window_end $cal_record 50p
-let vtank = v(tp)-v(tn)
-meas tran vtank_dc avg vtank from=$cal_record to=$window_end
-let centred = vtank - vtank_dc
-let in_phase = centred*cos(2*3.14159265*4.5e9*time)
-let quadrature = centred*sin(2*3.14159265*4.5e9*time)
-meas tran burst_i integ in_phase from=$cal_record to=$window_end
-meas tran burst_q integ quadrature from=$cal_record to=$window_end
+.include $ROOT/benches/phasor.inc
+let burst_i = $phasor_i
+let burst_q = $phasor_q
 let burst_mv = 2.25e12*sqrt(burst_i*burst_i + burst_q*burst_q)
 let code_next = floor($cal_code - 20*log10(burst_mv/$cal_burst_mv)/$cal_gain_slope + 0.5)
 if code_next > 511
@@ -59,41 +50,20 @@ echo "code = $code"
 alterparam code = $code
 
 * QUENCH-END PHASORS
-* Each run demodulates the last four carrier periods of the window at 4.5 GHz
-* after taking off their mean, as cal_code does, with the same step ceiling.
-* The tank sits a few mV apart at DC, and a record of a fractional number of
-* periods turns that offset into a phasor near 1 mV.
-
 * kick alone
 alterparam burst_on = 0
-reset
-tran 20p $window_end $cal_record 50p
-let vtank = v(tp)-v(tn)
-meas tran vtank_dc avg vtank from=$cal_record to=$window_end
-let centred = vtank - vtank_dc
-let in_phase = centred*cos(2*3.14159265*4.5e9*time)
-let quadrature = centred*sin(2*3.14159265*4.5e9*time)
-meas tran kick_i integ in_phase from=$cal_record to=$window_end
-meas tran kick_q integ quadrature from=$cal_record to=$window_end
-set kick_i = "$&kick_i"
-set kick_q = "$&kick_q"
+.include $ROOT/benches/phasor.inc
+set kick_i = $phasor_i
+set kick_q = $phasor_q
 
 * burst
 * The burst run carries no noise, because the phase of a regenerated burst
 * moves by tens of degrees with the time steps, and a noisy burst less a clean
 * one then reads as noise.
 alterparam burst_on = 1
-reset
-tran 20p $window_end $cal_record 50p
-let vtank = v(tp)-v(tn)
-meas tran vtank_dc avg vtank from=$cal_record to=$window_end
-let centred = vtank - vtank_dc
-let in_phase = centred*cos(2*3.14159265*4.5e9*time)
-let quadrature = centred*sin(2*3.14159265*4.5e9*time)
-meas tran signal_i integ in_phase from=$cal_record to=$window_end
-meas tran signal_q integ quadrature from=$cal_record to=$window_end
-set signal_i = "$&signal_i"
-set signal_q = "$&signal_q"
+.include $ROOT/benches/phasor.inc
+set signal_i = $phasor_i
+set signal_q = $phasor_q
 
 * FIGURES
 * amplitude = 2/T times the phasor magnitude over the T = 0.889 ns record

@@ -39,28 +39,14 @@ set cal_noise_passes = 1
 alterparam level = -65
 alterparam phase = 12.5n
 alterparam burst_on = 0
-reset
-tran 20p $window_end $cal_record 50p
-let vtank = v(tp)-v(tn)
-meas tran vtank_dc avg vtank from=$cal_record to=$window_end
-let centred = vtank - vtank_dc
-let in_phase = centred*cos(2*3.14159265*4.5e9*time)
-let quadrature = centred*sin(2*3.14159265*4.5e9*time)
-meas tran kick_i integ in_phase from=$cal_record to=$window_end
-meas tran kick_q integ quadrature from=$cal_record to=$window_end
-set kick_i = "$&kick_i"
-set kick_q = "$&kick_q"
+.include $ROOT/benches/phasor.inc
+set kick_i = $phasor_i
+set kick_q = $phasor_q
 
 alterparam burst_on = 1
-reset
-tran 20p $window_end $cal_record 50p
-let vtank = v(tp)-v(tn)
-meas tran vtank_dc avg vtank from=$cal_record to=$window_end
-let centred = vtank - vtank_dc
-let in_phase = centred*cos(2*3.14159265*4.5e9*time)
-let quadrature = centred*sin(2*3.14159265*4.5e9*time)
-meas tran burst_i integ in_phase from=$cal_record to=$window_end
-meas tran burst_q integ quadrature from=$cal_record to=$window_end
+.include $ROOT/benches/phasor.inc
+let burst_i = $phasor_i
+let burst_q = $phasor_q
 let burst_mv = 2.25e12*sqrt(burst_i*burst_i + burst_q*burst_q)
 set burst_mv = "$&burst_mv"
 

@@ -23,7 +23,7 @@ Calibration from the first counted offset decision to the last gain decision tak
 
 A detection in slot k raises lock and strobes a one. One bit and one slot later (at k+11) a neighbour window runs at the check code, and the held slot moves to k+1 if it reads one. Every held decision strobes its value, and lock falls on the 16th zero decision in a row, counting the neighbour decision.
 
-The gain offsets are fractions of the weight (40 + code) at the 20% code, in 512ths, rounded to a code. The ramp rides on the code legs alone, so the regeneration per code falls as 1/(40 + code) rather than as 1/(180 + code): the window bench's burst at -60 dBm, 12 codes below the calibrated code, gave 0.84, 0.54, 0.63 and 1.19 dB a code at tt, ss_hot, ss_cold and ff_cold (signoff sim on commit 18f55c0, schematic), which puts a dB at 0.62% to 0.72% of the weight near the 20% code. A dB is taken as 0.66% of the weight, so each offset keeps its size in dB whatever the code. By those slopes the back-off comes to 8.1 to 9.5 dB over the four corners (ss_cold lowest).
+The gain offsets are fractions of the weight (40 + code) at the 20% code, in 512ths, rounded to a code. The ramp rides on the code legs alone, so the regeneration per code falls as 1/(40 + code) rather than as 1/(180 + code): a burst at -60 dBm run 12 codes below and at the window bench's calibrated code gave 0.84, 0.54, 0.63 and 1.19 dB a code at tt, ss_hot, ss_cold and ff_cold (copies of the window bench run with signoff sim on commit 18f55c0, schematic), which puts a dB at 0.62% to 0.72% of the weight near the 20% code. A dB is taken as 0.66% of the weight, so each offset keeps its size in dB whatever the code. By those slopes the back-off comes to 8.1 to 9.5 dB over the four corners (ss_cold lowest).
 
 | window | gain code | default | dB |
 |---|---|---|---|
