@@ -20,7 +20,7 @@ The synchroniser sets the code. At enable it holds off for 0.5 us while clocking
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone of commit dd4dc04 with an empty HOME (SIGNOFF OPEN), every figure from the schematic (estimated wire loads, no layout). A second clean-clone run on commit 7e9a6eb, whose circuits, benches and logic are those of dd4dc04, printed the same figures and took 32 minutes on 8 otherwise idle cores and 216 CPU-minutes. The worst value over the corners or samples is given.
+Figures from one run of `.ci/run` in a clean clone of commit dd4dc04 with an empty HOME (SIGNOFF OPEN), every figure from the schematic (estimated wire loads, no layout). Two later clean-clone runs printed the same figures on 8 otherwise idle cores: commit 7e9a6eb (the circuits, benches and logic of dd4dc04) in 32 minutes and 216 CPU-minutes, and commit 88f1cc7 (the kick decks sharing one phasor include) in 28 minutes and 195 CPU-minutes. The worst value over the corners or samples is given.
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 
 
 At tt and ss_hot the receiver locks on slot 9, whose window sees the burst 26.5 ns after it opens, because the window that opens in the burst's slot sees it only 1.5 ns in, while the tail is still turning on. At ss_hot the late side of that window is 7.4 dB below its peak, and one payload one fell under the threshold (doc/failures.md). -60 dBm at tt decodes at mid-slot; doc/runs.md gives the phase sweep.
 
-CPU of the run on commit 7e9a6eb, summed over each bench's runs from their file times: rx_55 78 minutes (18 to 21 a corner), rx_60 21, window 35 (6 to 14 a corner), window_train 28 (5 to 10 a corner), kick 32 (the file times count the samples' wait for the nominal calibration; the kick bench alone, timed around signoff sim on commit cc8d5c0, took 22 CPU-minutes for its 30 samples), trim 15, offset_cal 6, offset 4, hangover 3 and under 1 for the rest. .ci/run used 216 CPU-minutes in all (user and system time of the whole script, builds and pytest included), against the plan's 200, so a 2-core machine needs about 110 minutes. rx_55, window and window_train are over the 25 CPU-minutes planned for one bench, although no single run takes more than 21 (signoff/pending, cpu_budget).
+CPU of the run on commit 88f1cc7, summed over each bench's runs from their file times: rx_55 70 minutes (16 to 19 a corner), rx_60 18, window 32 (6 to 13 a corner), window_train 27 (5 to 10 a corner), kick 27 (the file times count the samples' wait for the nominal calibration; the kick bench alone, timed around signoff sim on commit cc8d5c0, took 22 CPU-minutes for its 30 samples), trim 14, offset_cal 5, offset 4, hangover 3 and under 1 for the rest. .ci/run used 195 CPU-minutes in all (user and system time of the whole script, builds and pytest included; 216 in the run of commit 7e9a6eb on the same machine), against the plan's 200, so a 2-core machine needs about 100 to 110 minutes of CI's 120. rx_55, window and window_train are over the 25 CPU-minutes planned for one bench, although no single run takes more than 19 (signoff/pending, cpu_budget).
 
 Each figure names the run that made it. Schematic means the leaf cells as drawn in xschem, with estimated wire loads and without layout. ngspice devices are silent in a transient, so the rx, window and kick benches add a seeded input noise sized from .noise of the front end. That noise is an estimate.
 
