@@ -7,9 +7,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl pytest signoff test rx phase-sweep duty-runs crossings clean
+.PHONY: all netlists rtl layout pytest signoff test rx phase-sweep duty-runs crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -20,6 +20,25 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(dir $@)) $< > $@.log 2>&1
 	@test -s $@ || { cat $@.log; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# DRAWN CORE
+# The GDS and its merged capacitance-only extraction; Magic runs in build/layout
+# so its scratch files stay there.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= $(shell command -v python3)
+export PYTHON_EXE
+layout: $(BUILD)/layout/sro_core.spice
+
+$(BUILD)/layout/sro_core.gds: layout/sro_core.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && rm -f *.mag *.ext && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath $<) $(abspath $@) > sro_core.gds.log 2>&1
+	@test -s $@ || { tail -20 $(dir $@)sro_core.gds.log; exit 1; }
+
+$(BUILD)/layout/sro_core.spice: layout/extract.tcl $(BUILD)/layout/sro_core.gds
+	cd $(dir $@) && rm -f *.ext && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath $<) $(abspath $(BUILD)/layout/sro_core.gds) $(abspath $@) > sro_core.spice.log 2>&1
+	@grep -q '^.subckt sro_core' $@ || { tail -20 $(dir $@)sro_core.spice.log; exit 1; }
 
 # SYNCHRONISER MODEL FOR D_COSIM
 rtl:

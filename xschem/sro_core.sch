@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Cw1 to Cw6 are estimated wire loads} -600 -340 0 0 0.25 0.25 {}
 T {about 0.4 mA each at the crossing,
 gm/2 above G0} -440 -40 0 0 0.2 0.2 {}
 T {matches XM1} 210 -10 0 0 0.2 0.2 {}
@@ -61,8 +60,6 @@ N 1300 -220 1300 -140 {}
 N -80 -220 -80 -100 {}
 N -80 -100 -80 -60 {}
 N -80 -60 -80 -30 {}
-N -80 -100 -200 -100 {}
-N -200 -40 -200 -20 {}
 N -80 -60 20 -60 {}
 N 20 -60 20 0 {}
 N 20 0 40 0 {}
@@ -73,8 +70,6 @@ N 80 -160 240 -160 {}
 N 240 -160 700 -160 {}
 N 700 -160 700 -140 {}
 N 240 -160 240 -190 {}
-N 80 -100 200 -100 {}
-N 200 -40 200 -20 {}
 N 80 -40 -20 -40 {}
 N -20 -40 -20 0 {}
 N -20 0 -40 0 {}
@@ -82,12 +77,10 @@ N -80 0 -160 0 {}
 N 80 0 160 0 {}
 N -80 30 -80 60 {}
 N 80 30 80 60 {}
-N -160 60 -80 60 {}
 N -80 60 0 60 {}
 N 0 60 40 60 {}
 N 40 60 80 60 {}
 N 0 60 0 120 {}
-N -160 120 -160 140 {}
 N 0 150 80 150 {}
 N -100 150 -40 150 {}
 N 200 150 160 150 {}
@@ -97,9 +90,7 @@ N 0 180 0 220 {}
 N 200 180 200 220 {}
 N 0 220 100 220 {}
 N 100 220 200 220 {}
-N 200 220 280 220 {}
 N 0 220 0 610 {}
-N 280 280 280 300 {}
 N -240 870 -200 870 {}
 N -200 870 -160 870 {}
 N -280 840 -280 810 {}
@@ -121,8 +112,6 @@ N 2300 610 2800 610 {}
 N 2800 610 3300 610 {}
 N 3300 610 3800 610 {}
 N 3800 610 4300 610 {}
-N 4300 610 4400 610 {}
-N 4400 670 4400 690 {}
 N 180 950 260 950 {}
 N 100 840 100 810 {}
 N 20 810 100 810 {}
@@ -140,8 +129,6 @@ N 2260 950 2760 950 {}
 N 2760 950 3260 950 {}
 N 3260 950 3760 950 {}
 N 3760 950 4260 950 {}
-N 4260 950 4400 950 {}
-N 4400 1010 4400 1030 {}
 N 160 750 260 750 {}
 N 300 720 300 610 {}
 N 300 750 360 750 {}
@@ -339,20 +326,14 @@ C {lab_wire.sym} 100 220 0 0 {name=l2 lab=dac}
 C {lab_wire.sym} 1480 120 0 0 {name=l3 lab=ds}
 C {lab_wire.sym} 1260 -40 0 0 {name=l4 lab=gp}
 C {lab_wire.sym} 740 -40 0 0 {name=l5 lab=gn}
-C {lab_pin.sym} -200 -20 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} 200 -20 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} -160 0 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 160 0 0 1 {name=l9 lab=vss}
-C {lab_pin.sym} -160 140 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 80 150 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 160 150 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} -160 0 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 200 100 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 280 300 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} -280 915 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} -120 915 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 100 915 0 0 {name=l200 lab=vss}
-C {lab_pin.sym} 4400 690 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 4400 1030 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 160 750 0 0 {name=l27 lab=g0}
 C {lab_pin.sym} 360 750 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 300 915 0 0 {name=l31 lab=vss}
@@ -449,9 +430,3 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 500 160 0 1 {name=M78 l=1u w=2u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 160 0 0 {name=M79 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=M80 l=0.35u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 620 370 0 1 {name=R4 w=0.5e-6 l=22e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {capa.sym} -200 -70 0 0 {name=Cw1 value=50f m=1}
-C {capa.sym} 200 -70 0 0 {name=Cw2 value=50f m=1}
-C {capa.sym} -160 90 0 0 {name=Cw3 value=20f m=1}
-C {capa.sym} 280 250 0 0 {name=Cw4 value=20f m=1}
-C {capa.sym} 4400 640 0 0 {name=Cw5 value=40f m=1}
-C {capa.sym} 4400 980 0 0 {name=Cw6 value=40f m=1}
