@@ -162,8 +162,9 @@ set rows_ileg [list]
 
 set order [spread {dac 90 itail 10}]
 lappend rows_itail [lrange $order 0 49] [lrange $order 50 99]
+# pairs a leg; the LSB is the lone finger that ends the last row
 set order [spread {net9 128 net8 64 net7 32 net6 16 net5 8 net4 4 net3 2 net2 1 ileg 10}]
-for {set k 0} {$k < 6} {incr k} { lappend rows_ileg [lrange $order [expr {45*$k}] [expr {45*$k+44}]] }
+for {set k 0} {$k < [llength $order]} {incr k 45} { lappend rows_ileg [lrange $order $k [expr {$k+44}]] }
 
 set tracks_itail {itail dac}
 set tracks_ileg {ileg net1 net2 net3 net4 net5 net6 net7 net8 net9}
@@ -176,10 +177,11 @@ set trunk(vss) -2.4
 
 set y $base_y
 set rails {}
+set count_ileg 0
 foreach group {itail ileg} {
   foreach pairs [set rows_$group] {
     set tracks [set tracks_$group]
-    set last [expr {$group eq "ileg" && $pairs eq [lindex $rows_ileg end]}]
+    set last [expr {$group eq "ileg" && [incr count_ileg] == [llength $rows_ileg]}]
     set gates {}
     foreach pair $pairs { lappend gates t t }
     if {$last} { lappend gates t }
