@@ -40,6 +40,10 @@ $(BUILD)/layout/sro_core.spice: layout/extract.tcl $(BUILD)/layout/sro_core.gds
 	  $(abspath $<) $(abspath $(BUILD)/layout/sro_core.gds) $(abspath $@) > sro_core.spice.log 2>&1
 	@grep -q '^.subckt sro_core' $@ || { tail -20 $(dir $@)sro_core.spice.log; exit 1; }
 
+# the README's picture of the core, committed (layout/render.py)
+doc/sro_core_layout.png: layout/render.py $(BUILD)/layout/sro_core.gds
+	python3 $< $(BUILD)/layout/sro_core.gds $@
+
 # SYNCHRONISER MODEL FOR D_COSIM
 rtl:
 	$(MAKE) -C rtl cosim
@@ -48,8 +52,13 @@ rtl:
 pytest:
 	$(PYTHON) -m pytest -q
 
+# Both configurations run whole; the second still runs when the first is open or failing,
+# and the target fails if either does.
 signoff: all
-	signoff run signoff/wink.toml
+	status=0; \
+	signoff run signoff/sro_core.toml || status=1; \
+	signoff run signoff/wink.toml || status=1; \
+	exit $$status
 
 test: all pytest signoff
 	@echo "signoff/pending:"

@@ -45,8 +45,8 @@ The plan was read against the specification by reviewers with no part in it, who
    * - 7
      - The detector step is about 17 mV at 100 mV, not 40 mV, so a fixed threshold sits close to the allowed offset.
      - moderate
-     - The threshold is taken through the same detector and replica by the calibration.
-     - offset (30 fixed-seed samples); rx_60. The remaining risk is case 11.
+     - The threshold is taken through the same detector and replica by the calibration. In the drawn core the detector halves and the replica share one row of fingers, A C B D D B C A between tied dummies, so each half and the replica have the row's centroid, and their current sinks share a row A B B A A B B A.
+     - offset (30 fixed-seed samples, extracted core); core_detector_offset (the extracted core alone, 30 samples); rx_60. The remaining risk is case 11.
    * - 8
      - The window follows the clock's high time, so a 45% duty cycle costs about 11 dB of regeneration.
      - moderate
@@ -70,8 +70,8 @@ The plan was read against the specification by reviewers with no part in it, who
    * - 12
      - A kick that passes its row by a few dB still stands well above the noise at quench end and pulls the calibrated onset down.
      - serious
-     - The tail is steered, not switched, so the DAC's legs never collapse, and its steering gates have edges of about 1.1 ns. A project row holds the kick below the noise at quench end.
-     - kick bench (noise_margin_db, row kick_noise, 30 samples at tt).
+     - The tail is steered, not switched, so the DAC's legs never collapse, and its steering gates have edges of about 1.1 ns. A project row holds the kick below the noise at quench end. In the drawn core the pair is two rows of fingers, A A B B over B B A A, with a tied dummy at each end, so its halves share a centroid in both directions, and the steering switches sit between the pair and the DAC array.
+     - kick bench (noise_margin_db, row kick_noise, 30 samples at tt, extracted core).
    * - 13
      - A receiver that searches for a long time never recalibrates, so a duty or gm drift after enable leaves it deaf.
      - serious

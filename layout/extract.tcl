@@ -15,7 +15,7 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice merge conservative
+ext2spice merge none
 ext2spice -o $out
 
 # RESISTOR BODIES
@@ -32,8 +32,58 @@ foreach line [split [read $file] "\n"] {
 }
 close $file
 set file [open $out]
-set text [read $file]
+set text [string map [list "\n+" " "] [read $file]]
 close $file
+
+# PARALLEL FINGERS
+# Magic puts the whole diffusion area of a node on one of its devices, so its
+# own merge, which keeps the first finger's areas and multiplies them by m,
+# can count a node's junction many times over. Fingers with the same
+# terminals, width and length are merged here instead, each with the mean of
+# the group's areas and perimeters, so the totals stay as drawn. The netlist
+# is post-layout, so the kit's estimated overlap and fringe terms are off.
+proc si {value} {
+  regexp {^([0-9.eE+-]+)([fpnum]?)$} $value -> number unit
+  return [expr {$number * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1} $unit]}]
+}
+set groups [dict create]
+set order {}
+set lines {}
+foreach line [split $text "\n"] {
+  if {[regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) (.*)$} $line -> name d g s b model rest]} {
+    set values [dict create]
+    foreach pair $rest { lassign [split $pair =] key value; dict set values $key [si $value] }
+    set areas [list [dict get $values ad] [dict get $values as] [dict get $values pd] [dict get $values ps]]
+    if {[string compare $d $s] > 0} {
+      lassign [list $s $d] d s
+      set areas [list [lindex $areas 1] [lindex $areas 0] [lindex $areas 3] [lindex $areas 2]]
+    }
+    set key [list $model $d $g $s $b [dict get $values w] [dict get $values l]]
+    if {![dict exists $groups $key]} { dict set groups $key {0 0 0 0 0}; lappend order $key; lappend lines "@$key" }
+    set sums [dict get $groups $key]
+    set next [list [expr {[lindex $sums 0]+1}]]
+    foreach sum [lrange $sums 1 end] area $areas { lappend next [expr {$sum + $area}] }
+    dict set groups $key $next
+  } else {
+    lappend lines $line
+  }
+}
+set merged {}
+set index 0
+foreach line $lines {
+  if {[string index $line 0] eq "@"} {
+    set key [string range $line 1 end]
+    lassign $key model d g s b w l
+    lassign [dict get $groups $key] count ad as pd ps
+    lappend merged [format "XM%d %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g m=%d pre_layout=0" \
+      [incr index] $d $g $s $b $model [expr {$ad/$count}] [expr {$pd/$count}] [expr {$as/$count}] [expr {$ps/$count}] $w $l $count]
+  } else {
+    lappend merged $line
+  }
+}
+set text [join $merged "\n"]
+puts "PARALLEL FINGERS: [llength $order] devices"
+
 set lines {}
 set split 0
 foreach line [split $text "\n"] {

@@ -325,3 +325,31 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: rx_55 at ss_hot (the quench_drv of commit a1c4385 with the trim bank of commit 196af0e and the bench of commit 724325b) never locked, while a copy of window_train with the burst 1.5 ns into the third and fourth windows (scratch deck, ss_hot, cal_code 283) read a -60 dBm burst at 112 and 103 mV against a 70 mV threshold. The synchroniser's quench and slice_clk came 1.13 ns after the clock edge in the cosim smoke run, so a burst 1.5 ns into its slot reached the window 0.37 ns after quench rose, before the tail was on.
 - Cause: d_cosim has an output delay parameter (`devhelp d_cosim` lists it as delay), whose default, about 1 ns by the 1.13 ns measured, is a bench artefact far above a flip-flop's clock-to-output delay.
 - Fix: `delay=300p` on the d_cosim model in benches/cosim.inc. rx_55 at ss_hot then locked in bit 1 (2 errors, commit fb11858).
+
+## Every DAC leg on one net in the first LVS of the drawn core
+- Symptom: LVS of the first complete sro_core layout found the nine code legs, the base mirror and both sides of every bit switch on one net.
+- Cause: the layout script opened the cell with `load sro_core`, which read a sro_core.mag saved earlier in the same folder, so the new drawing lay over an older one whose trunks sat 0.6 um to the side.
+- Fix: the script clears the cell after loading it, and the Makefile runs Magic in build/layout after removing any .mag there. LVS then matched the legs one by one.
+
+## Dummies counted as devices by LVS
+- Symptom: LVS reported extra gates on tp, tn, ileg and idet and two extra devices on vdd.
+- Cause: the end dummies had drain and source on one net but their gates on a strap of the row (the pair's gate straps, the replica's gate, idet), and LVS kept such a device. Once all three terminals met it dropped them.
+- Fix: each dummy's gate contact is tied on metal1 to the diffusion node beside it, so the pair's dummies sit on tail, the detector row's on vdd and the sink row's on ds. The LSB finger now ends the last DAC row by its own drain, with no dummy after it.
+
+## Inverter source tied only through the substrate
+- Symptom: LVS refused M71, whose source reached vss only through its own tap and the substrate.
+- Fix: the tap is joined on metal4 to the bottom plate of the reference capacitor, which is on the guard ring.
+
+## Resistors lost from the extraction
+- Symptom: Magic's extraction of the written GDS had no rhigh device, while signoff's own extraction of the same layout had all three.
+- Cause: the resistors and capacitors were cells of their own in the GDS, and Magic read no well under the resistor cells, so their bodies were not devices. Flattening them with their labels would have joined gp and gn, because both coupling capacitors carry a label C2.
+- Fix: the layout script flattens the cell with the subcells' labels left out and labels the ports after that, so the GDS is one cell.
+
+## Operating point singular on resistor bodies
+- Symptom: trim at tt on the extracted core stopped at the operating point, with ngspice reporting a singular matrix at a node of the extraction.
+- Cause: Magic gives each rhigh body a node that only capacitors reach (three nodes, 13.5 fF in all).
+- Fix: layout/extract.tcl splits each such capacitor between the resistor's two ends. The trim bench then read 22.9 MHz at tt.
+
+## Nine hundred fingers in the extracted core
+- Symptom: signoff's flat extraction of the core holds 951 MOS instances against 45 in the schematic, which would have made every receiver run several times slower.
+- Fix: the project's own extraction (layout/extract.tcl, the `extracted` key of both configurations) merges parallel fingers into one instance with m, 42 MOS instances in all. The kit scales mismatch with m*w*l, so a merged device keeps the area of its fingers. It gives the fingers of one device a single width draw, which overstates the width mismatch of narrow fingers; that errs on the pessimistic side.
