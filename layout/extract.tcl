@@ -40,8 +40,9 @@ close $file
 # own merge, which keeps the first finger's areas and multiplies them by m,
 # can count a node's junction many times over. Fingers with the same
 # terminals, width and length are merged here instead, each with the mean of
-# the group's areas and perimeters, so the totals stay as drawn. The netlist
-# is post-layout, so the kit's estimated overlap and fringe terms are off.
+# the group's areas and perimeters, so the totals stay as drawn. The kit's
+# pre-layout overlap and fringe terms stay on: Magic finds no coupling from a
+# gate to the contacts and metal beside it, which those terms stand for.
 proc si {value} {
   regexp {^([0-9.eE+-]+)([fpnum]?)$} $value -> number unit
   return [expr {$number * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1} $unit]}]
@@ -75,7 +76,7 @@ foreach line $lines {
     set key [string range $line 1 end]
     lassign $key model d g s b w l
     lassign [dict get $groups $key] count ad as pd ps
-    lappend merged [format "XM%d %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g m=%d pre_layout=0" \
+    lappend merged [format "XM%d %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g m=%d" \
       [incr index] $d $g $s $b $model [expr {$ad/$count}] [expr {$pd/$count}] [expr {$as/$count}] [expr {$ps/$count}] $w $l $count]
   } else {
     lappend merged $line

@@ -78,6 +78,22 @@ CPU of the run on commit 88f1cc7, summed over each bench's runs from their file 
 
 Each figure names the run that made it. Schematic means the leaf cells as drawn in xschem, with estimated wire loads and without layout. ngspice devices are silent in a transient, so the rx, window and kick benches add a seeded input noise sized from .noise of the front end. That noise is an estimate.
 
+## Layout of the core
+
+sro_core is drawn in Magic by one short script (layout/sro_core.tcl, `make layout`) and every bench simulates its extraction; the other blocks are simulated from their schematics. The picture is drawn from the GDS by layout/render.py (`make doc/sro_core_layout.png`).
+
+![sro_core layout, 160 by 73 um](doc/sro_core_layout.png)
+
+The tail DAC fills the left: eight rows of 1 um by 0.5 um unit fingers in pairs that share a drain, two rows for the base mirror and its diode and six for the nine code legs and their diode. The units of each leg are spread along its rows, so a gradient moves every bit alike, and each row has a channel of metal3 tracks above it that carries the legs' drains to trunks on the right. The bit switches sit in a line under the array. To the right are the steering switches, the pair, the detector block, the coupling and hold capacitors and the bias resistors. The matching that the review asked of the drawn core:
+
+| group | arrangement |
+|---|---|
+| cross-coupled pair | two rows of 2 um fingers, A A B B A A B B A A B B over B B A A B B A A B B A A, a tied dummy at each end, so the halves share a centroid in both directions |
+| detector halves and replica | one row of 4 um fingers, A C B D D B C A between tied dummies, so each half and the replica have the row's centroid |
+| detector and replica sinks | one row of 1 um fingers, A B B A A B B A, with the idet diode and its mirror beside them |
+
+The extraction is Magic's, capacitance only, with parallel fingers merged into one instance per device (layout/extract.tcl, doc/failures.md). sro_core has a configuration of its own, signoff/sro_core.toml, with DRC in the kit's KLayout deck, LVS and the core_detector_offset row on the extracted core alone.
+
 ## Pins
 
 | pin | direction | description |
@@ -94,10 +110,10 @@ Each figure names the run that made it. Schematic means the leaf cells as drawn 
 
 ## Using it
 
-The project needs the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), xschem, ngspice 45 with the kit's OSDI models, Icarus Verilog, Verilator, Yosys, Python 3.11 with numpy, scipy, scikit-rf and pytest, and the sign-off command `signoff`.
+The project needs the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), xschem, Magic, Python's klayout module, ngspice 45 with the kit's OSDI models, Icarus Verilog, Verilator, Yosys, Python 3.11 with numpy, scipy, scikit-rf and pytest, and the sign-off command `signoff`.
 
 - `make rx` builds the netlists and the synchroniser model, then runs the receiver at the typical corner and prints the lock bit, the payload errors, the codes and the power; its run folder also holds slots.txt, the gain code, quench, largest tank swing and decision of every slot from the first search window, for reading a failed run.
-- `make test` builds everything, runs the Python tests, runs `signoff run signoff/wink.toml` whole and prints signoff/pending. `.ci/run` calls it.
+- `make test` builds everything (netlists, the synchroniser model, the core's GDS and extraction), runs the Python tests, runs `signoff run` whole on signoff/sro_core.toml and signoff/wink.toml and prints signoff/pending. `.ci/run` calls it.
 - `make phase-sweep`, `make duty-runs` and `make crossings` are the long runs outside CI, recorded in doc/runs.md.
 
 `signoff` judges every row of the specification at its corners. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, so the project is not signed off.
@@ -108,11 +124,12 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), xschem, 
 |---|---|
 | xschem/ | leaf cells: lna, sro_core, trim_bank, quench_drv, bias, bb_ota, slicer |
 | spice/ | levels above: wink_rx (the macro), the coil and the package |
+| layout/ | the Magic script that draws sro_core, its extraction script and the picture's script |
 | rtl/ | wink_sync and its d_cosim wrapper |
 | benches/ | one ngspice deck per bench, their shared includes, and the synchroniser benches |
 | python/wink/ | measurements: envelope, bit decode, S11 |
-| tests/ | pytest tests, the synchroniser benches and their test inputs |
-| signoff/ | the configuration, the copy of the locked limits, the pending list, and crossings.toml (the corners of passives against transistors, for make crossings) |
+| tests/ | pytest tests, the synchroniser benches and their test inputs, and the planted faults (tests/faults) |
+| signoff/ | the configurations (wink.toml for the receiver, sro_core.toml for the drawn core), the copies of the locked limits, the pending list, and crossings.toml (the corners of passives against transistors, for make crossings) |
 | doc/ | design review table, design failures, runs outside CI |
 
 The synchroniser bench (sync_tb) drives wink_sync from a stub source that fires by the distance of the code from its onset in dB (tests/sync/README.md). It does not run the real-number model yet, because that model is not built.

@@ -352,4 +352,14 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 
 ## Nine hundred fingers in the extracted core
 - Symptom: signoff's flat extraction of the core holds 951 MOS instances against 45 in the schematic, which would have made every receiver run several times slower.
-- Fix: the project's own extraction (layout/extract.tcl, the `extracted` key of both configurations) merges parallel fingers into one instance with m, 42 MOS instances in all. The kit scales mismatch with m*w*l, so a merged device keeps the area of its fingers. It gives the fingers of one device a single width draw, which overstates the width mismatch of narrow fingers; that errs on the pessimistic side.
+- Fix: the project's own extraction (layout/extract.tcl, the `extracted` key of both configurations) merges parallel fingers into one instance with m, 42 MOS instances in all (first with Magic's own merge, then with its own, next note). The kit scales mismatch with m*w*l, so a merged device keeps the area of its fingers. It gives the fingers of one device a single width draw, which overstates the width mismatch of narrow fingers; that errs on the pessimistic side.
+
+## Tail junction counted four times over by Magic's merge
+- Symptom: the window bench on the extracted core (clean baseline of the fault run on commit 1682ffd) lost 6.04 dB at the slot edge at ss_hot, over the 6 dB of coverage, where the schematic had lost 5.15 dB. Two copies of the extraction in the same bench at ss_hot did not explain it: with the schematic's estimated tank loads put back the loss was 6.22 dB, and with the ileg wiring cut to its 40 fF estimate 6.01 dB.
+- Cause: Magic puts the whole diffusion area of a node on one of its devices, and its merge kept that device's areas and multiplied them by m. The four tied dummies of the pair carried all of the tail's diffusion, 22.2 um2 and 186 um of perimeter each, so the tail junction was counted four times over (about 67 um2 too much).
+- Fix: layout/extract.tcl takes Magic's netlist unmerged and merges the fingers itself, with the mean of each group's areas and perimeters, so every node keeps its drawn junction. With the kit's post-layout device terms also set (next note, commit dbbffba) the window bench with signoff sim lost 3.78, 3.95, 3.25 and 2.98 dB at tt, ss_hot, ss_cold and ff_cold.
+
+## -60 dBm at the threshold with the kit's post-layout device terms
+- Symptom: with pre_layout=0 on every extracted device (the setting that signoff gives its own Magic extraction), rx_60 at tt (signoff sim on commit dbbffba) locked at code 153 and read the payload ones at 42 to 53 mV; the one at 41.9 mV was read as zero (1 error). The window bench put the calibrated code at 164 there. A copy of the same extraction without its capacitors under 0.1 fF (4 fF of 1660) locked at 155 and made no error, so the run sat at the threshold.
+- Cause: pre_layout=0 takes out the kit's estimate of the coupling from each gate to the contacts and metal beside it (a 9 nm shorter overlap and a 20 nm shorter charge length), and Magic's extraction has no such lateral coupling to put back: its rules couple poly to metal only where one lies over the other's edge. The pair and the tank lost capacitance, the trim code at tt moved from 3 to 4 and the window bench's calibrated code from 143 to 164, and the receiver calibrated about 11 codes below the bench.
+- Fix: the extraction keeps the kit's pre-layout terms. The same extraction with them on (a copy of that commit's netlist, signoff sim) locked rx_60 at tt at code 141 with no error, the first one at 56.9 mV, and the window bench's calibrated code was 143. The true coupling lies between the two settings; no field-solver extraction is run here to settle it.
