@@ -1,6 +1,6 @@
 # WINK
 
-WINK is a 4.5 GHz super-regenerative receiver macro for on-off-keyed impulse-radio UWB pulses at 4 Mb/s, built from the 1.2 V sg13_lv MOS devices of IHP SG13G2. A cascode LNA injects the antenna current into a differential LC tank. A cross-coupled NMOS pair with a ramped tail makes the tank regenerate in windows of 1.5 slots (37.5 ns), so a pulse anywhere in its 25 ns slot is captured. A subthreshold detector holds the amplitude at quench end against a gate-tied replica, and a Miller OTA and a StrongARM slicer with an offset DAC decide the bit. The synchroniser (wink_sync, SystemVerilog) trims the slicer offset and calibrates the tail current against the noise at enable, searches the ten slots of a bit for the pulse, locks on it and retimes the data. Its main figure is energy per received bit.
+WINK is a 4.5 GHz super-regenerative receiver macro for on-off-keyed impulse-radio UWB pulses at 4 Mb/s, built from the 1.2 V sg13_lv MOS devices of IHP SG13G2. A cascode LNA injects the antenna current into a differential LC tank. A cross-coupled NMOS pair with a ramped tail, drawn with the detector in Magic (sro_core), makes the tank regenerate in windows of 1.5 slots (37.5 ns), so a pulse anywhere in its 25 ns slot is captured. A subthreshold detector holds the amplitude at quench end against a gate-tied replica, and a Miller OTA and a StrongARM slicer with an offset DAC decide the bit. The synchroniser (wink_sync, SystemVerilog) trims the slicer offset and calibrates the tail current against the noise at enable, searches the ten slots of a bit for the pulse, locks on it and retimes the data. Its main figure is energy per received bit.
 
 ```
  rf_in - Lg - pad -+- lna --> tp +------- coil (2 nH, Q 10, tap on vdd) -------+ tn <-- dummy cascode
@@ -20,63 +20,67 @@ The synchroniser sets the code. At enable it holds off for 0.5 us while clocking
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone of commit dd4dc04 with an empty HOME (SIGNOFF OPEN), every figure from the schematic (estimated wire loads, no layout). Two later clean-clone runs printed the same figures on 8 otherwise idle cores: commit 7e9a6eb (the circuits, benches and logic of dd4dc04) in 32 minutes and 216 CPU-minutes, and commit 88f1cc7 (the kick decks sharing one phasor include) in 28 minutes and 195 CPU-minutes. The worst value over the corners or samples is given.
+Figures from one run of `.ci/run` in a clean clone of commit 5ddd5c9 with an empty HOME, 31 minutes on 8 otherwise idle cores. signoff/sro_core.toml ended SIGNOFF PASS and signoff/wink.toml SIGNOFF OPEN. sro_core is simulated from its extracted layout and every other block from its schematic. The worst value over the corners or samples is given.
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
 | rx_typ_lock, rx_typ_errors | rx_60 | 4 bit, 0 | lock in bit 2, 0 errors | tt |
 | power | rx_60.power_mw | at most 7.5 mW | 4.91 mW while locked (1.23 nJ a bit) | tt |
 | rx_corner_lock | rx_55.lock_bit | at most 4 bit | bit 1 at every corner | all four |
-| rx_corner_errors | rx_55.errors | 0 | 0 at tt, ss_cold, ff_cold; 1 at ss_hot (unmet) | all four |
+| rx_corner_errors | rx_55.errors | 0 | 0 at every corner | all four |
 | s11 | s11.s11_max_db | at most -8 dB | -11.6 dB | ss_cold |
-| free_running_frequency | trim.f_error_mhz | at most 50 MHz | 29.6 MHz (schematic, not extracted) | tt |
-| detector_offset | offset.offset_mv | sigma at most 3 mV | 2.35 mV over 30 samples (schematic, not extracted) | tt |
-| hangover | hangover.residue_pct | at most 1% | 0.026% | ff_cold |
-| quench_kick | kick.margin_db | at least 0 dB | 26.3 dB over 30 samples | tt |
+| free_running_frequency | trim.f_error_mhz | at most 50 MHz | 21.8 MHz (extracted core) | tt |
+| detector_offset | offset.offset_mv | sigma at most 3 mV | 1.90 mV over 30 samples (extracted core) | tt |
+| core_detector_offset | core_offset.offset_mv | sigma at most 3 mV | 2.34 mV over 30 samples (extracted core alone, signoff/sro_core.toml) | tt |
+| hangover | hangover.residue_pct | at most 1% | 0.013% | ff_cold |
+| quench_kick | kick.margin_db | at least 0 dB | 29.2 dB over 30 samples | tt |
 | baseband_phase_margin | ota_loop.phase_margin_deg | at least 60 deg | 81.3 deg | ff_cold |
 | bias_startup | startup.started | 1 | 1 for 0.1 and 100 us ramps | all four |
 | sync_bench | sync_tb.failures | 0 | 0 | RTL |
 | sync_reset | sync_reset.unknown_outputs | 0 | 0 | RTL |
 
+sro_core's drawn checks in the same run: DRC clean in the kit's KLayout deck, LVS matched, area 11657 um2 inside its guard ring, 1.66 pF of extracted wiring capacitance.
+
 Project rows (limits from the plan):
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
-| coverage | window.edge_loss_db | at most 6 dB | 2.95 (tt), 5.15 (ss_hot), 4.00 (ss_cold), 3.16 dB (ff_cold) | all four |
-| transfer | window.compression_db | at most 1 dB | 5.64 (tt), 7.20 (ss_hot), 7.75 (ss_cold), 6.17 dB (ff_cold), unmet | all four |
-| train_kick | window_train.kick_max_mv | at most 3 mV | 1.05 mV | ss_hot |
-| train_regeneration | window_train.train_db | at most 0.5 dB | 0.29 dB | ss_hot |
-| kick_noise | kick.noise_margin_db | at least 0 dB | 12.6 dB over 30 samples | tt |
-| offset_cal | offset_cal.residual_steps | at most 1 step | 0.31 steps over 30 samples | tt |
-| offset_cal_corners | offset_cal.residual_steps | at most 1 step | 0.52 steps (nominal devices) | ss_hot |
+| coverage | window.edge_loss_db | at most 6 dB | 3.04 (tt), 5.94 (ss_hot), 5.29 (ss_cold), 2.30 dB (ff_cold) | all four |
+| transfer | window.compression_db | at most 1 dB | 5.65 (tt), 7.03 (ss_hot), 8.80 (ss_cold), 6.33 dB (ff_cold), unmet | all four |
+| train_kick | window_train.kick_max_mv | at most 3 mV | 0.88 mV | ss_cold |
+| train_regeneration | window_train.train_db | at most 0.5 dB | 0.38 dB | ss_hot |
+| kick_noise | kick.noise_margin_db | at least 0 dB | 15.6 dB over 30 samples | tt |
+| offset_cal | offset_cal.residual_steps | at most 1 step | 0.77 steps over 30 samples | tt |
+| offset_cal_corners | offset_cal.residual_steps | at most 1 step | 0.87 steps (nominal devices) | ff_cold |
 | offset_range | offset_cal.in_range | 1 | 1 in all 30 samples | tt |
+| dac_dnl | dac.dnl_lsb | at most 0.5 LSB | 0.15 LSB (nominal devices) | ss_cold |
 
 The receiver runs of the same CI run (burst at 12.5 ns for rx_60, at 1.5 ns for rx_55). The held slot is 0 when the held window opens in the burst's slot and 9 when it is the window before, which sees the burst 26.5 ns after it opens. The swing of a one is the largest differential tank voltage in the slot where the held window of each payload one closes, from slots.txt, and includes the tank's DC offset of about -7 mV.
 
 | run | corner | trim | offset code | locked code | firing, last step / tally | lock bit | errors | held slot | swing of the payload ones |
 |---|---|---|---|---|---|---|---|---|---|
-| rx_60 | tt | 3 | 159 | 139 | 0% / 12% | 2 | 0 | 0 | 50 to 61 mV (61.7 mV quench-end amplitude of the first) |
-| rx_55 | tt | 3 | 159 | 139 | 0% / 12% | 1 | 0 | 9 | 65 to 77 mV |
-| rx_55 | ss_hot | 1 | 157 | 219 | 29% / 29% | 1 | 1 | 9 | 59 to 88 mV |
-| rx_55 | ss_cold | 1 | 165 | 164 | 14% / 35% | 1 | 0 | 0 | 77 to 82 mV (78.0 mV amplitude of the first) |
-| rx_55 | ff_cold | 6 | 163 | 81 | 0% / 12% | 1 | 0 | 0 | 77 to 87 mV (90.0 mV amplitude of the first) |
+| rx_60 | tt | 3 | 169 | 141 | 0% / 12% | 2 | 0 | 0 | 52 to 61 mV (56.1 mV for the first one of the preamble) |
+| rx_55 | tt | 3 | 169 | 141 | 0% / 12% | 1 | 0 | 9 | 66 to 72 mV |
+| rx_55 | ss_hot | 1 | 169 | 220 | 14% / 24% | 1 | 0 | 9 | 61 to 76 mV |
+| rx_55 | ss_cold | 1 | 187 | 165 | 14% / 29% | 1 | 0 | 9 | 63 to 69 mV |
+| rx_55 | ff_cold | 6 | 175 | 82 | 0% / 12% | 1 | 0 | 0 | 78 to 89 mV |
 
 The core benches run at the code the calibration would lock at their corner (benches/cal_code.inc): the threshold T is the tank amplitude at quench end whose held step at out equals ten offset DAC steps (17.5 mV), and the code is the one at which the in-phase noise at quench end, over four noise draws, is T/5.07 (the 20% firing point backed off by about 9 dB). Same CI run:
 
 | corner | trim code | cal_code (window) | locked code (rx) | T | peak phase | edge loss | compression |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | 141 | 139 | 60.9 mV | 12.5 ns | 2.95 dB | 5.64 dB |
-| ss_hot | 1 | 227 | 219 | 70.5 mV | 5 ns | 5.15 dB | 7.20 dB |
-| ss_cold | 1 | 168 | 164 | 46.6 mV | 5 ns | 4.00 dB | 7.75 dB |
-| ff_cold | 6 | 80 | 81 | 54.1 mV | 12.5 ns | 3.16 dB | 6.17 dB |
+| tt | 3 | 143 | 141 | 66.2 mV | 12.5 ns | 3.04 dB | 5.65 dB |
+| ss_hot | 1 | 230 | 220 | 74.9 mV | 5 ns | 5.94 dB | 7.03 dB |
+| ss_cold | 1 | 173 | 165 | 66.3 mV | 5 ns | 5.29 dB | 8.80 dB |
+| ff_cold | 6 | 82 | 82 | 59.4 mV | 12.5 ns | 2.30 dB | 6.33 dB |
 
-The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). With the ramp on the code legs alone the peak is centred at tt and ff_cold and sits at 5 ns at the slow corners, and coverage is met at every corner (doc/failures.md). The kick bench calibrates once a corner on nominal devices (benches/kick_cal.sp, code 147 at tt, noise at quench end 18.3 mV), and each mismatch sample moves to its own code by its burst against the nominal burst (codes 137 to 160 at tt), where its kick and burst are run (same CI run).
+The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). The ramp rides on the code legs alone, so the peak is centred at tt and ff_cold and sits at 5 ns at the slow corners, and coverage is met at every corner, at ss_hot by 0.06 dB (doc/failures.md). The kick bench calibrates once a corner on nominal devices (benches/kick_cal.sp, code 150 at tt, noise at quench end 18.7 mV), and each mismatch sample moves to its own code by its burst against the nominal burst (codes 140 to 162 at tt), where its kick and burst are run (same CI run).
 
-At tt and ss_hot the receiver locks on slot 9, whose window sees the burst 26.5 ns after it opens, because the window that opens in the burst's slot sees it only 1.5 ns in, while the tail is still turning on. At ss_hot the late side of that window is 7.4 dB below its peak, and one payload one fell under the threshold (doc/failures.md). -60 dBm at tt decodes at mid-slot; doc/runs.md gives the phase sweep.
+At tt, ss_hot and ss_cold rx_55 locks on slot 9, whose window sees the burst 26.5 ns after it opens, because the window that opens in the burst's slot sees it only 1.5 ns in, while the tail is still turning on. Every payload one decoded at every corner. -60 dBm at tt decodes at mid-slot; doc/runs.md gives the phase sweep, which was run on the schematic before the core was drawn.
 
-CPU of the run on commit 88f1cc7, summed over each bench's runs from their file times: rx_55 70 minutes (16 to 19 a corner), rx_60 18, window 32 (6 to 13 a corner), window_train 27 (5 to 10 a corner), kick 27 (the file times count the samples' wait for the nominal calibration; the kick bench alone, timed around signoff sim on commit cc8d5c0, took 22 CPU-minutes for its 30 samples), trim 14, offset_cal 5, offset 4, hangover 3 and under 1 for the rest. .ci/run used 195 CPU-minutes in all (user and system time of the whole script, builds and pytest included; 216 in the run of commit 7e9a6eb on the same machine), against the plan's 200, so a 2-core machine needs about 100 to 110 minutes of CI's 120. rx_55, window and window_train are over the 25 CPU-minutes planned for one bench, although no single run takes more than 19 (signoff/pending, cpu_budget).
+CPU of the run, summed over each bench's runs from their file times: rx_55 89 minutes (21 to 24 a corner), kick 37 (the file times count the samples' wait for the nominal calibration), window 32 (7 to 8 a corner), window_train 27 (6 to 7 a corner), rx_60 23, trim 14, offset_cal 7, offset 5, hangover 3 and under 1 for the rest; the sro_core configuration took under a minute. .ci/run used 229 CPU-minutes in all (user and system time of the whole script, builds and pytest included), against the plan's 200, so a 2-core machine needs about 115 of CI's 120 minutes. The receiver runs take about a quarter longer on the extracted core than on the schematic (rx_60 23 CPU-minutes against 18). rx_55, kick, window and window_train are over the 25 CPU-minutes planned for one bench, although no single run takes more than 24 (signoff/pending, cpu_budget).
 
-Each figure names the run that made it. Schematic means the leaf cells as drawn in xschem, with estimated wire loads and without layout. ngspice devices are silent in a transient, so the rx, window and kick benches add a seeded input noise sized from .noise of the front end. That noise is an estimate.
+Each figure names the run that made it. Schematic means the leaf cells as drawn in xschem; extracted core means sro_core from its layout by layout/extract.tcl, with the kit's pre-layout device terms kept (doc/failures.md). ngspice devices are silent in a transient, so the rx, window and kick benches add a seeded input noise sized from .noise of the front end. That noise is an estimate.
 
 ## Layout of the core
 

@@ -309,12 +309,13 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 
   Coverage is met at every corner. The slow corners still peak at 5 ns, so the early side of the slot is favoured there.
 
-## A -55 dBm one missed at the slot boundary at ss_hot (open)
+## A -55 dBm one missed at the slot boundary at ss_hot
 - Symptom: rx_55 at ss_hot (burst 1.5 ns into slot 0 of each bit), three whole runs with signoff sim on the repaired design. With the windows opened 1.13 ns after the clock edge (d_cosim's 1 ns output delay) the receiver never locked and made 8 errors (the quench_drv of commit a1c4385 with the trim bank of commit 196af0e, 36 CPU-minutes). With a 0.3 ns delay (commit fb11858) it locked in bit 1 and made 2 errors. With the linear ramp converter (commit b51f3ff) it locked in bit 1 and made 1 error. ss_cold and ff_cold met both rows in the second set of runs, and tt, ss_cold and ff_cold in the third.
 - Cause: the receiver locks on slot 9, whose window sees the burst 26.5 ns after it opens, on the late side of a sensitivity that peaks at 5 ns at ss_hot; the neighbour check 3 dB lower does not move it to slot 0. The slot record of the third run shows the payload ones at 54 to 82 mV at quench end against a threshold near 60 mV, and the one at 54 mV was read as zero.
 - Fourth run, with the ramp on the code legs alone (commit 38e63af, clean-clone CI): lock in bit 1 and 2 errors, search code 211, locked code 215. The same design run again with signoff sim (commit 18f55c0) gave the same: the held slot 9 read the payload ones at 52 to 75 mV in the slot record. A window bench copy with finer phases at ss_hot (scratch deck, cal_code 227, -60 dBm) read 71, 103, 121, 127, 123, 119, 113, 102, 86, 68, 54 and 48 mV at 0.5, 1.2, 2, 3, 5, 9, 12.5, 16, 20, 24, 26.5 and 28 ns: the window reaching into the next slot sees a pulse 1.5 ns into it 7.4 dB below the peak, where the next window sees it 1.9 dB below.
 - Fifth run, with the drops as shares of the code plus 40 (next note; commit 9a9ddc9, signoff sim): lock in bit 1 and 1 error, search code 215, locked code 219. The search window of slot 9 fired on the first preamble one at 70.5 mV, the check of slot 0 at code 214 reached 57.6 mV and stayed quiet, and the held slot 9 read the payload ones at 59 to 88 mV, one of them (67 mV) as zero. tt, ss_cold and ff_cold met both rows in the same set of runs.
-- Fix: not made. The held window is the one that reaches into the next slot, and at ss_hot its late side is 5.5 dB weaker than the next window's start. A crossing nearer mid-slot at ss_hot, or a check that weighs the later window less harshly at the slot edge, are the candidates; the row stays in signoff/pending with these five runs.
+- Fix: none made on the schematic. The held window is the one that reaches into the next slot, and at ss_hot its late side is 5.5 dB weaker than the next window's start.
+- Sixth run, on the drawn core (clean-clone CI of commit 5ddd5c9, sro_core extracted): lock in bit 1 and no error, search code 216, locked code 220, the held slot 9 reading the payload ones at 61 to 76 mV. The row is met at every corner there and has left signoff/pending; its margin at ss_hot is still that of the late side of the held window.
 
 ## Drops worth 11 to 15 dB after the ramp moved onto the code legs
 - Symptom: on commit 18f55c0, rx_60 at tt (signoff sim) searched at code 133 and never locked (8 errors), with the search windows of slot 0 reaching 28 to 36 mV against a threshold near 61 mV; the window bench puts the calibrated code at 141. It took 31 CPU-minutes, because the search never ended.
@@ -362,4 +363,4 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 ## -60 dBm at the threshold with the kit's post-layout device terms
 - Symptom: with pre_layout=0 on every extracted device (the setting that signoff gives its own Magic extraction), rx_60 at tt (signoff sim on commit dbbffba) locked at code 153 and read the payload ones at 42 to 53 mV; the one at 41.9 mV was read as zero (1 error). The window bench put the calibrated code at 164 there. A copy of the same extraction without its capacitors under 0.1 fF (4 fF of 1660) locked at 155 and made no error, so the run sat at the threshold.
 - Cause: pre_layout=0 takes out the kit's estimate of the coupling from each gate to the contacts and metal beside it (a 9 nm shorter overlap and a 20 nm shorter charge length), and Magic's extraction has no such lateral coupling to put back: its rules couple poly to metal only where one lies over the other's edge. The pair and the tank lost capacitance, the trim code at tt moved from 3 to 4 and the window bench's calibrated code from 143 to 164, and the receiver calibrated about 11 codes below the bench.
-- Fix: the extraction keeps the kit's pre-layout terms. The same extraction with them on (a copy of that commit's netlist, signoff sim) locked rx_60 at tt at code 141 with no error, the first one at 56.9 mV, and the window bench's calibrated code was 143. The true coupling lies between the two settings; no field-solver extraction is run here to settle it.
+- Fix: the extraction keeps the kit's pre-layout terms. The same extraction with them on (a copy of that commit's netlist, signoff sim) locked rx_60 at tt at code 141 with no error, the first one at 56.9 mV, and the window bench's calibrated code was 143. The true coupling lies between the two settings; no field-solver extraction is run here to settle it. The clean-clone CI run of commit 5ddd5c9 then met every receiver row at every corner, rx_60 at tt with its payload ones at 52 to 61 mV.
