@@ -431,7 +431,6 @@ foreach x [list [lindex $nodes80 0] [lindex $nodes80 2]] {
 hw m2 [lindex $nodes80 0] [lindex $nodes80 2] [expr {$y1+0.6}]
 set net12_at [list [lindex $nodes80 2] [expr {$y1+0.6}]]
 set net10_y [expr {$yd-0.5}]
-puts "MARK det X0 $X0 yd $yd y1 $y1 x_end $x_end X2 $X2 end80 [lindex $nodes80 end]"
 
 # PMOS
 # M79 and M78 share their vdd source, with the n-well tap beyond M78's drain.
