@@ -1,7 +1,8 @@
 # Magic script: magic -dnull -noconsole -rcfile KIT.magicrc layout/extract.tcl IN.gds OUT.spice
 # Capacitance only. Parallel fingers are merged into one instance with m, so a
-# bench evaluates each device once; the kit's mismatch scales with m*w*l, so a
-# merged device keeps the statistics of its fingers taken together.
+# bench evaluates each device once. The kit's mismatch scales with m*w*l, so a
+# merged device keeps the area of its fingers, though with one width draw for
+# all of them.
 lassign [lrange $argv end-1 end] gds out
 drc off
 crashbackups stop
@@ -85,35 +86,26 @@ foreach line $lines {
 set text [join $merged "\n"]
 puts "PARALLEL FINGERS: [llength $order] devices"
 
+# a node and its weight, or a resistor body's two ends at half each
+proc shares {node} {
+  if {![dict exists $::ends $node]} { return [list $node 1.0] }
+  lassign [dict get $::ends $node] one two
+  return [list $one 0.5 $two 0.5]
+}
 set lines {}
-set split 0
+set moved 0
 foreach line [split $text "\n"] {
-  if {[regexp {^(C\d+) (\S+) (\S+) ([0-9.eE+-]+)f?$} $line -> name a b farads]} {
-    set pairs [list [list $a $b $farads]]
-    foreach side {a b} {
-      set next {}
-      foreach pair $pairs {
-        lassign $pair na nb value
-        set node [expr {$side eq "a" ? $na : $nb}]
-        if {[dict exists $ends $node]} {
-          foreach end [dict get $ends $node] {
-            lappend next [expr {$side eq "a" ? [list $end $nb [expr {$value/2.0}]] : [list $na $end [expr {$value/2.0}]]}]
-          }
-          incr split
-        } else {
-          lappend next $pair
-        }
-      }
-      set pairs $next
-    }
-    set k 0
-    foreach pair $pairs {
-      lassign $pair na nb value
-      if {$na ne $nb} { lappend lines [format "%s_%d %s %s %.6gf" $name $k $na $nb $value] }
+  if {![regexp {^(C\d+) (\S+) (\S+) ([0-9.eE+-]+)f?$} $line -> name a b farads]} {
+    lappend lines $line
+    continue
+  }
+  if {[dict exists $ends $a] || [dict exists $ends $b]} { incr moved }
+  set k 0
+  foreach {na wa} [shares $a] {
+    foreach {nb wb} [shares $b] {
+      if {$na ne $nb} { lappend lines [format "%s_%d %s %s %.6gf" $name $k $na $nb [expr {$farads*$wa*$wb}]] }
       incr k
     }
-  } else {
-    lappend lines $line
   }
 }
 foreach node [dict keys $ends] {
@@ -122,5 +114,5 @@ foreach node [dict keys $ends] {
 set file [open $out w]
 puts $file [join $lines "\n"]
 close $file
-puts "RESISTOR BODIES: [dict size $ends] bodies, $split capacitor ends moved"
+puts "RESISTOR BODIES: [dict size $ends] bodies, $moved capacitors moved to their ends"
 quit -noprompt

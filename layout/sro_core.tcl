@@ -14,35 +14,44 @@ proc r {layer x1 y1 x2 y2} {
   paint $layer
 }
 
-proc via1 {x y} {
-  r via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-  r m1 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-  r m2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+proc square {layer x y half} {
+  r $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
 }
 
-proc via2 {x y} {
-  r via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-  r m2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-  r m3 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+# one cut with its two metal pads
+proc via {cut lower upper x y} {
+  square $cut $x $y 0.1
+  square $lower $x $y 0.15
+  square $upper $x $y 0.15
 }
+proc via1 {x y} { via via1 m1 m2 $x $y }
+proc via2 {x y} { via via2 m2 m3 $x $y }
+proc via3 {x y} { via via3 m3 m4 $x $y }
+proc via4 {x y} { via via4 m4 m5 $x $y }
 
-# a stack from metal1 to metal3, with pads of the least area
+# stacks, with pads of the least area where a metal has no wire of its own
 proc stack {x y} {
   via1 $x $y
   via2 $x $y
-  r m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+  square m2 $x $y 0.2
+}
+proc stack4 {x y} {
+  stack $x $y
+  via3 $x $y
+  square m3 $x $y 0.2
+  square m4 $x $y 0.2
+}
+proc stack24 {x y} {
+  via2 $x $y
+  via3 $x $y
+  foreach layer {m2 m3 m4} { square $layer $x $y 0.2 }
 }
 
-proc via3 {x y} {
-  r via3 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-  r m3 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-  r m4 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-}
-
-proc via4 {x y} {
-  r via4 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-  r m4 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-  r m5 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+# metal5 to the capacitors' top metal
+proc topvia {x y} {
+  square via5 $x $y 0.31
+  square m5 $x $y 0.31
+  square m6 $x $y 0.82
 }
 
 # horizontal and vertical wires of width t
@@ -121,14 +130,6 @@ proc ring {x1 y1 x2 y2} {
   }
 }
 
-# the same up to metal4
-proc stack4 {x y} {
-  stack $x $y
-  via3 $x $y
-  r m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-  r m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-}
-
 # a ptap strip under a metal1 rail
 proc tap {x1 x2 y} {
   r psd $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
@@ -152,8 +153,8 @@ proc spread {counts} {
 # TAIL DAC
 # Unit devices of 1 um by 0.5 um in pairs that share a drain, sources on a vss
 # rail below each row and drains taken up on metal2 to a channel of metal3
-# tracks above it. Each leg is spread over its rows so that a gradient moves
-# every bit alike.
+# tracks above it. Each leg is spread along its rows, against gradients along
+# the array; no gradient is simulated.
 set unit_l 0.5
 set pitch [expr {$unit_l + 0.38}]
 set base_y 0
@@ -514,18 +515,6 @@ via4 131.5 36.6
 # TANK CAPACITORS AND BIAS RESISTORS
 # Between blocks, metal4 runs across and metal5 runs down. The coupling
 # capacitors sit beside the pair, the bias resistors beside them.
-proc stack24 {x y} {
-  via2 $x $y
-  via3 $x $y
-  foreach layer {m2 m3 m4} { r $layer [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] }
-}
-
-proc topvia {x y} {
-  r via5 [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
-  r m5 [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
-  r m6 [expr {$x-0.82}] [expr {$y-0.82}] [expr {$x+0.82}] [expr {$y+0.82}]
-}
-
 proc cap {name x y size} {
   box $x $y $x $y
   magic::gencell sg13g2::cap_cmim $name w $size l $size

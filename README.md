@@ -88,7 +88,7 @@ sro_core is drawn in Magic by one short script (layout/sro_core.tcl, `make layou
 
 ![sro_core layout, 160 by 73 um](doc/sro_core_layout.png)
 
-The tail DAC fills the left: eight rows of 1 um by 0.5 um unit fingers in pairs that share a drain, two rows for the base mirror and its diode and six for the nine code legs and their diode. The units of each leg are spread along its rows, so a gradient moves every bit alike, and each row has a channel of metal3 tracks above it that carries the legs' drains to trunks on the right. The bit switches sit in a line under the array. To the right are the steering switches, the pair, the detector block, the coupling and hold capacitors and the bias resistors. The matching that the review asked of the drawn core:
+The tail DAC fills the left: eight rows of 1 um by 0.5 um unit fingers in pairs that share a drain, two rows for the base mirror and its diode and six for the nine code legs and their diode. The units of each leg are spread along its rows against gradients across the array (the benches model no gradient), and each row has a channel of metal3 tracks above it that carries the legs' drains to trunks on the right. The bit switches sit in a line under the array. To the right are the steering switches, the pair, the detector block, the coupling and hold capacitors and the bias resistors. The matching that the review asked of the drawn core:
 
 | group | arrangement |
 |---|---|
