@@ -111,6 +111,32 @@ foreach line [split $text "\n"] {
 foreach node [dict keys $ends] {
   if {[regexp "\\m[string map {# \\#} $node]" [join $lines "\n"]]} { error "resistor body $node is still in the netlist" }
 }
+
+# ORDER
+# Magic's output order changes from run to run, and with it ngspice's
+# numerics, so elements are written sorted and capacitors renumbered.
+set head {}
+set devices {}
+set capacitors {}
+set tail {}
+foreach line $lines {
+  switch -regexp -- $line {
+    {^X} { lappend devices $line }
+    {^C} { lappend capacitors [lrange $line 1 end] }
+    {^\.ends} { lappend tail $line }
+    default { if {$tail eq ""} { lappend head $line } }
+  }
+}
+set lines $head
+set index 0
+foreach device [lsort -index 1 [lmap line $devices { list [lindex $line 0] [lrange $line 1 end] }]] {
+  lassign $device name rest
+  if {[string match XM* $name]} { set name XM[incr index] }
+  lappend lines "$name [join $rest]"
+}
+set index 0
+foreach capacitor [lsort $capacitors] { lappend lines "C[incr index] [join $capacitor]" }
+set lines [concat $lines $tail]
 set file [open $out w]
 puts $file [join $lines "\n"]
 close $file

@@ -364,3 +364,8 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Symptom: with pre_layout=0 on every extracted device (the setting that signoff gives its own Magic extraction), rx_60 at tt (signoff sim on commit dbbffba) locked at code 153 and read the payload ones at 42 to 53 mV; the one at 41.9 mV was read as zero (1 error). The window bench put the calibrated code at 164 there. A copy of the same extraction without its capacitors under 0.1 fF (4 fF of 1660) locked at 155 and made no error, so the run sat at the threshold.
 - Cause: pre_layout=0 takes out the kit's estimate of the coupling from each gate to the contacts and metal beside it (a 9 nm shorter overlap and a 20 nm shorter charge length), and Magic's extraction has no such lateral coupling to put back: its rules couple poly to metal only where one lies over the other's edge. The pair and the tank lost capacitance, the trim code at tt moved from 3 to 4 and the window bench's calibrated code from 143 to 164, and the receiver calibrated about 11 codes below the bench.
 - Fix: the extraction keeps the kit's pre-layout terms. The same extraction with them on (a copy of that commit's netlist, signoff sim) locked rx_60 at tt at code 141 with no error, the first one at 56.9 mV, and the window bench's calibrated code was 143. The true coupling lies between the two settings; no field-solver extraction is run here to settle it. The clean-clone CI run of commit 5ddd5c9 then met every receiver row at every corner, rx_60 at tt with its payload ones at 52 to 61 mV.
+
+## Extraction order changed from build to build
+- Symptom: two builds of the same GDS gave netlists whose capacitors (and merged devices) came in a different order, with other names, although the elements were the same.
+- Cause: Magic writes nodes and capacitors in an order that changes from run to run, and ngspice's numerics follow the order of the netlist, so a marginal receiver decision could move between CI runs of one commit.
+- Fix: layout/extract.tcl writes devices and capacitors sorted, with the merged devices and the capacitors renumbered in that order. Two builds now give the same file byte for byte.
