@@ -125,7 +125,7 @@ The plan was read against the specification by reviewers with no part in it, who
    * - R8
      - -60 dBm sits at the edge of what the window can read, and the slot edges lose up to 7.1 dB at the corners whose crossing is off centre.
      - serious, physical
-     - The window benches run at the calibrated code and print the sensitivity peak. The ramp converter is a degenerated PMOS that stands at about 11 uA, so the ramp is linear from the window start. The ramp is added to the code legs' reference alone, so its share of the tail grows with the calibrated code, and the peak sits at 12.5 ns at tt and ff_cold and at 5 ns at the slow corners, with coverage met at every corner (2.95 to 5.15 dB, window bench on commit 83209f0, schematic; 2.30 to 5.94 dB on the extracted core in the clean-clone CI run of commit 5ddd5c9). The windows open 0.3 ns after the clock edge, the delay of a flip-flop, where the bench had used d_cosim's 1 ns default. The transient error control was found blind to the tank's first microvolts (doc/failures.md), which had understated the regeneration of every weak signal; it now follows them.
+     - The window benches run at the calibrated code and print the sensitivity peak. The ramp converter is a degenerated PMOS that stands at about 11 uA, so the ramp is linear from the window start. The ramp is added to the code legs' reference alone, so its share of the tail grows with the calibrated code, and the peak sits at 12.5 ns at tt and ff_cold and at 5 ns at the slow corners, with coverage met at every corner (2.95 to 5.15 dB, window bench on commit 83209f0, schematic; 2.29 to 5.94 dB on the extracted core in the clean-clone CI run of commit 135d909). The windows open 0.3 ns after the clock edge, the delay of a flip-flop, where the bench had used d_cosim's 1 ns default. The transient error control was found blind to the tank's first microvolts (doc/failures.md), which had understated the regeneration of every weak signal; it now follows them.
      - rx_60 at 12.5 ns and rx_55 at 1.5 ns at every corner; window (coverage, peak_phase_ns); the phase sweep (doc/runs.md).
    * - R9
      - Thirty-two noise tones over 800 MHz put only one to three in a window's 50 MHz, so the quench-end amplitude follows their beat and not a Rayleigh law.
@@ -156,4 +156,4 @@ The plan was read against the specification by reviewers with no part in it, who
      - Block benches ran at codes the receiver never runs (the window bench 2.7 dB above the calibration's regeneration, the kick bench at code 200).
      - serious
      - One code rule (benches/cal_code.inc): the code at which the in-phase noise at quench end is the threshold over 5.07, from four noise draws and the held detector step, printed as cal_code beside the rx runs' locked code.
-     - window (coverage, transfer) and window_train, each printing cal_code, and the kick bench, which calibrates once a corner on nominal devices and moves each mismatch sample to its own code. In the clean-clone CI run of commit dd4dc04 (schematic) cal_code was 141, 227, 168 and 80 at tt, ss_hot, ss_cold and ff_cold against locked codes 139, 219, 164 and 81 in rx_55; in that of commit 5ddd5c9 (extracted core) 143, 230, 173 and 82 against 141, 220, 165 and 82.
+     - window (coverage, transfer) and window_train, each printing cal_code, and the kick bench, which calibrates once a corner on nominal devices and moves each mismatch sample to its own code. In the clean-clone CI run of commit dd4dc04 (schematic) cal_code was 141, 227, 168 and 80 at tt, ss_hot, ss_cold and ff_cold against locked codes 139, 219, 164 and 81 in rx_55; in that of commit 135d909 (extracted core) 143, 230, 173 and 82 against 141, 220, 165 and 82.

@@ -20,7 +20,7 @@ The synchroniser sets the code. At enable it holds off for 0.5 us while clocking
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone of commit 5ddd5c9 with an empty HOME, 31 minutes on 8 otherwise idle cores. signoff/sro_core.toml ended SIGNOFF PASS and signoff/wink.toml SIGNOFF OPEN. sro_core is simulated from its extracted layout and every other block from its schematic. The worst value over the corners or samples is given.
+Figures from one run of `.ci/run` in a clean clone of commit 135d909 with an empty HOME, 31 minutes on 8 otherwise idle cores. signoff/sro_core.toml ended SIGNOFF PASS and signoff/wink.toml SIGNOFF OPEN. sro_core is simulated from its extracted layout and every other block from its schematic. The worst value over the corners or samples is given.
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
@@ -30,10 +30,10 @@ Figures from one run of `.ci/run` in a clean clone of commit 5ddd5c9 with an emp
 | rx_corner_errors | rx_55.errors | 0 | 0 at every corner | all four |
 | s11 | s11.s11_max_db | at most -8 dB | -11.6 dB | ss_cold |
 | free_running_frequency | trim.f_error_mhz | at most 50 MHz | 21.8 MHz (extracted core) | tt |
-| detector_offset | offset.offset_mv | sigma at most 3 mV | 1.90 mV over 30 samples (extracted core) | tt |
-| core_detector_offset | core_offset.offset_mv | sigma at most 3 mV | 2.34 mV over 30 samples (extracted core alone, signoff/sro_core.toml) | tt |
+| detector_offset | offset.offset_mv | sigma at most 3 mV | 2.19 mV over 30 samples (extracted core) | tt |
+| core_detector_offset | core_offset.offset_mv | sigma at most 3 mV | 2.47 mV over 30 samples (extracted core alone, signoff/sro_core.toml) | tt |
 | hangover | hangover.residue_pct | at most 1% | 0.013% | ff_cold |
-| quench_kick | kick.margin_db | at least 0 dB | 29.2 dB over 30 samples | tt |
+| quench_kick | kick.margin_db | at least 0 dB | 29.1 dB over 30 samples | tt |
 | baseband_phase_margin | ota_loop.phase_margin_deg | at least 60 deg | 81.3 deg | ff_cold |
 | bias_startup | startup.started | 1 | 1 for 0.1 and 100 us ramps | all four |
 | sync_bench | sync_tb.failures | 0 | 0 | RTL |
@@ -45,13 +45,13 @@ Project rows (limits from the plan):
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
-| coverage | window.edge_loss_db | at most 6 dB | 3.04 (tt), 5.94 (ss_hot), 5.29 (ss_cold), 2.30 dB (ff_cold) | all four |
-| transfer | window.compression_db | at most 1 dB | 5.65 (tt), 7.03 (ss_hot), 8.80 (ss_cold), 6.33 dB (ff_cold), unmet | all four |
+| coverage | window.edge_loss_db | at most 6 dB | 3.04 (tt), 5.94 (ss_hot), 5.29 (ss_cold), 2.29 dB (ff_cold) | all four |
+| transfer | window.compression_db | at most 1 dB | 5.64 (tt), 7.03 (ss_hot), 8.80 (ss_cold), 6.33 dB (ff_cold), unmet | all four |
 | train_kick | window_train.kick_max_mv | at most 3 mV | 0.88 mV | ss_cold |
 | train_regeneration | window_train.train_db | at most 0.5 dB | 0.38 dB | ss_hot |
-| kick_noise | kick.noise_margin_db | at least 0 dB | 15.6 dB over 30 samples | tt |
-| offset_cal | offset_cal.residual_steps | at most 1 step | 0.77 steps over 30 samples | tt |
-| offset_cal_corners | offset_cal.residual_steps | at most 1 step | 0.87 steps (nominal devices) | ff_cold |
+| kick_noise | kick.noise_margin_db | at least 0 dB | 16.1 dB over 30 samples | tt |
+| offset_cal | offset_cal.residual_steps | at most 1 step | 0.78 steps over 30 samples | tt |
+| offset_cal_corners | offset_cal.residual_steps | at most 1 step | 0.85 steps (nominal devices) | ff_cold |
 | offset_range | offset_cal.in_range | 1 | 1 in all 30 samples | tt |
 | dac_dnl | dac.dnl_lsb | at most 0.5 LSB | 0.15 LSB (nominal devices) | ss_cold |
 
@@ -69,16 +69,16 @@ The core benches run at the code the calibration would lock at their corner (ben
 
 | corner | trim code | cal_code (window) | locked code (rx) | T | peak phase | edge loss | compression |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | 143 | 141 | 66.2 mV | 12.5 ns | 3.04 dB | 5.65 dB |
+| tt | 3 | 143 | 141 | 66.2 mV | 12.5 ns | 3.04 dB | 5.64 dB |
 | ss_hot | 1 | 230 | 220 | 74.9 mV | 5 ns | 5.94 dB | 7.03 dB |
-| ss_cold | 1 | 173 | 165 | 66.3 mV | 5 ns | 5.29 dB | 8.80 dB |
-| ff_cold | 6 | 82 | 82 | 59.4 mV | 12.5 ns | 2.30 dB | 6.33 dB |
+| ss_cold | 1 | 173 | 165 | 66.2 mV | 5 ns | 5.29 dB | 8.80 dB |
+| ff_cold | 6 | 82 | 82 | 59.6 mV | 12.5 ns | 2.29 dB | 6.33 dB |
 
-The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). The ramp rides on the code legs alone, so the peak is centred at tt and ff_cold and sits at 5 ns at the slow corners, and coverage is met at every corner, at ss_hot by 0.06 dB (doc/failures.md). The kick bench calibrates once a corner on nominal devices (benches/kick_cal.sp, code 150 at tt, noise at quench end 18.7 mV), and each mismatch sample moves to its own code by its burst against the nominal burst (codes 140 to 162 at tt), where its kick and burst are run (same CI run).
+The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). The ramp rides on the code legs alone, so the peak is centred at tt and ff_cold and sits at 5 ns at the slow corners, and coverage is met at every corner, at ss_hot by 0.06 dB (doc/failures.md). The kick bench calibrates once a corner on nominal devices (benches/kick_cal.sp, code 150 at tt, noise at quench end 18.7 mV), and each mismatch sample moves to its own code by its burst against the nominal burst (codes 141 to 157 at tt), where its kick and burst are run (same CI run).
 
 At tt, ss_hot and ss_cold rx_55 locks on slot 9, whose window sees the burst 26.5 ns after it opens, because the window that opens in the burst's slot sees it only 1.5 ns in, while the tail is still turning on. Every payload one decoded at every corner. -60 dBm at tt decodes at mid-slot; doc/runs.md gives the phase sweep, which was run on the schematic before the core was drawn.
 
-CPU of the run, summed over each bench's runs from their file times: rx_55 89 minutes (21 to 24 a corner), kick 37 (the file times count the samples' wait for the nominal calibration), window 32 (7 to 8 a corner), window_train 27 (6 to 7 a corner), rx_60 23, trim 14, offset_cal 7, offset 5, hangover 3 and under 1 for the rest; the sro_core configuration took under a minute. .ci/run used 229 CPU-minutes in all (user and system time of the whole script, builds and pytest included), against the plan's 200, so a 2-core machine needs about 115 of CI's 120 minutes. The receiver runs take about a quarter longer on the extracted core than on the schematic (rx_60 23 CPU-minutes against 18). rx_55, kick, window and window_train are over the 25 CPU-minutes planned for one bench, although no single run takes more than 24 (signoff/pending, cpu_budget).
+CPU of the run, summed over each bench's runs from their file times: rx_55 88 minutes (21 to 24 a corner), kick 37 (the file times count the samples' wait for the nominal calibration), window 35 (8 to 9 a corner), window_train 29 (7 to 8 a corner), rx_60 23, trim 13, offset_cal 7, offset 5, hangover 3 and under 1 for the rest (dac, s11, ota_loop, startup, sync_tb, sync_reset); the sro_core configuration took under a minute. .ci/run used 231 CPU-minutes in all (user and system time of the whole script, builds and pytest included), against the plan's 200, so a 2-core machine needs about 116 of CI's 120 minutes. The run of commit 5ddd5c9, whose extraction came in another order, took 229 and gave the same receiver figures; its mismatch figures differ (detector_offset 1.90 mV, core_detector_offset 2.34 mV) because the samples' draws follow the netlist's order. The receiver runs take about a quarter longer on the extracted core than on the schematic (rx_60 23 CPU-minutes against 18). rx_55, kick, window and window_train are over the 25 CPU-minutes planned for one bench, although no single run takes more than 24 (signoff/pending, cpu_budget).
 
 Each figure names the run that made it. Schematic means the leaf cells as drawn in xschem; extracted core means sro_core from its layout by layout/extract.tcl, with the kit's pre-layout device terms kept (doc/failures.md). ngspice devices are silent in a transient, so the rx, window and kick benches add a seeded input noise sized from .noise of the front end. That noise is an estimate.
 

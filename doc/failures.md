@@ -315,7 +315,7 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 - Fourth run, with the ramp on the code legs alone (commit 38e63af, clean-clone CI): lock in bit 1 and 2 errors, search code 211, locked code 215. The same design run again with signoff sim (commit 18f55c0) gave the same: the held slot 9 read the payload ones at 52 to 75 mV in the slot record. A window bench copy with finer phases at ss_hot (scratch deck, cal_code 227, -60 dBm) read 71, 103, 121, 127, 123, 119, 113, 102, 86, 68, 54 and 48 mV at 0.5, 1.2, 2, 3, 5, 9, 12.5, 16, 20, 24, 26.5 and 28 ns: the window reaching into the next slot sees a pulse 1.5 ns into it 7.4 dB below the peak, where the next window sees it 1.9 dB below.
 - Fifth run, with the drops as shares of the code plus 40 (next note; commit 9a9ddc9, signoff sim): lock in bit 1 and 1 error, search code 215, locked code 219. The search window of slot 9 fired on the first preamble one at 70.5 mV, the check of slot 0 at code 214 reached 57.6 mV and stayed quiet, and the held slot 9 read the payload ones at 59 to 88 mV, one of them (67 mV) as zero. tt, ss_cold and ff_cold met both rows in the same set of runs.
 - Fix: none made on the schematic. The held window is the one that reaches into the next slot, and at ss_hot its late side is 5.5 dB weaker than the next window's start.
-- Sixth run, on the drawn core (clean-clone CI of commit 5ddd5c9, sro_core extracted): lock in bit 1 and no error, search code 216, locked code 220, the held slot 9 reading the payload ones at 61 to 76 mV. The row is met at every corner there and has left signoff/pending; its margin at ss_hot is still that of the late side of the held window.
+- Sixth run, on the drawn core (clean-clone CI of commits 5ddd5c9 and 135d909, sro_core extracted, the same figures in both): lock in bit 1 and no error, search code 216, locked code 220, the held slot 9 reading the payload ones at 61 to 76 mV. The row is met at every corner there and has left signoff/pending; its margin at ss_hot is still that of the late side of the held window.
 
 ## Drops worth 11 to 15 dB after the ramp moved onto the code legs
 - Symptom: on commit 18f55c0, rx_60 at tt (signoff sim) searched at code 133 and never locked (8 errors), with the search windows of slot 0 reaching 28 to 36 mV against a threshold near 61 mV; the window bench puts the calibrated code at 141. It took 31 CPU-minutes, because the search never ended.
