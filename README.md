@@ -16,7 +16,7 @@ WINK is a 4.5 GHz super-regenerative receiver macro for on-off-keyed impulse-rad
 
 The tail current comes from a 9-bit DAC mirrored from iref: 180 units of 1.92 uA as a base (0.35 mA) and 511 more under gain[8:0], coarse (gain[8:5], 32 units a bit) and fine (gain[4:0]) legs of one unit device, so the code is monotonic by construction. The DAC always conducts. quench_drv's steering gates (qs, qsb, edges of about 1.1 ns) send its current either to the pair or to a dump device sized like the pair, so the legs' drains barely move and the tail reaches its current within about a nanosecond of quench rising. The 180 base units and the code legs have reference diodes of their own (itail and ileg, 38.4 uA each from bias), and the ramp is a current added to the code legs' reference alone, so its share of the tail grows with the calibrated code. The slow corners, which calibrate high, then get a steeper ramp and the fast ones a gentler one, which is what the pair needs to keep the crossing near mid-slot. A 0.25 pF capacitor is discharged by 2.4 uA from iref while quench is high, and a PMOS converter with 10 kohm of source degeneration turns its voltage into current. The converter stands at about 11 uA, so its own 1/gm stays well below the degeneration and the ramp current is linear from the window start (11.5 to 34.3 uA at tt in quench_timing). A replica of four converters at 38.4 uA sets the start level, so the threshold voltage drops out, and a transmission gate returns the capacitor to it in the 12.5 ns between windows.
 
-The synchroniser sets the code. At enable it holds off for 0.5 us while clocking the slicer, so the detector's power-up hold is cleared, then searches offset[7:0] with the quench idle for the code at which half of the decisions read one and adds ten steps (about 1.7 mV at the detector). It then searches gain[8:0] toward a firing rate of about 20% on noise alone, with five one-window coarse bits and three tally steps of 4, 6 and 7 windows, and backs off 30/512 of the weight (40 + code) at that code (about 9 dB). The ramp rides on the code legs alone, so a dB of regeneration is a near-constant share of that weight rather than of the whole tail (tests/sync/README.md). Both searches end 1.975 us after the hold-off. The search runs windows in every second slot with an extra idle slot after every fifth, 7/512 of the weight below the locked code (about 2 dB), locks on the first detection, and tests the following slot 10/512 below it (about 3 dB) in the next bit.
+The synchroniser sets the code. At enable it holds off for 0.5 us while clocking the slicer, so the detector's power-up hold is cleared, then searches offset[7:0] with the quench idle for the code at which half of the decisions read one and adds ten steps (about 1.7 mV at the detector). It then searches gain[8:0] toward a firing rate of about 20% on noise alone, with five one-window coarse bits and three tally steps of 4, 6 and 7 windows, and backs off 30/512 of the weight (40 + code) at that code (about 9 dB). The ramp rides on the code legs alone, so a dB of regeneration is a near-constant share of that weight rather than of the whole tail (tests/sync/README.md). Both searches end 1.975 us after the hold-off. The search runs windows in every second slot with an extra idle slot after every fifth, 7/512 of the weight below the locked code (about 2 dB), locks on the first detection, and tests the following slot 10/512 below it (about 3 dB) in the next bit. While locked, a trial of 32 windows in free slots moves the code by one step toward the 20% point, at most once every 640 clocks. The tail code is calibrated for the supply and temperature at enable. The trials follow a slow drift, so after a step in the supply en is cycled to calibrate again.
 
 ## Results
 
@@ -24,7 +24,7 @@ Figures from one run of `.ci/run` in a clean clone of commit 135d909 with an emp
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
-| rx_typ_lock, rx_typ_errors | rx_60 | 4 bit, 0 | lock in bit 2, 0 errors | tt |
+| rx_typ_lock, rx_typ_errors | rx_60 | 4 bit, 0 | lock in bit 2, 0 errors, met with the burst at 12.5 ns only; fails near the slot edges (phase sweep, doc/runs.md) | tt |
 | power | rx_60.power_mw | at most 7.5 mW | 4.91 mW while locked (1.23 nJ a bit) | tt |
 | rx_corner_lock | rx_55.lock_bit | at most 4 bit | bit 1 at every corner | all four |
 | rx_corner_errors | rx_55.errors | 0 | 0 at every corner | all four |
@@ -76,7 +76,7 @@ The core benches run at the code the calibration would lock at their corner (ben
 
 The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). The ramp rides on the code legs alone, so the peak is centred at tt and ff_cold and sits at 5 ns at the slow corners, and coverage is met at every corner, at ss_hot by 0.06 dB (doc/failures.md). The kick bench calibrates once a corner on nominal devices (benches/kick_cal.sp, code 150 at tt, noise at quench end 18.7 mV), and each mismatch sample moves to its own code by its burst against the nominal burst (codes 141 to 157 at tt), where its kick and burst are run (same CI run).
 
-At tt, ss_hot and ss_cold rx_55 locks on slot 9, whose window sees the burst 26.5 ns after it opens, because the window that opens in the burst's slot sees it only 1.5 ns in, while the tail is still turning on. Every payload one decoded at every corner. -60 dBm at tt decodes at mid-slot; doc/runs.md gives the phase sweep, which was run on the schematic before the core was drawn.
+At tt, ss_hot and ss_cold rx_55 locks on slot 9, whose window sees the burst 26.5 ns after it opens, because the window that opens in the burst's slot sees it only 1.5 ns in, while the tail is still turning on. Every payload one decoded at every corner. -60 dBm at tt decodes at mid-slot and fails near either slot edge; doc/runs.md gives the phase sweep, which was run on the schematic before the core was drawn.
 
 CPU of the run, summed over each bench's runs from their file times: rx_55 88 minutes (21 to 24 a corner), kick 37 (the file times count the samples' wait for the nominal calibration), window 35 (8 to 9 a corner), window_train 29 (7 to 8 a corner), rx_60 23, trim 13, offset_cal 7, offset 5, hangover 3 and under 1 for the rest (dac, s11, ota_loop, startup, sync_tb, sync_reset); the sro_core configuration took under a minute. .ci/run used 231 CPU-minutes in all (user and system time of the whole script, builds and pytest included), against the plan's 200, so a 2-core machine needs about 116 of CI's 120 minutes. The run of commit 5ddd5c9, whose extraction came in another order, took 229 and gave the same receiver figures; its mismatch figures differ (detector_offset 1.90 mV, core_detector_offset 2.34 mV) because the samples' draws follow the netlist's order. The receiver runs take about a quarter longer on the extracted core than on the schematic (rx_60 23 CPU-minutes against 18). rx_55, kick, window and window_train are over the 25 CPU-minutes planned for one bench, although no single run takes more than 24 (signoff/pending, cpu_budget).
 
