@@ -75,7 +75,7 @@ SHORT_BENCHES := startup ota_loop slicer offset quench_timing hangover s11 windo
 
 phase-sweep: all
 	signoff sim signoff/wink.toml rx_60 rx_55 --corner tt \
-	  --at phase=1.5n,4n,8n,12.5n,17n,21n,23.5n --out $(RUNS)/phase_sweep
+	  --at phase=1.5n,3n,4n,8n,12.5n,17n,21n,22n,23.5n --out $(RUNS)/phase_sweep
 
 duty-runs: all
 	signoff sim signoff/wink.toml rx_55 --corner ss_hot,ff_cold --at duty=0.45,0.55 \
