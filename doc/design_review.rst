@@ -111,7 +111,7 @@ The plan was read against the specification by reviewers with no part in it, who
      - -60 dBm holds only near the sensitivity peak.
      - serious, physical
      - None within the slot grid. rx_60 stays at the sensitivity peak (12.5 ns) and says so.
-     - rx_60; the phase sweep and the datasheet's capture plot are not built yet.
+     - rx_60 at 12.5 ns; rx_60_edge at 3 ns (rx_edge_errors, open: one error at tt); the phase sweep (doc/runs.md). Search and check windows at the held code met both edges but broke rx_55 at ss_hot. The datasheet's capture plot is not built yet.
    * - R6
      - A window's start edge can win the lock for a pulse within about 1 ns of a slot boundary.
      - serious

@@ -24,7 +24,7 @@ Figures from one run of `.ci/run` in a clean clone of commit 135d909 with an emp
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
-| rx_typ_lock, rx_typ_errors | rx_60 | 4 bit, 0 | lock in bit 2, 0 errors, met with the burst at 12.5 ns only; fails near the slot edges (phase sweep, doc/runs.md) | tt |
+| rx_typ_lock, rx_typ_errors | rx_60 | 4 bit, 0 | lock in bit 2, 0 errors, met with the burst at 12.5 ns only; fails near the slot edges (rx_edge_errors below, phase sweep in doc/runs.md) | tt |
 | power | rx_60.power_mw | at most 7.5 mW | 4.91 mW while locked (1.23 nJ a bit) | tt |
 | rx_corner_lock | rx_55.lock_bit | at most 4 bit | bit 1 at every corner | all four |
 | rx_corner_errors | rx_55.errors | 0 | 0 at every corner | all four |
@@ -41,7 +41,7 @@ Figures from one run of `.ci/run` in a clean clone of commit 135d909 with an emp
 
 sro_core's drawn checks in the same run: DRC clean in the kit's KLayout deck, LVS matched, area 11657 um2 inside its guard ring, 1.66 pF of extracted wiring capacitance.
 
-Project rows (limits from the plan):
+Project rows (limits from the plan; the rx_edge rows take the specification's -60 dBm row to the burst 3 ns into its slot):
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
@@ -54,6 +54,8 @@ Project rows (limits from the plan):
 | offset_cal_corners | offset_cal.residual_steps | at most 1 step | 0.85 steps (nominal devices) | ff_cold |
 | offset_range | offset_cal.in_range | 1 | 1 in all 30 samples | tt |
 | dac_dnl | dac.dnl_lsb | at most 0.5 LSB | 0.15 LSB (nominal devices) | ss_cold |
+| rx_edge_lock | rx_60_edge.lock_bit | at most 4 bit | bit 4 (burst 3 ns into its slot) | tt |
+| rx_edge_errors | rx_60_edge.errors | 0 | 1 error (burst 3 ns into its slot), unmet | tt |
 
 The receiver runs of the same CI run (burst at 12.5 ns for rx_60, at 1.5 ns for rx_55). The held slot is 0 when the held window opens in the burst's slot and 9 when it is the window before, which sees the burst 26.5 ns after it opens. The swing of a one is the largest differential tank voltage in the slot where the held window of each payload one closes, from slots.txt, and includes the tank's DC offset of about -7 mV.
 
@@ -76,7 +78,7 @@ The core benches run at the code the calibration would lock at their corner (ben
 
 The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). The ramp rides on the code legs alone, so the peak is centred at tt and ff_cold and sits at 5 ns at the slow corners, and coverage is met at every corner, at ss_hot by 0.06 dB (doc/failures.md). The kick bench calibrates once a corner on nominal devices (benches/kick_cal.sp, code 150 at tt, noise at quench end 18.7 mV), and each mismatch sample moves to its own code by its burst against the nominal burst (codes 141 to 157 at tt), where its kick and burst are run (same CI run).
 
-At tt, ss_hot and ss_cold rx_55 locks on slot 9, whose window sees the burst 26.5 ns after it opens, because the window that opens in the burst's slot sees it only 1.5 ns in, while the tail is still turning on. Every payload one decoded at every corner. -60 dBm at tt decodes at mid-slot and fails near either slot edge; doc/runs.md gives the phase sweep, which was run on the schematic before the core was drawn.
+At tt, ss_hot and ss_cold rx_55 locks on slot 9, whose window sees the burst 26.5 ns after it opens, because the window that opens in the burst's slot sees it only 1.5 ns in, while the tail is still turning on. Every payload one decoded at every corner. -60 dBm at tt decodes at mid-slot and fails near either slot edge. With the burst 3 ns into its slot (rx_60_edge) the receiver locks in bit 4 and misses one payload one, and at 22 ns it does the same. doc/runs.md gives both points and the earlier phase sweep, which was run on the schematic before the core was drawn, and doc/failures.md the three attempts at the edges.
 
 CPU of the run, summed over each bench's runs from their file times: rx_55 88 minutes (21 to 24 a corner), kick 37 (the file times count the samples' wait for the nominal calibration), window 35 (8 to 9 a corner), window_train 29 (7 to 8 a corner), rx_60 23, trim 13, offset_cal 7, offset 5, hangover 3 and under 1 for the rest (dac, s11, ota_loop, startup, sync_tb, sync_reset); the sro_core configuration took under a minute. .ci/run used 231 CPU-minutes in all (user and system time of the whole script, builds and pytest included), against the plan's 200, so a 2-core machine needs about 116 of CI's 120 minutes. The run of commit 5ddd5c9, whose extraction came in another order, took 229 and gave the same receiver figures; its mismatch figures differ (detector_offset 1.90 mV, core_detector_offset 2.34 mV) because the samples' draws follow the netlist's order. The receiver runs take about a quarter longer on the extracted core than on the schematic (rx_60 23 CPU-minutes against 18). rx_55, kick, window and window_train are over the 25 CPU-minutes planned for one bench, although no single run takes more than 24 (signoff/pending, cpu_budget).
 

@@ -4,9 +4,19 @@ These runs are too long for CI. Each is a make target, and its results are recor
 
 | target | what it runs | status |
 |---|---|---|
-| `make phase-sweep` | rx_60 and rx_55 at tt with the burst at 1.5, 4, 8, 12.5, 17, 21 and 23.5 ns into its slot | run on commit dd4dc04; below |
+| `make phase-sweep` | rx_60 and rx_55 at tt with the burst at 1.5, 3, 4, 8, 12.5, 17, 21, 22 and 23.5 ns into its slot | run on commit dd4dc04 without 3 and 22 ns; rx_60 at 3 and 22 ns on commit b5b5276; below |
 | `make duty-runs` | rx_55 at ss_hot and ff_cold with a 45% and a 55% clock, and rx_55 at ss_hot with the clock going from 50% to 45% at 2.75 us, after calibration | run on commit dd4dc04; below |
 | `make crossings` | the short benches (startup, ota_loop, slicer, offset, quench_timing, hangover, s11, window) at ss_cold, at ff with 85 C and 1.08 V, and at ss devices with bcs passives and ff devices with wcs passives | run on commits 052f3bb and 728ea5c; below |
+
+## -60 dBm at 3 and 22 ns, commit b5b5276
+
+rx_60 ran at tt with the burst 3 and 22 ns into its slot, the two points that the phase sweep gained, with `signoff sim signoff/wink.toml rx_60 --corner tt --at phase=3n,22n` in the working tree of commit b5b5276 (sro_core extracted, the other blocks schematic, nominal devices). Both calibrated alike (offset code 169, search code 138, locked code 141, no window firing in the last calibration step and 12% over the tally, input noise 1.23 nV/rtHz) and drew 4.91 mW.
+
+| phase at tt | 3 ns | 22 ns |
+|---|---|---|
+| -60 dBm (rx_60): lock bit, errors | 4, 1 | 4, 1 |
+
+Each run took 23 CPU-minutes. The 3 ns case is the bench rx_60_edge in CI (rows rx_edge_lock and rx_edge_errors). The rest of the sweep was not run again on the extracted core. The attempts to mend both points are in doc/failures.md.
 
 ## Phase sweep and duty runs, commit dd4dc04
 
