@@ -114,7 +114,8 @@ foreach node [dict keys $ends] {
 
 # ORDER
 # Magic's output order changes from run to run, and with it ngspice's
-# numerics, so elements are written sorted and capacitors renumbered.
+# numerics, so elements are written sorted and capacitors renumbered. The two
+# nodes of a capacitor also come in either order, so they are sorted first.
 set head {}
 set devices {}
 set capacitors {}
@@ -122,7 +123,7 @@ set tail {}
 foreach line $lines {
   switch -regexp -- $line {
     {^X} { lappend devices $line }
-    {^C} { lappend capacitors [lrange $line 1 end] }
+    {^C} { lappend capacitors [concat [lsort [lrange $line 1 2]] [lrange $line 3 end]] }
     {^\.ends} { lappend tail $line }
     default { if {$tail eq ""} { lappend head $line } }
   }

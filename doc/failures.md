@@ -368,7 +368,12 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 ## Extraction order changed from build to build
 - Symptom: two builds of the same GDS gave netlists whose capacitors (and merged devices) came in a different order, with other names, although the elements were the same.
 - Cause: Magic writes nodes and capacitors in an order that changes from run to run, and ngspice's numerics follow the order of the netlist, so a marginal receiver decision could move between CI runs of one commit.
-- Fix: layout/extract.tcl writes devices and capacitors sorted, with the merged devices and the capacitors renumbered in that order. Two builds now give the same file byte for byte.
+- Fix: layout/extract.tcl writes devices and capacitors sorted, with the merged devices and the capacitors renumbered in that order. Two builds in one folder then gave the same file byte for byte (the next note covers builds in different folders).
+
+## Capacitor nodes swapped between checkouts
+- Symptom: the extraction built in the working checkout and the one built in a clean clone of the same commit (187a022) differed. Their 456 capacitors were the same, but some had their two nodes the other way round, so the sorted list and its numbering differed. rx_60_edge gave the same lock bit and errors on both but took 23 CPU-minutes on one and 31 on the other.
+- Cause: Magic writes a capacitor's two nodes in an order that changed with the folder the build ran in. Two fresh builds in one folder agreed.
+- Fix: layout/extract.tcl sorts each capacitor's two nodes before it sorts the list. Builds in the two folders then gave the same file.
 
 ## -60 dBm missed away from mid-slot at tt (open)
 - Symptom: with the -60 dBm burst 3 ns into its slot, as rx_60_edge now runs it, the receiver locked in bit 4 and read one payload one as zero at tt (rx_60 with `signoff sim --at phase=3n` on commit b5b5276, extracted core; offset code 169, search code 138, locked code 141, input noise 1.23 nV/rtHz, 4.91 mW). The same bench at 22 ns did the same (lock in bit 4, one error). rx_60 at 12.5 ns locks in bit 2 with no error.
