@@ -20,7 +20,7 @@ The synchroniser sets the code. At enable it holds off for 0.5 us while clocking
 
 ## Results
 
-Figures from one run of `.ci/run` in a clean clone of commit 135d909 with an empty HOME, 31 minutes on 8 otherwise idle cores. signoff/sro_core.toml ended SIGNOFF PASS and signoff/wink.toml SIGNOFF OPEN. sro_core is simulated from its extracted layout and every other block from its schematic. The worst value over the corners or samples is given.
+Figures from one run of `.ci/run` in a clean clone of commit d47b6d7 with an empty HOME, 55 minutes on 8 otherwise idle cores. The run of commit 135d909 gave the same figures to the digits shown, without the rx_edge rows. signoff/sro_core.toml ended SIGNOFF PASS and signoff/wink.toml SIGNOFF OPEN. sro_core is simulated from its extracted layout and every other block from its schematic. The worst value over the corners or samples is given.
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Project rows (limits from the plan; the rx_edge rows take the specification's -6
 | rx_edge_lock | rx_60_edge.lock_bit | at most 4 bit | bit 4 (burst 3 ns into its slot) | tt |
 | rx_edge_errors | rx_60_edge.errors | 0 | 1 error (burst 3 ns into its slot), unmet | tt |
 
-The receiver runs of the same CI run (burst at 12.5 ns for rx_60, at 1.5 ns for rx_55). The held slot is 0 when the held window opens in the burst's slot and 9 when it is the window before, which sees the burst 26.5 ns after it opens. The swing of a one is the largest differential tank voltage in the slot where the held window of each payload one closes, from slots.txt, and includes the tank's DC offset of about -7 mV.
+The receiver runs of the same CI run (burst at 12.5 ns for rx_60, at 1.5 ns for rx_55). The codes, firing, lock bits and errors are those of both runs; the held slots and swings were read from the slots.txt of the run of commit 135d909. The held slot is 0 when the held window opens in the burst's slot and 9 when it is the window before, which sees the burst 26.5 ns after it opens. The swing of a one is the largest differential tank voltage in the slot where the held window of each payload one closes, from slots.txt, and includes the tank's DC offset of about -7 mV.
 
 | run | corner | trim | offset code | locked code | firing, last step / tally | lock bit | errors | held slot | swing of the payload ones |
 |---|---|---|---|---|---|---|---|---|---|
@@ -73,14 +73,14 @@ The core benches run at the code the calibration would lock at their corner (ben
 |---|---|---|---|---|---|---|---|
 | tt | 3 | 143 | 141 | 66.2 mV | 12.5 ns | 3.04 dB | 5.64 dB |
 | ss_hot | 1 | 230 | 220 | 74.9 mV | 5 ns | 5.94 dB | 7.03 dB |
-| ss_cold | 1 | 173 | 165 | 66.2 mV | 5 ns | 5.29 dB | 8.80 dB |
+| ss_cold | 1 | 173 | 165 | 66.3 mV | 5 ns | 5.29 dB | 8.80 dB |
 | ff_cold | 6 | 82 | 82 | 59.6 mV | 12.5 ns | 2.29 dB | 6.33 dB |
 
 The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 24 ns). The ramp rides on the code legs alone, so the peak is centred at tt and ff_cold and sits at 5 ns at the slow corners, and coverage is met at every corner, at ss_hot by 0.06 dB (doc/failures.md). The kick bench calibrates once a corner on nominal devices (benches/kick_cal.sp, code 150 at tt, noise at quench end 18.7 mV), and each mismatch sample moves to its own code by its burst against the nominal burst (codes 141 to 157 at tt), where its kick and burst are run (same CI run).
 
 At tt, ss_hot and ss_cold rx_55 locks on slot 9, whose window sees the burst 26.5 ns after it opens, because the window that opens in the burst's slot sees it only 1.5 ns in, while the tail is still turning on. Every payload one decoded at every corner. -60 dBm at tt decodes at mid-slot and fails near either slot edge. With the burst 3 ns into its slot (rx_60_edge) the receiver locks in bit 4 and misses one payload one, and at 22 ns it does the same. doc/runs.md gives both points and the earlier phase sweep, which was run on the schematic before the core was drawn, and doc/failures.md the three attempts at the edges.
 
-CPU of the run, summed over each bench's runs from their file times: rx_55 88 minutes (21 to 24 a corner), kick 37 (the file times count the samples' wait for the nominal calibration), window 35 (8 to 9 a corner), window_train 29 (7 to 8 a corner), rx_60 23, trim 13, offset_cal 7, offset 5, hangover 3 and under 1 for the rest (dac, s11, ota_loop, startup, sync_tb, sync_reset); the sro_core configuration took under a minute. .ci/run used 231 CPU-minutes in all (user and system time of the whole script, builds and pytest included), against the plan's 200, so a 2-core machine needs about 116 of CI's 120 minutes. The run of commit 5ddd5c9, whose extraction came in another order, took 229 and gave the same receiver figures; its mismatch figures differ (detector_offset 1.90 mV, core_detector_offset 2.34 mV) because the samples' draws follow the netlist's order. The receiver runs take about a quarter longer on the extracted core than on the schematic (rx_60 23 CPU-minutes against 18). rx_55, kick, window and window_train are over the 25 CPU-minutes planned for one bench, although no single run takes more than 24 (signoff/pending, cpu_budget).
+CPU of the run, summed over each bench's runs from their file times: rx_55 87 minutes (20 to 23 a corner), kick 38 (the file times count the samples' wait for the nominal calibration), window 28 (6 to 7 a corner), rx_60_edge 26, window_train 25 (6 a corner), rx_60 22, trim 13, offset_cal 6, offset 4, hangover 2 and under 1 for the rest (dac, s11, ota_loop, startup, sync_tb, sync_reset); the sro_core configuration took under a minute. .ci/run used 250 CPU-minutes in all (user and system time of the whole script, builds and pytest included), against the plan's 200, so a 2-core machine needs about 125 minutes, over CI's 120. The run of commit 5ddd5c9, whose extraction came in another order, took 229 and gave the same receiver figures; its mismatch figures differ (detector_offset 1.90 mV, core_detector_offset 2.34 mV) because the samples' draws follow the netlist's order. The receiver runs take about a quarter longer on the extracted core than on the schematic (rx_60 23 CPU-minutes against 18 in earlier runs). rx_55, kick, window and rx_60_edge are over the 25 CPU-minutes planned for one bench, and rx_60_edge, whose run is the last to start, sets the wall time on 8 cores (signoff/pending, cpu_budget).
 
 Each figure names the run that made it. Schematic means the leaf cells as drawn in xschem; extracted core means sro_core from its layout by layout/extract.tcl, with the kit's pre-layout device terms kept (doc/failures.md). ngspice devices are silent in a transient, so the rx, window and kick benches add a seeded input noise sized from .noise of the front end. That noise is an estimate.
 

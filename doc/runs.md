@@ -16,7 +16,7 @@ rx_60 ran at tt with the burst 3 and 22 ns into its slot, the two points that th
 |---|---|---|
 | -60 dBm (rx_60): lock bit, errors | 4, 1 | 4, 1 |
 
-Each run took 23 CPU-minutes. The 3 ns case is the bench rx_60_edge in CI (rows rx_edge_lock and rx_edge_errors). The rest of the sweep was not run again on the extracted core. The attempts to mend both points are in doc/failures.md.
+Each run took 23 CPU-minutes. The 3 ns case is the bench rx_60_edge in CI (rows rx_edge_lock and rx_edge_errors), which gave the same in the clean-clone CI run of commit d47b6d7 (lock in bit 4, one error, 26 CPU-minutes). The rest of the sweep was not run again on the extracted core. The attempts to mend both points are in doc/failures.md.
 
 ## Phase sweep and duty runs, commit dd4dc04
 
