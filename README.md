@@ -80,7 +80,7 @@ The peak phase is the best of the seven phases swept (1, 5, 9, 12.5, 16, 20 and 
 
 At tt, ss_hot and ss_cold rx_55 locks on slot 9, whose window sees the burst 26.5 ns after it opens, because the window that opens in the burst's slot sees it only 1.5 ns in, while the tail is still turning on. Every payload one decoded at every corner. -60 dBm at tt decodes at mid-slot and fails near either slot edge. With the burst 3 ns into its slot (rx_60_edge) the receiver locks in bit 4 and misses one payload one, and at 22 ns it does the same. doc/runs.md gives both points and the earlier phase sweep, which was run on the schematic before the core was drawn, and doc/failures.md the three attempts at the edges.
 
-CPU of the run, summed over each bench's runs from their file times: rx_55 87 minutes (20 to 23 a corner), kick 38 (the file times count the samples' wait for the nominal calibration), window 28 (6 to 7 a corner), rx_60_edge 26, window_train 25 (6 a corner), rx_60 22, trim 13, offset_cal 6, offset 4, hangover 2 and under 1 for the rest (dac, s11, ota_loop, startup, sync_tb, sync_reset); the sro_core configuration took under a minute. .ci/run used 250 CPU-minutes in all (user and system time of the whole script, builds and pytest included), against the plan's 200, so a 2-core machine needs about 125 minutes, over CI's 120. The run of commit 5ddd5c9, whose extraction came in another order, took 229 and gave the same receiver figures; its mismatch figures differ (detector_offset 1.90 mV, core_detector_offset 2.34 mV) because the samples' draws follow the netlist's order. The receiver runs take about a quarter longer on the extracted core than on the schematic (rx_60 23 CPU-minutes against 18 in earlier runs). rx_55, kick, window and rx_60_edge are over the 25 CPU-minutes planned for one bench, and rx_60_edge, whose run is the last to start, sets the wall time on 8 cores (signoff/pending, cpu_budget).
+CPU of the run, summed over each bench's runs from their file times: rx_55 87 minutes (20 to 23 a corner), kick 38 (the file times count the samples' wait for the nominal calibration), window 28 (6 to 7 a corner), rx_60_edge 26, window_train 25 (6 a corner), rx_60 22, trim 13, offset_cal 6, offset 4, hangover 2 and under 1 for the rest (dac, s11, ota_loop, startup, sync_tb, sync_reset); the sro_core configuration took under a minute. .ci/run used 250 CPU-minutes in all (user and system time of the whole script, builds and pytest included), against the plan's 200, so a 2-core machine needs about 125 minutes, over CI's 120. The run of commit 5ddd5c9, whose extraction came in another order, took 229 and gave the same receiver figures; its mismatch figures differ (detector_offset 1.90 mV, core_detector_offset 2.34 mV) because the samples' draws follow the netlist's order. The receiver runs take about a quarter longer on the extracted core than on the schematic (rx_60 23 CPU-minutes in the run of commit 135d909 against 18 on the schematic). rx_55, kick, window and rx_60_edge are over the 25 CPU-minutes planned for one bench, and rx_60_edge, whose run is the last to start, sets the wall time on 8 cores (signoff/pending, cpu_budget).
 
 Each figure names the run that made it. Schematic means the leaf cells as drawn in xschem; extracted core means sro_core from its layout by layout/extract.tcl, with the kit's pre-layout device terms kept (doc/failures.md). ngspice devices are silent in a transient, so the rx, window and kick benches add a seeded input noise sized from .noise of the front end. That noise is an estimate.
 

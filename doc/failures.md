@@ -377,10 +377,10 @@ Each entry is a failure met while designing, with its symptom, cause and fix. Fi
 
 ## -60 dBm missed away from mid-slot at tt (open)
 - Symptom: with the -60 dBm burst 3 ns into its slot, as rx_60_edge now runs it, the receiver locked in bit 4 and read one payload one as zero at tt (rx_60 with `signoff sim --at phase=3n` on commit b5b5276, extracted core; offset code 169, search code 138, locked code 141, input noise 1.23 nV/rtHz, 4.91 mW). The same bench at 22 ns did the same (lock in bit 4, one error). rx_60 at 12.5 ns locks in bit 2 with no error.
-- Cause: too little signal against noise at quench end for a slot's edges. The window bench at tt on the same design reads a -60 dBm burst at 54.3, 76.6, 76.0, 77.0, 75.4, 69.9 and 59.2 mV at 1, 5, 9, 12.5, 16, 20 and 24 ns into the slot, against a threshold T of 66.2 mV with the in-phase noise at T/5.07 (13.1 mV) by the code rule. At 3 and 22 ns the burst lands near 70 and 65 mV, within half a sigma of T in a held window, and a search window, 2 dB lower, leaves it about a sigma under T. A one read with 99% probability needs about T + 2.3 sigma, 96 mV, so the edges are 2.7 to 3.4 dB short. A .noise run of the front end at tt (scratch deck, tail on at code 0) put 55% of the noise power in the source, 16% in the loss of Lg (Q 10), 10% in the tank coil, 7% each in the LNA's input device and the pair, and 3% in the cascode.
+- Cause: too little signal against noise at quench end for a slot's edges. The window bench at tt on the same design reads a -60 dBm burst at 54.3, 76.6, 76.0, 77.0, 75.4, 69.9 and 59.2 mV at 1, 5, 9, 12.5, 16, 20 and 24 ns into the slot, against a threshold T of 66.2 mV with the in-phase noise at T/5.07 (13.1 mV) by the code rule. At 3 and 22 ns the burst lands near 70 and 65 mV (interpolated between those phases), within half a sigma of T in a held window, and a search window, 2 dB lower, leaves it about a sigma under T. A one read with 99% probability needs about T + 2.3 sigma, 96 mV (estimated for a Gaussian in-phase noise, not simulated over seeds), so the edges are 2.7 to 3.4 dB short. A .noise run of the front end at tt (scratch deck, tail on at code 0) put 55% of the noise power in the source, 16% in the loss of Lg (Q 10), 10% in the tank coil, 7% each in the LNA's input device and the pair, and 3% in the cascode.
 - Attempt 1, lower noise: the LNA's bias diode XM1 0.53 um wide (was 0.8 um), so XM2 carries 4.0 mA, with Lg 4.73 nH and Ls 0.42 nH (were 5.2 and 0.8 nH), the best point of a scratch sweep of .noise and S11 over XM2 widths of 50 to 300 um and 2.6 to 4 mA, in which wider devices were noisier. Input noise 1.15 nV/rtHz (0.56 dB better), S11 -11.0, -10.6, -10.8 and -9.5 dB at tt, ss_hot, ss_cold and ff_cold in the scratch deck, 6.52 mW in rx_60. With signoff sim on a copy of commit b5b5276 (attempts 1 and 2; attempt 3 and the next run on a copy of commit f455d99, whose circuits are the same): rx_60 at 3 ns locked in bit 5 with one error, at 22 ns in bit 2 with none.
 - Attempt 2, attempt 1 with the search windows at the held code (SEARCH_DROP 0): at 3 ns lock in bit 1 and one error, at 22 ns lock in bit 2 and none. At 3 ns the search window of slot 9, which sees the burst 28 ns after it opens, fired first, the neighbour check of slot 0 three dB lower stayed quiet, and the held slot 9 missed a one.
 - Attempt 3, attempt 2 with the neighbour check at the held code too (CHECK_DROP 0): rx_60 locked in bit 1 at 3 ns, bit 2 at 12.5 ns and bit 2 at 22 ns, with no error in any. rx_55 made no error at tt, ss_cold and ff_cold but four at ss_hot: the check at the held code fired on slot 0, whose window sees the burst 1.5 ns after it opens while the tail is still turning on, and the held slot 0 then reached only 45 to 54 mV in the slot record for the payload ones (the start-edge case of design review R6). sync_tb failed its tracking case in search with the stub's noise 6 codes (about 3 dB) above the calibration, because search windows at the held code locked on that noise. Both are rows that hold now, so the attempt is not in the design.
 - The two drops at the held code without the LNA change: at 3 ns lock in bit 2 and no error, at 22 ns lock in bit 4 and one error.
-- Each of these rx runs took 19 to 26 CPU-minutes.
+- Each of these rx runs took 19 to 26 CPU-minutes by its file times.
 - Fix: none. The search and check drops guard the start-edge band and the search's margin against noise, and the LNA gives about 0.6 dB for a third more power. -60 dBm at tt is received near mid-slot and fails near the slot edges (signoff/pending, rx_edge_errors).
